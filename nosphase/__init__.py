@@ -1,0 +1,1 @@
+"""Decoding and trim for the nosphase temperature sensor."""

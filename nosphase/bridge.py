@@ -1,0 +1,91 @@
+"""Ideal Wien bridge under square-wave drive and square-wave demodulation.
+
+The drive is a square wave from VSS to VDD, so its AC part carries every odd
+harmonic k with amplitude (VDD/2)(4/(pi k)).  The Cp current of one half is
+demodulated by a square wave delayed by theta from the drive, and the mean
+product is summed over odd harmonics up to HARMONICS.
+"""
+
+import math
+
+import numpy as np
+
+HARMONICS = 199
+REF_OFFSET_DEG = 22.5
+DRIVE_HZ = 500e3
+
+
+def _odd_harmonics(count=HARMONICS):
+    return np.arange(1, count + 1, 2)
+
+
+def cp_current(k, rs, cs, rp, cp, freq=DRIVE_HZ):
+    """Cp current phasor of one half for a unit drive phasor at harmonic k."""
+    w = 2 * math.pi * freq * np.asarray(k, dtype=float)
+    zs = rs + 1 / (1j * w * cs)
+    yp = 1 / rp + 1j * w * cp
+    vx = 1 / (1 + zs * yp)
+    return vx * 1j * w * cp
+
+
+def phase_deg(rs, cs, rp, cp, freq=DRIVE_HZ):
+    """Phase of node X against the drive fundamental, in degrees."""
+    w = 2 * math.pi * freq
+    zs = rs + 1 / (1j * w * cs)
+    yp = 1 / rp + 1j * w * cp
+    return math.degrees(np.angle(1 / (1 + zs * yp)))
+
+
+def phase_from_x(x):
+    """Bridge phase of equal elements at x = w R C, in degrees."""
+    x = np.asarray(x, dtype=float)
+    return np.degrees(-np.arctan((x - 1 / x) / 3))
+
+
+def demodulated(x, theta_deg, harmonics=HARMONICS):
+    """Mean demodulated Cp current of equal elements at x = w R C.
+
+    Normalised to a drive of unit AC amplitude (VDD/2 = 1) and R = 1, with
+    the reference delayed by theta_deg from the drive.
+    """
+    k = _odd_harmonics(harmonics)
+    x = float(x)
+    # equal elements: scale w R C into per-harmonic x
+    current = cp_current(k, 1.0, x, 1.0, x, freq=1 / (2 * math.pi))
+    amplitude = 4 / (math.pi * k)
+    theta = math.radians(theta_deg)
+    terms = 0.5 * np.abs(current) * amplitude * amplitude * np.cos(np.angle(current) + k * theta)
+    return float(np.sum(terms))
+
+
+def mu_from_x(x, harmonics=HARMONICS):
+    """Bitstream average (share of periods on phi1) that balances the loop."""
+    q0 = demodulated(x, -REF_OFFSET_DEG, harmonics)
+    q1 = demodulated(x, REF_OFFSET_DEG, harmonics)
+    return q0 / (q0 - q1)
+
+
+def x_from_mu(mu, harmonics=HARMONICS, low=0.3, high=3.0):
+    """Inverse of mu_from_x by bisection; mu rises with x."""
+    mu = float(mu)
+    if not math.isfinite(mu):
+        raise ValueError(f"bitstream average {mu!r} is not a number")
+    f_low = mu_from_x(low, harmonics) - mu
+    f_high = mu_from_x(high, harmonics) - mu
+    if f_low * f_high > 0:
+        raise ValueError(
+            f"bitstream average {mu:.4f} is outside the decodable range "
+            f"{mu_from_x(low, harmonics):.4f} to {mu_from_x(high, harmonics):.4f}")
+    for _ in range(80):
+        mid = 0.5 * (low + high)
+        f_mid = mu_from_x(mid, harmonics) - mu
+        if f_low * f_mid <= 0:
+            high = mid
+        else:
+            low, f_low = mid, f_mid
+    return 0.5 * (low + high)
+
+
+def phase_from_mu(mu, harmonics=HARMONICS):
+    """Bridge phase in degrees that a bitstream average mu stands for."""
+    return float(phase_from_x(x_from_mu(mu, harmonics)))
