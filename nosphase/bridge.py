@@ -65,7 +65,7 @@ def mu_from_x(x, harmonics=HARMONICS):
     return q0 / (q0 - q1)
 
 
-def x_from_mu(mu, harmonics=HARMONICS, low=0.3, high=3.0):
+def x_from_mu(mu, harmonics=HARMONICS, low=0.3, high=2.0):
     """Inverse of mu_from_x by bisection; mu rises with x."""
     mu = float(mu)
     if not math.isfinite(mu):
@@ -89,3 +89,23 @@ def x_from_mu(mu, harmonics=HARMONICS, low=0.3, high=3.0):
 def phase_from_mu(mu, harmonics=HARMONICS):
     """Bridge phase in degrees that a bitstream average mu stands for."""
     return float(phase_from_x(x_from_mu(mu, harmonics)))
+
+
+def halves_phase_deg(halves, freq=DRIVE_HZ):
+    """Phase of the summed Cp currents of both halves, less the 90 deg of Cp.
+
+    halves holds (rs, cs, rp, cp) for each half, so a mismatch sample is held
+    to its own bridge.
+    """
+    if len(halves) == 0:
+        raise ValueError("no bridge halves given")
+    w = 2 * math.pi * freq
+    total = 0j
+    for values in halves:
+        if len(values) != 4 or not all(math.isfinite(v) and v > 0 for v in values):
+            raise ValueError(f"bridge half {values!r} needs four positive element values")
+        rs, cs, rp, cp = values
+        zs = rs + 1 / (1j * w * cs)
+        yp = 1 / rp + 1j * w * cp
+        total += cp / (1 + zs * yp)
+    return math.degrees(np.angle(total))

@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nosphase import bridge, decode  # noqa: E402
+from nosphase.waveform import crossings, read_table, sample_at  # noqa: E402
+
+PERIOD = 2e-6
+CLOCK_PERIOD = 125e-9
+RAMP = 10e-6
+RESET_RELEASE = 11e-6
+ENABLE = 12e-6
+SETTLING = 32
+COUNTED = 128
+IBIAS = 5e-6
+
+HALVES = ("p", "n")
+CAP_UNITS = 4
+
+DECK = """\
+nosphase conversion
+.include {header}
+.include {netlist}
+.include {root}/cells/modulator.spice
+.include {control}
+
+* supply ramp through the source impedance of a regulator
+vsupply vdd_source 0 pwl(0 0 {ramp} {vdd})
+rsupply vdd_source vdd 0.5
+vground vss 0 0
+
+* bias current source with its own output impedance
+ibias 0 ibias_source pwl(0 0 {ramp} {ibias})
+rbias_out ibias_source 0 20meg
+rbias ibias_source ibias 1k
+
+* 8 MHz bench clock through 50 ohm
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+rclock clock_source clock 50
+vreset reset_source 0 pwl(0 0 {reset} 0 {reset_edge} {vdd})
+rreset reset_source rst_n 1k
+venable enable_source 0 pwl({enable_wave})
+renable enable_source en 1k
+
+xcontrol vdd vss clock rst_n en cmp drv drv_b ref ref_b cmp_clk cmfb_p1 cmfb_p2 int_rst bs bs_valid control
+xmod vdd vss ibias drv drv_b ref ref_b cmp_clk cmfb_p1 cmfb_p2 int_rst cmp modulator
+
+.save v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(int_rst) v(xmod.int_p) v(xmod.int_n)
+.save v(xmod.drv_o) v(xmod.drvb_o) v(xmod.vcmi)
+{bridge_saves}
+.tran 5n {stop} 0 10n
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata conversion.dat v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(xmod.int_p) v(xmod.int_n)
+wrdata bridge.dat {bridge_vectors}
+{cap_prints}
+quit
+.endc
+.end
+"""
+
+
+def resistor(name):
+    return f"@r.xmod.xbridge.x{name}.rsky130_fd_pr__res_generic_po[i]"
+
+
+def bridge_nodes(half):
+    """Resistor name and its two terminal vectors for each resistor of a half."""
+    drive = "v(xmod.drv_o)" if half == "p" else "v(xmod.drvb_o)"
+    return [
+        (f"rs_{half}", drive, f"v(xmod.xbridge.s_{half})"),
+        (f"rp_{half}", f"v(xmod.xbridge.x_{half})", "v(xmod.vcmi)"),
+    ]
+
+
+def capacitor(name, unit):
+    return f"@c.xmod.xbridge.x{name}{unit}.c1[capacitance]"
+
+
+def enable_wave(restart):
+    """EN as pwl points: high from ENABLE, and for a restart low again for ten periods."""
+    rise = 1e-9
+    points = [(0, 0), (ENABLE, 0), (ENABLE + rise, 1)]
+    if restart:
+        fall = ENABLE + 40 * PERIOD
+        again = fall + 10 * PERIOD
+        points += [(fall, 1), (fall + rise, 0), (again, 0), (again + rise, 1)]
+    return points
+
+
+def write_deck(directory, header, netlist, vdd, restart):
+    resistors = [entry for half in HALVES for entry in bridge_nodes(half)]
+    bridge_vectors = " ".join(f"{plus} {minus} {resistor(name)}" for name, plus, minus in resistors)
+    bridge_saves = "\n".join(f".save {resistor(name)} v({plus[2:-1]}) v({minus[2:-1]})" for name, plus, minus in resistors)
+    cap_prints = "\n".join(
+        f"print {capacitor(f'c{kind}_{half}', unit)}"
+        for half in HALVES for kind in ("s", "p") for unit in range(CAP_UNITS))
+    wave = enable_wave(restart)
+    stop = wave[-1][0] + (2 + SETTLING + COUNTED + 1) * PERIOD
+    deck = DECK.format(
+        header=header, netlist=netlist, root=ROOT, control=directory / "control.inc",
+        ramp=RAMP, vdd=vdd, ibias=IBIAS, reset=RESET_RELEASE, reset_edge=RESET_RELEASE + 1e-9,
+        enable_wave=" ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in wave),
+        stop=f"{stop:.9g}", bridge_saves=bridge_saves, bridge_vectors=bridge_vectors,
+        cap_prints=cap_prints)
+    (directory / "conversion.sp").write_text(deck)
+    return wave
+
+
+def element_values(directory, log_text):
+    """Bridge elements of this very run: resistors from v/i, capacitors from the log."""
+    table = read_table(directory / "bridge.dat")
+    values = {}
+    for half in HALVES:
+        for name, plus, minus in bridge_nodes(half):
+            voltage = table[plus] - table[minus]
+            current = table[resistor(name)]
+            weight = np.dot(current, current)
+            if weight <= 0:
+                raise RuntimeError(f"no current through {name}")
+            fit = float(np.dot(voltage, current) / weight)
+            residual = voltage - fit * current
+            if np.sqrt(np.mean(residual ** 2)) > 1e-3 * np.sqrt(np.mean(voltage ** 2)):
+                raise RuntimeError(f"{name} is not a linear resistor in this run")
+            values[name] = abs(fit)
+    capacitance = {}
+    for line in log_text.splitlines():
+        if "[capacitance]" in line and "=" in line:
+            key, _, number = line.partition("=")
+            capacitance[key.strip()] = float(number)
+    for half in HALVES:
+        for kind in ("s", "p"):
+            units = [capacitance.get(capacitor(f"c{kind}_{half}", unit)) for unit in range(CAP_UNITS)]
+            if None in units:
+                raise RuntimeError(f"capacitance of c{kind}_{half} missing from the ngspice log")
+            values[f"c{kind}_{half}"] = sum(units)
+    return values
+
+
+def conversion_window(table, vdd, start):
+    """The counted bits after `start` and one integrator sample per bit, plus one."""
+    time = table["time"]
+    valid = crossings(time, table["v(bs_valid)"], vdd / 2, rising=True)
+    valid = valid[valid > start]
+    if valid.size < SETTLING + COUNTED:
+        raise RuntimeError(f"only {valid.size} bits after {start * 1e6:.1f} us, need {SETTLING + COUNTED}")
+    counted = valid[SETTLING:SETTLING + COUNTED]
+    bits = (sample_at(time, table["v(bs)"], counted + CLOCK_PERIOD / 2) > vdd / 2).astype(int)
+    strobes = crossings(time, table["v(cmp_clk)"], vdd / 2, rising=True)
+    chosen = []
+    for edge in counted:
+        before = strobes[strobes < edge]
+        if before.size == 0:
+            raise RuntimeError("a bit came before any comparator strobe")
+        chosen.append(before[-1])
+    after = strobes[strobes > counted[-1]]
+    if after.size == 0:
+        raise RuntimeError("the run stops before the strobe that closes the window")
+    chosen.append(after[0])
+    chosen = np.array(chosen)
+    differential = table["v(xmod.int_p)"] - table["v(xmod.int_n)"]
+    samples = sample_at(time, differential, chosen)
+    return bits, samples, (chosen[0], chosen[-1])
+
+
+def analyse(directory, vdd, start, log_text):
+    """Figures of one conversion from the tables and log that ngspice left in directory."""
+    table = read_table(directory / "conversion.dat")
+    bits, samples, (first, last) = conversion_window(table, vdd, start)
+    elements = element_values(directory, log_text)
+    halves = [tuple(elements[f"{kind}_{half}"] for kind in ("rs", "cs", "rp", "cp")) for half in HALVES]
+
+    bridge_phase = bridge.halves_phase_deg(halves)
+    decoded = decode.phase(bits)
+    corrected = decode.corrected_phase(bits, samples)
+
+    time = table["time"]
+    window = (time >= first) & (time <= last)
+    supply = -table["i(vsupply)"][window] * table["v(vdd)"][window]
+    bias = table["v(ibias)"][window] * IBIAS
+    power = float(np.trapezoid(supply + bias, time[window]) / (last - first))
+    outputs = np.concatenate([table["v(xmod.int_p)"][window], table["v(xmod.int_n)"][window]])
+    swing = float(outputs.max() - outputs.min())
+
+    return {
+        "bits_counted": bits.size,
+        "bit_average": bits.mean(),
+        "bridge_phase_deg": bridge_phase,
+        "decoded_phase_deg": decoded,
+        "phase_error_deg": decode.phase_error(decoded, bridge_phase),
+        "corrected_phase_deg": corrected,
+        "corrected_error_deg": decode.phase_error(corrected, bridge_phase),
+        "power_uw": power * 1e6,
+        "swing_mv": swing * 1e3,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="one whole conversion of the transistor modulator")
+    parser.add_argument("--restart", action="store_true", help="convert, drop EN for ten periods, convert again")
+    options = parser.parse_args()
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"conversion: {missing} is not set; run this bench through signoff")
+
+    # ngspice lowers the case of d_cosim's path, so the image is linked into the run folder
+    image = ROOT / "build" / "rtl" / "conversion_control.vvp"
+    if not image.exists():
+        raise RuntimeError(f"{image} is missing; build it with make rtl-vvp")
+    link = directory / "build" / "rtl" / image.name
+    link.parent.mkdir(parents=True, exist_ok=True)
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
+    control = (ROOT / "benches" / "control.inc").read_text().replace("$ROOT", ".")
+    (directory / "control.inc").write_text(control)
+    (directory / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    wave = write_deck(directory, header, netlist, vdd, options.restart)
+
+    log = directory / "ngspice.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=directory,
+                                stdout=output, stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_text = log.read_text(errors="replace")
+    if result.returncode != 0 or "simulation interrupted" in log_text.lower():
+        sys.exit(f"conversion: ngspice failed (exit {result.returncode}); see {log}")
+
+    figures = analyse(directory, vdd, wave[-1][0], log_text)
+    figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"conversion: {error}")

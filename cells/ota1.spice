@@ -1,0 +1,65 @@
+* first integrator opamp, two-stage miller with class-ab output
+.subckt ota1 VDD VSS IB IN_P IN_N OUT_P OUT_N CM_IN CM_REF RST RST_B
+
+* bias
+xref_source CM_REF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 ua
+xref_diode CM_REF CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+
+* tail, two thirds fixed and one third under common-mode control
+xtail_fixed tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 ua
+xtail_cm tail cm_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 ua
+xcm_diode cm_gate cm_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcm_sense cm_gate CM_IN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 ua at CM_REF
+
+* input pair, each in its own well tied to the tail
+xin_p first_n IN_P tail tail sky130_fd_pr__pfet_01v8_lvt w=250 l=1 ad=72.5 as=72.5 pd=502.58 ps=502.58 $ 250 um2 for offset and 1/f noise
+xin_n first_p IN_N tail tail sky130_fd_pr__pfet_01v8_lvt w=250 l=1 ad=72.5 as=72.5 pd=502.58 ps=502.58 $ 250 um2 for offset and 1/f noise
+xload_p first_p CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=52.5 l=5 ad=15.23 as=15.23 pd=105.58 ps=105.58 $ 262 um2, 10.5 ua
+xload_n first_n CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=52.5 l=5 ad=15.23 as=15.23 pd=105.58 ps=105.58 $ 262 um2, 10.5 ua
+
+* first-stage common mode
+* a small diode load at the mean of both first-stage outputs holds their common mode at the
+* sink's gate voltage; with fixed loads alone, the tail's output conductance and Cint close a
+* positive common-mode loop through the virtual grounds
+xcm_load_p first_p first_mean VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 ua, sink density
+xcm_load_n first_n first_mean VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 ua, sink density
+xmean_p first_p first_mean VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 mohm
+xmean_n first_n first_mean VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 mohm
+
+* reset
+* the first-stage outputs are shorted while the outputs are, because offset would otherwise
+* drive them apart and the miller capacitors would carry that step into the outputs on release
+xrst_first_n first_p RST first_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrst_first_p first_p RST_B first_n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output p
+xsink_p OUT_P first_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 30 ua
+xsource_p OUT_P IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 ua, vdsat under 0.1 v
+xpush_p OUT_P push_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 ua, 10:1
+xpush_diode_p push_p push_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpush_sense_p push_p first_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ sets the push current to half the sink
+xzero_p first_p comp_p VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.5 kohm
+xcomp_p0 comp_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp_p1 comp_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* output n
+xsink_n OUT_N first_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 30 ua
+xsource_n OUT_N IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 15 ua, vdsat under 0.1 v
+xpush_n OUT_N push_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 ua, 10:1
+xpush_diode_n push_n push_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpush_sense_n push_n first_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ sets the push current to half the sink
+xzero_n first_n comp_n VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.5 kohm
+xcomp_n0 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcomp_n1 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* estimated wire loads
+cw_tail tail VSS 20f
+cw_first_p first_p VSS 10f
+cw_first_n first_n VSS 10f
+cw_push_p push_p VSS 5f
+cw_push_n push_n VSS 5f
+cw_cm_gate cm_gate VSS 5f
+cw_first_mean first_mean VSS 5f
+cw_out_p OUT_P VSS 20f
+cw_out_n OUT_N VSS 20f
+.ends ota1

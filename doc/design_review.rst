@@ -1,0 +1,136 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before any circuit was
+designed. Reviewers who had no part in the plan worked concrete cases through it by
+hand and in small Python models of the bridge and of the loop. No circuit was
+simulated in that review. Every finding below led to a change of the plan, and each
+serious one is covered by a test or a recorded run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - serious
+     - The decode budget was taken at x = 1 with nominal Cint. At ss and 125 C the
+       chopper's resistance is 1.6 times its cold value, Cint is at its low corner and
+       the sensitivities at x = 1.41 reach 0.77 deg/kohm and 0.19 deg/ns, so the sum
+       came to 1.04 to 1.10 deg against a 1.0 deg limit.
+     - Every budget line is taken at its own worst point. Cint is 50 pF, ota1's
+       unity-gain frequency is at least 10 MHz everywhere, the chopper at most 150 ohm
+       and the drive at most 200 ohm hot, the skew at most 0.5 ns.
+     - The decode row at ss and ff, 125 C (conversion bench). The chopper's
+       on-resistance at every corner and temperature end (chopper_dev bench).
+   * - 2
+     - serious
+     - Each Cp is switched between the two virtual grounds, so an input offset of ota1
+       draws about 4.3 nA per mV into each of them (0.066 to 0.095 deg/mV). A 20 um2
+       input pair fails the mismatch row, and its 1/f noise reaches the phase by the
+       same path.
+     - Input pair and loads of at least 250 um2 per device. An offset line in the decode
+       budget. The resolution estimate adds ota1's noise near DC and at even harmonics.
+     - The mismatch row (5 samples). A recorded conversion with a 2 mV offset of ota1,
+       applied by a patch to a copy, must move the decoded phase by 0.13 deg +-10 %.
+   * - 3
+     - serious
+     - The follower's source-gate voltage is near 0.70 V at ss and -40 C, not 0.62 V,
+       so with a 0.50 V common mode the ota1 output overran the top of its window by
+       about 50 mV, and no 0.50 V reference existed.
+     - Cint of 50 pF. The CMFB reference is the midpoint of VDD and a grounded-gate
+       replica follower, which centres the output near 0.46 V and tracks the follower.
+       Output devices with a saturation voltage of at most 0.1 V. The headroom bench
+       loads integ1 with integ2's input.
+     - The headroom row with 40 samples, and the swing_cover goal.
+   * - 4
+     - serious
+     - Both loops of the first integrator close inside integ1, so once it is drawn and
+       extracted no wire is left to cut, and ugb, pm and cm1_pm could not be measured.
+     - Break pins on integ1 (OTA_P and OTA_N apart from INT_P and INT_N, CM_CTRL apart
+       from CM_IN), joined one level up in cells/modulator.spice.
+     - The loop1 bench, which breaks the loops at those pins at every corner.
+   * - 5
+     - serious
+     - The model and the transistors each decode their own 128-period bitstream from
+       their own state, so their sinc2 residuals differ by up to 0.065 deg and the
+       agreement row could fail with a perfect model.
+     - Agreement is judged on the state-corrected estimate in both, the bit count plus
+       the change of integrator state over the window divided by the step per period.
+       Both start from reset.
+     - nosphase.decode.state_corrected_average with its tests (tests/test_decode.py);
+       the conversion bench prints corrected_phase_deg.
+   * - 6
+     - serious
+     - The switched-capacitor CMFB has no DC path in an operating point, so ngspice
+       settles ota1's output common mode near a rail without complaint and every
+       small-signal figure is taken at a wrong point.
+     - Every AC and noise bench first settles the CMFB in a transient at the same
+       corner, then sets CM_IN by a DC search to the settled common mode and prints it.
+     - The loop1 bench prints both common modes and fails when they differ by more
+       than 10 mV.
+   * - 7
+     - minor
+     - With no integrator reset, integ2 integrates the followers' mismatch while EN is
+       low and the next conversion starts in overload.
+     - Reset of both integrators by INT_RST, high while EN is low and for one period
+       after EN rises.
+     - The restart conversion bench, which drops EN and converts again; the logic
+       testbench checks INT_RST.
+   * - 8
+     - minor
+     - Twelve conversions of about 10 minutes each leave little of CI's 30 minutes.
+     - One conversion is timed in every run of the conversion bench (cpu_s).
+     - The CPU time recorded in the README.
+   * - 9
+     - minor
+     - The kit's res_generic_po gives -0.034 deg/K, below the 0.04 to 0.08 deg/K quoted
+       in the specification, so 0.5 mdeg is 15 mK.
+     - The datasheet gives the slope and the resolution in both units.
+     - Datasheet.
+   * - 10
+     - minor
+     - The logic runs in Icarus, so the power row holds only the transistors.
+     - The datasheet adds the logic's power from the flow's report, named as such.
+     - Datasheet, once the flow runs.
+
+Second review
+-------------
+
+Two further cases were raised by reading the plan. Neither was simulated by the
+reviewers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 11
+     - serious
+     - Each corner is trimmed and measured at one supply. A slow, hot part trimmed at
+       1.98 V and used at 1.62 V sees its chopper rise from about 90 to 150 ohm and its
+       drive from 150 to 200 ohm, about 0.055 deg or 1.6 C.
+     - The model bench keeps the trim coefficients from one supply and applies them to
+       block parameters simulated at 1.62 and 1.98 V over temperature, reporting the
+       worst as trim_error.
+     - Open: the model bench is not built yet, and the case stands in signoff/pending.
+   * - 12
+     - serious
+     - Powered up with EN low, reset switches that short each Cint tie ota1's inputs to
+       its outputs; if the outputs rise to VDD during the ramp the PMOS input pair is
+       off and the state holds while EN is low.
+     - In reset the virtual grounds are switched to VCMI and ota1's two outputs are
+       shorted together, leaving each Cint across them.
+     - The start-up bench of integ1, which starts in reset with the outputs and virtual
+       grounds at VDD.
