@@ -13,11 +13,9 @@ sys.path.insert(0, str(ROOT))
 from nosphase import bend  # noqa: E402
 from nosphase.waveform import read_table  # noqa: E402
 
-# both ends, both trim points, and 15 K steps between
-TEMPERATURES = [-40, -35, -20, -5, 10, 25, 40, 55, 70, 85, 105, 115, 125]
+TEMPERATURES = list(range(-40, 126, 5))
 HARMONICS = 25
-FIRST_SETTLE = 60e-6
-SETTLE = 30e-6
+SETTLE = 16e-6
 
 DECK = """\
 input-impedance phase error of the first integrator over temperature
@@ -57,10 +55,12 @@ ib2 ib2 0 5u
 vrst2 rst2 0 0
 xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
 
-* clocks of the common-mode feedback at k = 3, 4 and k = 10, 11
-vp1 p1_source 0 pulse(0 {vdd} 375n 1n 1n 249n 2u)
+* clocks of the common-mode feedback at k = 3, 4 and k = 10, 11, with time zero at k = 3;
+* the operating point then finds the refresh capacitors on their references, so a run
+* that starts from the feedback's charge balance settles in a few periods
+vp1 p1_source 0 pwl(0 {vdd} 249n {vdd} 250n 0 1999n 0 2u {vdd}) r=0
 rp1 p1_source p1 200
-vp2 p2_source 0 pulse(0 {vdd} 1250n 1n 1n 249n 2u)
+vp2 p2_source 0 pwl(0 0 874n 0 875n {vdd} 1124n {vdd} 1125n 0 2u 0) r=0
 rp2 p2_source p2 200
 vrst rst 0 0
 xdut vdd 0 ib vcmi vg_p vg_n int_p int_n int_p int_n cm_ctrl cm_in buf_p buf_n p1 p2 rst integ1
@@ -71,11 +71,11 @@ lsearch search cm_in 1meg
 vmeter_cm cm_ctrl cm_in 0
 
 .control
-save v(int_p) v(int_n) v(cm_in) v(xdut.cm_ref) v(cp_p) v(chop_p) v(cp_n) v(chop_n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(int_p) v(int_n) v(cm_in) v(xdut.cm_ref) v(buf_p) v(buf_n) v(xdut.xcmfb.low_ref) v(cp_p) v(chop_p) v(cp_n) v(chop_n)
 + i(vmeter_p) i(vmeter_n) i(vshort_p) i(vshort_n)
-op
-let start = v(xdut.cm_ref)
-alter vsearch = $&start
 {steps}
 quit
 .endc
@@ -84,7 +84,23 @@ quit
 
 STEP = """\
 option temp={temperature}
-op
+set low = 0
+set high = {vdd}
+set step = 0
+while $step < 30
+  let guess = ($low + $high) / 2
+  set guess = "$&guess"
+  alter vsearch = $guess
+  op
+  let balance = (v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v(xdut.xcmfb.low_ref)) / 2 + v(xdut.cm_ref)
+  if balance > 0
+    set low = $guess
+  else
+    set high = $guess
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
 tran 10n {settle} 0 20n
 let cm = (v(int_p) + v(int_n)) / 2
 meas tran cm_settled avg cm from={window_start} to={settle}
@@ -134,8 +150,7 @@ def label(temperature):
 def write_deck(directory, header, netlist, vdd):
     steps = []
     for temperature in TEMPERATURES:
-        # the first point starts from a cold guess, the others from their neighbour's state
-        settle = FIRST_SETTLE if temperature == TEMPERATURES[0] else SETTLE
+        settle = SETTLE
         steps.append(STEP.format(
             temperature=temperature, settle=f"{settle:.4g}", window_start=f"{settle - 2e-6:.4g}",
             early_start=f"{settle - 4e-6:.4g}", vdd=vdd, harmonics=HARMONICS,

@@ -52,12 +52,12 @@ let valid_high = v(bs_valid) gt vh
 let drv_rise = drv_high[1,count-1] * (1 - drv_high[0,count-2])
 let ref_rise = ref_high[1,count-1] * (1 - ref_high[0,count-2])
 let valid_rise = valid_high[1,count-1] * (1 - valid_high[0,count-2])
-let periods = mean(drv_rise) * (count - 1)
-let bits = mean(valid_rise) * (count - 1)
+let periods = floor(mean(drv_rise) * (count - 1) + 0.5)
+let bits = floor(mean(valid_rise) * (count - 1) + 0.5)
 let start = 1e-6
 let after = time gt start
-let phi1_edges = mean(ref_rise * drv_high[1,count-1] * after[1,count-1]) * (count - 1)
-let phi0_edges = mean(ref_rise * (1 - drv_high[1,count-1]) * after[1,count-1]) * (count - 1)
+let phi1_edges = floor(mean(ref_rise * drv_high[1,count-1] * after[1,count-1]) * (count - 1) + 0.5)
+let phi0_edges = floor(mean(ref_rise * (1 - drv_high[1,count-1]) * after[1,count-1]) * (count - 1) + 0.5)
 echo "periods_seen = $&periods"
 echo "bits_seen = $&bits"
 echo "phi0_periods = $&phi0_edges"
@@ -72,7 +72,7 @@ let ref_max = -1
 foreach signal drv drv_b ref ref_b
   let high = v($signal) gt vh
   let flips = abs(high[1,count-1] - high[0,count-2]) * after[1,count-1]
-  let edges = mean(flips) * (count - 1)
+  let edges = floor(mean(flips) * (count - 1) + 0.5)
   let n = 1
   while n le edges
     meas tran edge_time when v($signal)=$&vh cross=$&n td=$&start

@@ -65,7 +65,7 @@ def run_bench(name):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--figures", action="store_true",
-                        help="print failures and reset_unknowns as figures for signoff")
+                        help="print timing_failures and reset_unknowns as figures for signoff")
     args = parser.parse_args()
 
     passed = failed = 0
@@ -87,7 +87,9 @@ def main():
             failed += 1
 
     if args.figures and not broken:
-        print(f"failures = {counts['control_tb']}")
+        # the timing bench checks the logic alone; the failures row is for the bench around
+        # the modulator model, so this count goes out under a name of its own
+        print(f"timing_failures = {counts['control_tb']}")
         print(f"reset_unknowns = {counts['reset_tb']}")
     print(f"{passed} passed, {failed} failed")
     if args.figures:
