@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean
+.PHONY: setup test pytest convert signoff ci clean offset-run
 
 -include rtl/rtl.mk
 
@@ -14,7 +14,7 @@ pytest:
 test: pytest rtl-test
 
 convert: rtl-vvp
-	signoff sim signoff/nosphase.toml conversion --corner tt
+	signoff sim signoff/nosphase.toml conversion --corner tt --samples 0 --at temp=27
 
 signoff: rtl-vvp
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -24,3 +24,7 @@ ci:
 
 clean:
 	rm -rf build
+
+# recorded runs, too long for CI
+offset-run:
+	$(PYTHON) scripts/offset_run.py

@@ -58,9 +58,11 @@ xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
 * clocks of the common-mode feedback at k = 3, 4 and k = 10, 11, with time zero at k = 3;
 * the operating point then finds the refresh capacitors on their references, so a run
 * that starts from the feedback's charge balance settles in a few periods
-vp1 p1_source 0 pwl(0 {vdd} 249n {vdd} 250n 0 1999n 0 2u {vdd}) r=0
+* a repeated pwl stalls the time step at its corners, so the first pulse has a source of its own
+vp1_first p1_first 0 pwl(0 {vdd} 249n {vdd} 250n 0)
+vp1 p1_source p1_first pulse(0 {vdd} 1999n 1n 1n 249n 2u)
 rp1 p1_source p1 200
-vp2 p2_source 0 pwl(0 0 874n 0 875n {vdd} 1124n {vdd} 1125n 0 2u 0) r=0
+vp2 p2_source 0 pulse(0 {vdd} 874n 1n 1n 249n 2u)
 rp2 p2_source p2 200
 vrst rst 0 0
 xdut vdd 0 ib vcmi vg_p vg_n int_p int_n int_p int_n cm_ctrl cm_in buf_p buf_n p1 p2 rst integ1
