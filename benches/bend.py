@@ -212,6 +212,11 @@ def main():
         voltage = table["vchop_re"][0] + 1j * table["vchop_im"][0]
         chopper[temperature] = (voltage / current).real
 
+    with open(directory / "bend.csv", "w") as table:
+        table.write("temperature_c,impedance_error_deg,chopper_ohm\n")
+        for temperature, error in zip(TEMPERATURES, errors):
+            table.write(f"{temperature},{error:.6f},{chopper[temperature]:.3f}\n")
+
     departure = bend.departure(TEMPERATURES, errors, (-35, 105))
     print(f"bend_deg = {departure:.6f}")
     print(f"impedance_error_cold_deg = {errors[0]:.5f}")

@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nosphase.headroom import NetlistError, flatten, least_margin, read_wrdata, select, span
+from nosphase.headroom import NetlistError, flatten, least_margin, select, span
+from nosphase.waveform import read_table
 
 # drive profile: volts across each 1 mohm source resistor; the sweep starts once the
 # common-mode feedback has settled from reset
@@ -69,6 +70,8 @@ def deck(header, netlist, devices):
         "xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst integ2",
         "",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "save " + " ".join(vectors),
         f"tran 10n {STOP:.4g} 0 20n",
         "wrdata sweep.txt " + " ".join(vectors),
@@ -99,9 +102,13 @@ def main():
         fail("ngspice failed, see headroom.log")
 
     try:
-        time, columns = read_wrdata(folder / "sweep.txt", vectors)
+        columns = read_table(folder / "sweep.txt")
     except (OSError, ValueError) as error:
         fail(str(error))
+    missing = [vector for vector in ["time", *vectors] if vector not in columns]
+    if missing:
+        fail(f"sweep.txt lacks {', '.join(missing)}")
+    time = columns["time"]
     start = next((k for k, t in enumerate(time) if t >= SWEEP_START), None)
     if start is None:
         fail("the transient stops before the sweep")

@@ -1,7 +1,6 @@
 """Saturation margin of the first integrator's output and buffer devices."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8": "n",
@@ -176,25 +175,3 @@ def span(values, start=0):
     if not part:
         raise ValueError("no points")
     return max(part) - min(part)
-
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file with its x column in front of each vector."""
-    text = Path(path).read_text()
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows:
-        raise ValueError(f"{path} is empty")
-    width = 2 * len(names)
-    columns = {name: [] for name in names}
-    time = []
-    for number, row in enumerate(rows, 1):
-        if len(row) != width:
-            raise ValueError(f"{path} line {number}: {len(row)} columns, expected {width}")
-        try:
-            values = [float(v) for v in row]
-        except ValueError:
-            raise ValueError(f"{path} line {number}: not a number") from None
-        time.append(values[0])
-        for k, name in enumerate(names):
-            columns[name].append(values[2 * k + 1])
-    return time, columns

@@ -23,16 +23,21 @@ def figures(log):
     return values
 
 
-def conversion(tree, out):
+def start(tree, out):
     command = ["signoff", "sim", "signoff/nosphase.toml", "conversion", "--corner", "tt",
                "--samples", "0", "--at", "temp=27", "--out", str(out)]
-    result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+    return subprocess.Popen(command, cwd=tree, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(process, out):
+    # signoff sim exits non-zero while any row of the bench is unmet, so the figures decide
+    printed, _ = process.communicate()
     logs = sorted(out.glob("spec/conversion/*/command.log"))
-    if result.returncode != 0 or len(logs) != 1:
-        sys.exit(f"offset_run: the conversion in {tree} failed\n{result.stdout}{result.stderr}")
+    if len(logs) != 1:
+        sys.exit(f"offset_run: the conversion in {out} left no single log\n{printed}")
     values = figures(logs[0])
     if "corrected_phase_deg" not in values:
-        sys.exit(f"offset_run: {logs[0]} has no corrected_phase_deg")
+        sys.exit(f"offset_run: {logs[0]} has no corrected_phase_deg\n{printed}")
     return values
 
 
@@ -50,8 +55,9 @@ def main():
     subprocess.run(["make", "--no-print-directory", "rtl-vvp"], cwd=ROOT, check=True)
     subprocess.run(["make", "--no-print-directory", "rtl-vvp"], cwd=tree, check=True)
 
-    plain = conversion(ROOT, WORK / "plain")
-    offset = conversion(tree, WORK / "offset")
+    runs = {name: start(folder, WORK / name) for name, folder in (("plain", ROOT), ("offset", tree))}
+    plain = finish(runs["plain"], WORK / "plain")
+    offset = finish(runs["offset"], WORK / "offset")
     move = offset["corrected_phase_deg"] - plain["corrected_phase_deg"]
     within = abs(abs(move) - EXPECTED_DEG) <= TOLERANCE * EXPECTED_DEG
     lines = [

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from nosphase.headroom import NetlistError, flatten, least_margin, read_wrdata, select, span
+from nosphase.headroom import NetlistError, flatten, least_margin, select, span
 
 CASES = Path(__file__).parent / "cases"
 
@@ -97,26 +97,3 @@ def test_garbled_netlists_fail():
         flatten(good.replace("xbuffer_p VDD VSS IB INT_P BUF_P buffer", "xbuffer_p VDD VSS INT_P BUF_P buffer"), "integ1")
     with pytest.raises(NetlistError):
         flatten(good, "nointeg")
-
-
-def test_wrdata(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(" 0.0 0.5 0.0 0.1\n 1e-6 0.4 1e-6 0.12\n")
-    time, columns = read_wrdata(path, ["x", "y"])
-    assert time == [0.0, 1e-6]
-    assert columns == {"x": [0.5, 0.4], "y": [0.1, 0.12]}
-
-
-def test_bad_wrdata_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text("")
-    with pytest.raises(ValueError):
-        read_wrdata(path, ["x"])
-    path.write_text("0.0 0.5 0.0\n")
-    with pytest.raises(ValueError):
-        read_wrdata(path, ["x", "y"])
-    path.write_text("0.0 nope\n")
-    with pytest.raises(ValueError):
-        read_wrdata(path, ["x"])
-    with pytest.raises(OSError):
-        read_wrdata(tmp_path / "absent.txt", ["x"])

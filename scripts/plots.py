@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nosphase import bridge  # noqa: E402
+from nosphase.waveform import crossings, read_table  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+
+
+def figures(log):
+    values = {}
+    for line in log.read_text().splitlines():
+        name, equals, number = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(number)
+    return values
+
+
+def bend_plot(run, output):
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        table = np.genfromtxt(run / "spec" / "bend" / corner / "bend.csv", delimiter=",", names=True)
+        axis.plot(table["temperature_c"], table["impedance_error_deg"], marker=".", label=corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("phase error (deg)")
+    axis.set_title("input-impedance phase error, schematic")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+def conversion_plot(run, output):
+    folder = run / "spec" / "conversion" / "tt"
+    table = read_table(folder / "conversion.dat")
+    time = table["time"]
+    window = (time > 80e-6) & (time < 120e-6)
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    upper.plot(time[window] * 1e6, table["v(xmod.int_p)"][window], label="INT_P")
+    upper.plot(time[window] * 1e6, table["v(xmod.int_n)"][window], label="INT_N")
+    upper.set_ylabel("ota1 output (V)")
+    upper.set_title("conversion at tt, 1.8 V, 27 C, schematic")
+    upper.legend(loc="upper right")
+    upper.grid(alpha=0.3)
+    valid = crossings(time, table["v(bs_valid)"], 0.9)
+    valid = valid[(valid > 80e-6) & (valid < 120e-6)]
+    bits = np.interp(valid + 62.5e-9, time, table["v(bs)"]) > 0.9
+    lower.step(valid * 1e6, bits.astype(int), where="post")
+    lower.set_ylabel("BS")
+    lower.set_xlabel("time (us)")
+    lower.set_yticks([0, 1])
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+def decode_plot(run, output):
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    x = np.linspace(0.72, 1.41, 100)
+    axis.plot([bridge.mu_from_x(value) for value in x], bridge.phase_from_x(x), color="0.5",
+              label="ideal bridge, odd harmonics to 199")
+    for folder in sorted((run / "spec" / "conversion").iterdir()):
+        if "sample" in folder.name:
+            continue
+        values = figures(folder / "command.log")
+        axis.plot(values["bit_average"], values["bridge_phase_deg"], "o", label=folder.name)
+    axis.set_xlabel("bit average")
+    axis.set_ylabel("bridge phase (deg)")
+    axis.set_title("bitstream against bridge phase, schematic")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="datasheet plots from a signoff run")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "nosphase"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "images"))
+    options = parser.parse_args()
+    run = pathlib.Path(options.run)
+    out = pathlib.Path(options.out)
+    if not (run / "spec").is_dir():
+        sys.exit(f"plots: {run} holds no signoff run")
+    out.mkdir(parents=True, exist_ok=True)
+    bend_plot(run, out / "bend.png")
+    conversion_plot(run, out / "conversion.png")
+    decode_plot(run, out / "decode.png")
+
+
+if __name__ == "__main__":
+    main()
