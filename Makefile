@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run
+.PHONY: setup test pytest convert signoff ci clean offset-run plots
 
 -include rtl/rtl.mk
 
@@ -28,3 +28,7 @@ clean:
 # recorded runs, too long for CI
 offset-run:
 	$(PYTHON) scripts/offset_run.py
+
+plots:
+	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
+	$(PYTHON) scripts/plots.py

@@ -34,6 +34,18 @@ Common mode not settled in the bend bench
    CMFB_P1 high, so the refresh capacitors begin on their references. The drift over
    the last 2 us fell below 0.05 mV.
 
+Modulator
+---------
+
+Offset sensitivity above the review's estimate
+   A 2 mV offset of ota1 moved the state-corrected phase by -0.146 deg at tt, against
+   the 0.13 deg (0.066 deg/mV) that the design review worked out by hand. The review
+   counted only the switched Cp admittance (about 8.7 uS), but the 1 Mohm input
+   common-mode resistors carry the offset too, which adds 1 uS, or 11.5 %, and gives
+   0.145 deg. The offset line of the decode budget is therefore 11.5 % larger. No change
+   is made to the circuit, since the resistors are the virtual grounds' only DC path,
+   and the recorded miss stands in signoff/pending.
+
 Second integrator
 -----------------
 

@@ -29,7 +29,8 @@ First review
        unity-gain frequency is at least 10 MHz everywhere, the chopper at most 150 ohm
        and the drive at most 200 ohm hot, the skew at most 0.5 ns.
      - The decode row at ss and ff, 125 C (conversion bench). The chopper's
-       on-resistance at every corner and temperature end (chopper_dev bench).
+       on-resistance at every corner and both temperature ends, printed by the bend
+       bench.
    * - 2
      - serious
      - Each Cp is switched between the two virtual grounds, so an input offset of ota1
@@ -39,7 +40,9 @@ First review
      - Input pair and loads of at least 250 um2 per device. An offset line in the decode
        budget. The resolution estimate adds ota1's noise near DC and at even harmonics.
      - The mismatch row (5 samples). A recorded conversion with a 2 mV offset of ota1,
-       applied by a patch to a copy, must move the decoded phase by 0.13 deg +-10 %.
+       applied by a patch to a copy, must move the decoded phase by 0.13 deg +-10 %
+       (``make offset-run``). The run in runs/offset_2mv.txt moved it by 0.146 deg,
+       outside that band, and stands in signoff/pending.
    * - 3
      - serious
      - The follower's source-gate voltage is near 0.70 V at ss and -40 C, not 0.62 V,

@@ -55,7 +55,46 @@ design failures met so far doc/design_notes.rst.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the sign-off run of signoff/nosphase.toml on 2026-12-19 (`signoff
+run`, verdict SIGNOFF OPEN), on transistor-level schematics with junction areas and
+estimated wire loads. None is from an extracted layout, since integ1 is not drawn yet,
+and none from the model, which is not built yet. The worst value is over the row's
+corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C), the temperature ends it names
+and its mismatch samples.
+
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| ugb, buffered opamp unity-gain bandwidth | >= 5 MHz | 10.9 MHz | ff, 125 C | loop1 | met, schematic |
+| pm, buffered opamp phase margin | >= 55 deg | 88.8 deg | ss, 125 C | loop1 | met, schematic |
+| cm1_pm, first integrator common-mode loop | >= 45 deg | 61.8 deg | ss, -40 C | loop1 | met, schematic |
+| bend, input-impedance error off its line | <= 0.015 deg | 0.0053 deg | ff | bend | met, schematic |
+| headroom, 40 samples at ss, -40 C | >= 100 mV | 200.6 mV | ss sample 36 | headroom | met, schematic |
+| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.43 (434 / 303 mV) | ss, -40 C | headroom, conversion | met, schematic |
+| pm2, second integrator phase margin | >= 55 deg | 63.4 deg | ss, -40 C | loop2 | met, schematic |
+| cm2_pm, second integrator common-mode loop | >= 45 deg | 75.8 deg | ss, 125 C | loop2 | met, schematic |
+| convert_typical, decoded against bridge phase | <= 1.0 deg | 0.490 deg | tt, 27 C | conversion | met, schematic |
+| decode, every corner, both temperature ends | <= 1.0 deg | 0.569 deg | ff, 125 C | conversion | met, schematic |
+| convert_mismatch, 5 samples | <= 1.0 deg | 0.570 deg | tt sample 4 | conversion | met, schematic |
+| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 270 uW | tt | conversion | met, schematic |
+| restart, conversion after EN drops (project row) | <= 1.0 deg | 0.490 deg | tt | restart | met, schematic |
+| startup, integ1 from outputs at VDD (project row) | <= 64 us | 40.5 us | ss, -40 C | startup_integ1 | met, schematic |
+| reset_unknowns | 0 | 0 | Icarus | logic | met |
+| agreement, model against transistors | <= 0.04 deg | not measured | | conversion | open, no model |
+| trim_error, resolution, one_point (stretch) | | not measured | | model | open, not built |
+| logic_failures | 0 | not measured | | logic | open, no bench around the model |
+| route_violations, setup_slack, hold_slack | | not measured | | flow | open, not built |
+
+One conversion (a supply ramp, one reset period, 32 settling and 128 counted periods,
+339 us of transient) takes 180 to 200 s of CPU on one core (cpu_s of the conversion
+bench in the same run), against the plan's budget of 10 minutes. The same conversion
+with the time step held to 2 ns in place of 10 ns moved the state-corrected phase by
+0.007 deg. The whole sign-off run took 8.5 minutes on 8 cores.
+
+A conversion with a 2 mV input offset added to ota1 by the patch
+tests/cases/ota1_offset_2mv.patch (`make offset-run`, record in runs/offset_2mv.txt)
+moved the state-corrected phase by -0.146 deg, 12 % more than the 0.13 deg +-10 % that
+the design review expects, because the 1 Mohm input common-mode resistors carry the
+offset too; that miss stands in signoff/pending.
 
 ## Layout of the repository
 
