@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
 import math
-import os
 import pathlib
-import subprocess
 import sys
-
-import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nosphase import bend  # noqa: E402
+from nosphase.bench import environment, run_ngspice  # noqa: E402
 from nosphase.waveform import read_table  # noqa: E402
 
 TEMPERATURES = list(range(-40, 126, 5))
@@ -84,8 +81,8 @@ quit
 .end
 """
 
-STEP = """\
-option temp={temperature}
+# a higher CM_IN lowers both the quantity and ota1's output common mode
+BISECT = """\
 set low = 0
 set high = {vdd}
 set step = 0
@@ -94,8 +91,8 @@ while $step < 30
   set guess = "$&guess"
   alter vsearch = $guess
   op
-  let balance = (v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v(xdut.xcmfb.low_ref)) / 2 + v(xdut.cm_ref)
-  if balance > 0
+  let quantity = {quantity}
+  if quantity > {level}
     set low = $guess
   else
     set high = $guess
@@ -103,6 +100,15 @@ while $step < 30
   let next = $step + 1
   set step = "$&next"
 end
+"""
+
+# charge balance of the switched-capacitor feedback: follower mean less CM_CTRL equals the
+# reference mean less the bias
+BALANCE = "(v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v(xdut.xcmfb.low_ref)) / 2 + v(xdut.cm_ref)"
+
+STEP = """\
+option temp={temperature}
+{balance_search}
 tran 10n {settle} 0 20n
 let cm = (v(int_p) + v(int_n)) / 2
 meas tran cm_settled avg cm from={window_start} to={settle}
@@ -110,24 +116,8 @@ meas tran cm_early avg cm from={early_start} to={window_start}
 set settled = "$&cm_settled"
 let drift = abs(cm_settled - cm_early) * 1000
 echo "settle {temperature} $settled $&drift"
-set low = 0
-set high = {vdd}
-set step = 0
-while $step < 30
-  let guess = ($low + $high) / 2
-  set guess = "$&guess"
-  alter vsearch = $guess
-  op
-  let cm_op = (v(int_p) + v(int_n)) / 2
-  if cm_op > $settled
-    set low = $guess
-  else
-    set high = $guess
-  end
-  let next = $step + 1
-  set step = "$&next"
-end
-echo "search {temperature} $&cm_op"
+{settled_search}
+echo "search {temperature} $&quantity"
 ac lin {harmonics} 500k {top}
 let ip = i(vmeter_p) - i(vmeter_n)
 let is = i(vshort_p) - i(vshort_n)
@@ -154,6 +144,8 @@ def write_deck(directory, header, netlist, vdd):
     for temperature in TEMPERATURES:
         settle = SETTLE
         steps.append(STEP.format(
+            balance_search=BISECT.format(vdd=vdd, quantity=BALANCE.format(vdd=vdd), level=0),
+            settled_search=BISECT.format(vdd=vdd, quantity="(v(int_p) + v(int_n)) / 2", level="$settled"),
             temperature=temperature, settle=f"{settle:.4g}", window_start=f"{settle - 2e-6:.4g}",
             early_start=f"{settle - 4e-6:.4g}", vdd=vdd, harmonics=HARMONICS,
             top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=label(temperature)))
@@ -179,23 +171,9 @@ def settled_points(log_text):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"bend: {missing} is not set; run this bench through signoff")
-
-    (directory / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    header, netlist, directory, vdd = environment()
     write_deck(directory, header, netlist, vdd)
-    log = directory / "ngspice.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", "bend.sp"], cwd=directory, stdout=output,
-                                stderr=subprocess.STDOUT)
-    log_text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        sys.exit(f"bend: ngspice failed (exit {result.returncode}); see {log}")
+    log_text = run_ngspice(directory, "bend.sp")
 
     settled, found = settled_points(log_text)
     miss = max(abs(found[t] - settled[t][0]) for t in TEMPERATURES)

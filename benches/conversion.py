@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import pathlib
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nosphase import bridge, decode  # noqa: E402
+from nosphase.bench import environment, run_ngspice  # noqa: E402
 from nosphase.waveform import crossings, read_table, sample_at  # noqa: E402
 
 PERIOD = 2e-6
@@ -213,13 +212,7 @@ def main():
     parser.add_argument("--restart", action="store_true", help="convert, drop EN for ten periods, convert again")
     options = parser.parse_args()
 
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"conversion: {missing} is not set; run this bench through signoff")
+    header, netlist, directory, vdd = environment()
 
     # ngspice lowers the case of d_cosim's path, so the image is linked into the run folder
     image = ROOT / "build" / "rtl" / "conversion_control.vvp"
@@ -232,18 +225,9 @@ def main():
     link.symlink_to(image)
     control = (ROOT / "benches" / "control.inc").read_text().replace("$ROOT", ".")
     (directory / "control.inc").write_text(control)
-    (directory / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     wave = write_deck(directory, header, netlist, vdd, options.restart)
-
-    log = directory / "ngspice.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=directory,
-                                stdout=output, stderr=subprocess.STDOUT)
+    log_text = run_ngspice(directory, "conversion.sp")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_text = log.read_text(errors="replace")
-    if result.returncode != 0 or "simulation interrupted" in log_text.lower():
-        sys.exit(f"conversion: ngspice failed (exit {result.returncode}); see {log}")
-
     figures = analyse(directory, vdd, wave[-1][0], log_text)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime
     for name, value in figures.items():

@@ -1,13 +1,12 @@
 """Saturation margin of the first integrator's output and buffer devices over a forced swing."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nosphase.headroom import NetlistError, flatten, least_margin, select, span
+from nosphase.bench import BenchError, environment, run_ngspice
 from nosphase.waveform import read_table
 
 # drive profile: volts across each 1 mohm source resistor; the sweep starts once the
@@ -83,23 +82,21 @@ def deck(header, netlist, devices):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        fail(f"{missing} is not set")
-
-    try:
+        header, netlist, folder, _ = environment()
         devices = select(flatten(Path(netlist).read_text(), "integ1"))
+    except BenchError as error:
+        fail(str(error))
     except (OSError, NetlistError) as error:
         fail(f"devices of integ1: {error}")
 
     text, vectors = deck(header, netlist, devices)
     (folder / "headroom.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "headroom.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
-        fail("ngspice failed, see headroom.log")
+    try:
+        log = run_ngspice(folder, "headroom.sp")
+    except BenchError as error:
+        fail(str(error))
+    if "error" in log.lower():
+        fail("ngspice reported an error, see ngspice.log")
 
     try:
         columns = read_table(folder / "sweep.txt")

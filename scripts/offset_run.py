@@ -5,6 +5,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nosphase.bench import read_figures  # noqa: E402
+
 PATCH = ROOT / "tests" / "cases" / "ota1_offset_2mv.patch"
 RECORD = ROOT / "runs" / "offset_2mv.txt"
 WORK = ROOT / "build" / "offset"
@@ -12,15 +16,6 @@ WORK = ROOT / "build" / "offset"
 # 0.066 deg/mV at tt from the switched Cp admittance, for 2 mV
 EXPECTED_DEG = 0.13
 TOLERANCE = 0.10
-
-
-def figures(log):
-    values = {}
-    for line in log.read_text().splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            values[name.strip()] = float(number)
-    return values
 
 
 def start(tree, out):
@@ -35,7 +30,7 @@ def finish(process, out):
     logs = sorted(out.glob("spec/conversion/*/command.log"))
     if len(logs) != 1:
         sys.exit(f"offset_run: the conversion in {out} left no single log\n{printed}")
-    values = figures(logs[0])
+    values = read_figures(logs[0])
     if "corrected_phase_deg" not in values:
         sys.exit(f"offset_run: {logs[0]} has no corrected_phase_deg\n{printed}")
     return values

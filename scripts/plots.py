@@ -13,18 +13,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nosphase import bridge  # noqa: E402
+from nosphase.bench import read_figures  # noqa: E402
 from nosphase.waveform import crossings, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-
-
-def figures(log):
-    values = {}
-    for line in log.read_text().splitlines():
-        name, equals, number = line.partition(" = ")
-        if equals:
-            values[name.strip()] = float(number)
-    return values
 
 
 def bend_plot(run, output):
@@ -74,7 +66,7 @@ def decode_plot(run, output):
     for folder in sorted((run / "spec" / "conversion").iterdir()):
         if "sample" in folder.name:
             continue
-        values = figures(folder / "command.log")
+        values = read_figures(folder / "command.log")
         axis.plot(values["bit_average"], values["bridge_phase_deg"], "o", label=folder.name)
     axis.set_xlabel("bit average")
     axis.set_ylabel("bridge phase (deg)")

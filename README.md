@@ -8,24 +8,6 @@ opamp buffered by PMOS source followers, which keeps the switched-capacitor comm
 feedback and the second stage off the opamp's output. Conversion control is synthesisable
 SystemVerilog, and decimation and decoding are in Python.
 
-```
-make setup convert    # a typical conversion on transistors: tt, 1.8 V, 27 C
-make test             # pytest and the Icarus logic tests
-```
-
-The first command installs the Python packages, builds the logic's co-simulation image
-with Icarus and runs one whole conversion under `signoff sim`, which prints the decoded
-phase, the bridge's own phase, their difference and the power. It takes about five
-minutes. `make signoff` runs the whole sign-off, and `bash .ci/run` the whole of CI.
-
-## Tools
-
-The project needs ngspice 45 (with d_cosim and the Icarus bridge ivlng), Icarus Verilog
-13, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command that judges the project against its locked specification. The last line of a
-`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list, `signoff/pending`, which CI prints.
-
 ## Block diagram
 
 ```
@@ -91,10 +73,30 @@ with the time step held to 2 ns in place of 10 ns moved the state-corrected phas
 0.007 deg. The whole sign-off run took 8.5 minutes on 8 cores.
 
 A conversion with a 2 mV input offset added to ota1 by the patch
-tests/cases/ota1_offset_2mv.patch (`make offset-run`, record in runs/offset_2mv.txt)
+tests/cases/ota1_offset_2mv.patch (scripts/offset_run.py, record in runs/offset_2mv.txt)
 moved the state-corrected phase by -0.146 deg, 12 % more than the 0.13 deg +-10 % that
 the design review expects, because the 1 Mohm input common-mode resistors carry the
 offset too; that miss stands in signoff/pending.
+
+## Getting started
+
+```
+make setup convert    # a typical conversion on transistors: tt, 1.8 V, 27 C
+make test             # pytest and the Icarus logic tests
+```
+
+The first command installs the Python packages, builds the logic's co-simulation image
+with Icarus and runs one whole conversion under `signoff sim`, which prints the decoded
+phase, the bridge's own phase, their difference and the power. It takes about four
+minutes. `make signoff` runs the whole sign-off, and `bash .ci/run` the whole of CI.
+
+## Tools
+
+The project needs ngspice 45 (with d_cosim and the Icarus bridge ivlng), Icarus Verilog
+13, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+command that judges the project against its locked specification. The last line of a
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
