@@ -53,7 +53,7 @@ renable enable_source en 1k
 xcontrol vdd vss clock rst_n en cmp drv drv_b ref ref_b cmp_clk cmfb_p1 cmfb_p2 int_rst bs bs_valid control
 xmod vdd vss ibias drv drv_b ref ref_b cmp_clk cmfb_p1 cmfb_p2 int_rst cmp modulator
 
-.save v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(int_rst) v(xmod.int_p) v(xmod.int_n)
+.save v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(xmod.int_p) v(xmod.int_n)
 .save v(xmod.drv_o) v(xmod.drvb_o) v(xmod.vcmi)
 {bridge_saves}
 .tran 5n {stop} 0 10n
