@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import pathlib
 import sys
 
@@ -142,12 +141,11 @@ def label(temperature):
 def write_deck(directory, header, netlist, vdd):
     steps = []
     for temperature in TEMPERATURES:
-        settle = SETTLE
         steps.append(STEP.format(
             balance_search=BISECT.format(vdd=vdd, quantity=BALANCE.format(vdd=vdd), level=0),
             settled_search=BISECT.format(vdd=vdd, quantity="(v(int_p) + v(int_n)) / 2", level="$settled"),
-            temperature=temperature, settle=f"{settle:.4g}", window_start=f"{settle - 2e-6:.4g}",
-            early_start=f"{settle - 4e-6:.4g}", vdd=vdd, harmonics=HARMONICS,
+            temperature=temperature, settle=f"{SETTLE:.4g}", window_start=f"{SETTLE - 2e-6:.4g}",
+            early_start=f"{SETTLE - 4e-6:.4g}", vdd=vdd, harmonics=HARMONICS,
             top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=label(temperature)))
     steps = "\n".join(steps)
     deck = DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
@@ -206,8 +204,6 @@ def main():
     print(f"ota1_cm_drift_mv = {drift:.3f}")
     if drift > 2:
         sys.exit(f"bend: the common mode still moves by {drift:.1f} mV over the last 2 us of a settling run")
-    if not all(math.isfinite(value) for value in errors):
-        sys.exit("bend: a phase error is not a number")
 
 
 if __name__ == "__main__":

@@ -34,13 +34,7 @@ def phase_error(loaded, shorted, harmonics=bridge.HARMONICS):
     ratio = np.ones(order.size, dtype=complex)
     ratio[:loaded.size] = loaded / shorted
     current = bridge.cp_current(order, 1.0, x, 1.0, x, freq=1 / (2 * math.pi)) * ratio
-    amplitude = (4 / (math.pi * order)) ** 2
-
-    def charge(theta_deg):
-        return float(np.sum(0.5 * np.abs(current) * amplitude * np.cos(np.angle(current) + order * math.radians(theta_deg))))
-
-    early, late = charge(-bridge.REF_OFFSET_DEG), charge(bridge.REF_OFFSET_DEG)
-    return bridge.phase_from_mu(early / (early - late), harmonics) - float(bridge.phase_from_x(x))
+    return bridge.phase_from_mu(bridge.balance(current), harmonics) - float(bridge.phase_from_x(x))
 
 
 def departure(temperatures, errors, through):

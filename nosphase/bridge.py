@@ -42,27 +42,41 @@ def phase_from_x(x):
     return np.degrees(-np.arctan((x - 1 / x) / 3))
 
 
-def demodulated(x, theta_deg, harmonics=HARMONICS):
-    """Mean demodulated Cp current of equal elements at x = w R C.
-
-    Normalised to a drive of unit AC amplitude (VDD/2 = 1) and R = 1, with
-    the reference delayed by theta_deg from the drive.
-    """
-    k = _odd_harmonics(harmonics)
-    x = float(x)
-    # equal elements: scale w R C into per-harmonic x
-    current = cp_current(k, 1.0, x, 1.0, x, freq=1 / (2 * math.pi))
+def demodulate(current, theta_deg):
+    """Mean product of Cp current phasors at the odd harmonics 1, 3, 5 ... and the
+    square-wave reference delayed by theta_deg, for a drive of unit AC amplitude."""
+    current = np.asarray(current, dtype=complex)
+    k = np.arange(1, 2 * current.size, 2)
     amplitude = 4 / (math.pi * k)
     theta = math.radians(theta_deg)
     terms = 0.5 * np.abs(current) * amplitude * amplitude * np.cos(np.angle(current) + k * theta)
     return float(np.sum(terms))
 
 
+def balance(current):
+    """Share of periods on phi1 that leaves no net charge for these Cp currents."""
+    q0 = demodulate(current, -REF_OFFSET_DEG)
+    q1 = demodulate(current, REF_OFFSET_DEG)
+    return q0 / (q0 - q1)
+
+
+def _ideal_current(x, harmonics):
+    # equal elements: scale w R C into per-harmonic x
+    return cp_current(_odd_harmonics(harmonics), 1.0, float(x), 1.0, float(x), freq=1 / (2 * math.pi))
+
+
+def demodulated(x, theta_deg, harmonics=HARMONICS):
+    """Mean demodulated Cp current of equal elements at x = w R C.
+
+    Normalised to a drive of unit AC amplitude (VDD/2 = 1) and R = 1, with
+    the reference delayed by theta_deg from the drive.
+    """
+    return demodulate(_ideal_current(x, harmonics), theta_deg)
+
+
 def mu_from_x(x, harmonics=HARMONICS):
     """Bitstream average (share of periods on phi1) that balances the loop."""
-    q0 = demodulated(x, -REF_OFFSET_DEG, harmonics)
-    q1 = demodulated(x, REF_OFFSET_DEG, harmonics)
-    return q0 / (q0 - q1)
+    return balance(_ideal_current(x, harmonics))
 
 
 def x_from_mu(mu, harmonics=HARMONICS, low=0.3, high=2.0):
