@@ -45,16 +45,4 @@ xtg_share_low_n_n low_n P2 IN_N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 xtg_share_low_n_p low_n p2_b IN_N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtg_share_bottom_n_n bottom_n P2 OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg_share_bottom_n_p bottom_n p2_b OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-cw_out OUT VSS 5f
-cw_low_ref low_ref VSS 5f
-cw_high_p high_p VSS 5f
-cw_low_p low_p VSS 5f
-cw_bottom_p bottom_p VSS 5f
-cw_high_n high_n VSS 5f
-cw_low_n low_n VSS 5f
-cw_bottom_n bottom_n VSS 5f
-cw_p1_b p1_b VSS 5f
-cw_p2_b p2_b VSS 5f
 .ends cmfb1

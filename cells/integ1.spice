@@ -87,19 +87,4 @@ xrst_vg_n_n VG_N INT_RST VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xrst_vg_n_p VG_N rst_b VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrst_out_n OTA_P INT_RST OTA_N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrst_out_p OTA_P rst_b OTA_N VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads
-cw_vg_p VG_P VSS 40f
-cw_vg_n VG_N VSS 40f
-cw_int_p INT_P VSS 30f
-cw_int_n INT_N VSS 30f
-cw_ota_p OTA_P VSS 10f
-cw_ota_n OTA_N VSS 10f
-cw_buf_p BUF_P VSS 20f
-cw_buf_n BUF_N VSS 20f
-cw_cm_ctrl CM_CTRL VSS 10f
-cw_cm_in CM_IN VSS 10f
-cw_ib IB VSS 20f
-cw_cm_ref cm_ref VSS 10f
-cw_rst_b rst_b VSS 5f
 .ends integ1

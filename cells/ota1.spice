@@ -51,15 +51,4 @@ xpush_sense_n push_n first_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=
 xzero_n first_n comp_n VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.5 kohm
 xcomp_n0 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcomp_n1 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-* estimated wire loads
-cw_tail tail VSS 20f
-cw_first_p first_p VSS 10f
-cw_first_n first_n VSS 10f
-cw_push_p push_p VSS 5f
-cw_push_n push_n VSS 5f
-cw_cm_gate cm_gate VSS 5f
-cw_first_mean first_mean VSS 5f
-cw_out_p OUT_P VSS 20f
-cw_out_n OUT_N VSS 20f
 .ends ota1
