@@ -35,6 +35,9 @@ proc contact {level x y {along v}} {
             if {$along eq "v"} {
                 pad metal1 $x $y 52 64
                 pad metal2 $x $y 64 52
+            } elseif {$along eq "s"} {
+                pad metal1 $x $y 52 64
+                pad metal2 $x $y 52 64
             } else {
                 pad metal1 $x $y 64 52
                 pad metal2 $x $y 52 64
@@ -170,10 +173,10 @@ proc mos {name model x y w l nf {reach 100}} {
         lassign $strip a b c d
         set cx [expr {($a + $c) / 2}]
         if {$index % 2 == 0} {
-            contact 1 $cx $low
+            contact 1 $cx $low [expr {$low == $high ? "s" : "v"}]
             set last_source $cx
         } else {
-            contact 1 $cx $high
+            contact 1 $cx $high [expr {$low == $high ? "s" : "v"}]
             if {$first_drain == 0} { set first_drain $cx }
         }
         incr index
@@ -399,9 +402,9 @@ proc matched_row {name model w l nf pattern x y {reach 100}} {
 # tracks are remembered by net so that a clash stops the script rather than shorting
 proc drop {net point y} {
     lassign $point x py
-    contact 2 $x $py
     if {$py != $y} {
-        claim m3 $net $x [expr {min($py, $y)}] $x [expr {max($py, $y)}] 140
+        contact 2 $x $py
+        claim m3 $net $x [expr {min($py, $y)}] $x [expr {max($py, $y)}] 160
         wire metal3 80 $x $py $x $y
         contact 2 $x $y
     }
@@ -414,8 +417,20 @@ proc track {net y points} {
         lappend xs [lindex $point 0]
     }
     set xs [lsort -integer $xs]
+    set ::span($net,$y) [list [lindex $xs 0] [lindex $xs end]]
     claim m2 $net [lindex $xs 0] $y [lindex $xs end] $y 120
     wire metal2 60 [lindex $xs 0] $y [lindex $xs end] $y
+}
+
+proc clashes {layer net x1 y1 x2 y2 space {strict 0}} {
+    foreach item [expr {[info exists ::claims($layer)] ? $::claims($layer) : {}}] {
+        lassign $item other a b c d
+        if {$other eq $net && !($strict && $a != $x1)} continue
+        if {$a - $space < $x2 && $x1 < $c + $space && $b - $space < $y2 && $y1 < $d + $space} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc claim {layer net x1 y1 x2 y2 space} {
@@ -431,8 +446,8 @@ proc claim {layer net x1 y1 x2 y2 space} {
 
 # a fourth-metal riser between tracks of two channels at one x
 proc riser {net x y1 y2} {
-    claim m3 $net $x $y1 $x $y1 140
-    claim m3 $net $x $y2 $x $y2 140
+    claim m3 $net $x $y1 $x $y1 160
+    claim m3 $net $x $y2 $x $y2 160
     claim m4 $net $x [expr {min($y1, $y2)}] $x [expr {max($y1, $y2)}] 200
     stack $x $y1 2 4
     stack $x $y2 2 4
@@ -462,8 +477,21 @@ proc tie_source {name} {
 # a port label on a shape painted in the current cell
 proc pin_label {name index layer x y} {
     set size [expr {$layer eq "metal5" ? 400 : ($layer eq "metal4" ? 150 : 100)}]
-    pad $layer $x $y $size $size
-    box [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+    set height [expr {$layer eq "metal2" ? 60 : $size}]
+    pad $layer $x $y $size $height
+    box [expr {$x - $size / 2}] [expr {$y - $height / 2}] [expr {$x + $size / 2}] [expr {$y + $height / 2}]
     label $name c $layer
     port make $index
+}
+
+# transistors at a fixed pitch of their tap rings' left edges, so that two rows can interleave
+# their pins
+proc slots {x y pitch devices} {
+    foreach device $devices {
+        lassign $device name model w l nf
+        lassign [mos_ring $model $w $l $nf] rx1 ry1 rx2 ry2
+        mos $name $model [expr {$x - $rx1}] [expr {$y - $ry1}] $w $l $nf
+        incr x $pitch
+    }
+    return $x
 }
