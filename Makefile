@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run plots
+.PHONY: setup test pytest convert signoff ci clean offset-run plots layout layout-png
 
 include rtl/rtl.mk
 
@@ -20,7 +20,15 @@ convert: rtl-vvp
 	signoff sim signoff/nosphase.toml conversion --corner tt --samples 0 --at temp=27 | tee build/convert.log; true
 	grep -q "^row convert_typical, met" build/convert.log
 
-signoff: rtl-vvp
+# integ1 drawn from the kit's generators; writes build/layout/integ1.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
+	test -s build/layout/integ1.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ1.gds doc/images/integ1_layout.png --width 900
+
+signoff: layout rtl-vvp
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 ci:

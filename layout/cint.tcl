@@ -129,7 +129,7 @@ proc draw_cint {} {
     wire metal2 400 $east_int $low $east_int $high
     wire metal5 600 $west_vg $low $west_vg $high
     wire metal5 600 $east_vg $low $east_vg $high
-    set ::cint_pins [dict create \
+    set ::cellpins(cint) [dict create \
         INT_P [list $west_int $low $west_int $high] \
         INT_N [list $east_int $low $east_int $high] \
         VG_P [list $west_vg $low $west_vg $high] \

@@ -266,7 +266,7 @@ proc resistor_ring {width total segments} {
     return [list [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] [expr {$y2 + 6}]]
 }
 
-proc resistor {name width total segments x y {reach 100}} {
+proc resistor {name width total segments x y {toward down} {reach 100}} {
     set generator [resistor_generator $width $total $segments]
     place $name [lindex $generator 0] $x $y {*}[lrange $generator 1 end]
     set heads [shapes_of $name xpolycontact]
@@ -285,15 +285,18 @@ proc resistor {name width total segments x y {reach 100}} {
             lappend bottoms [list $cx $b $d]
         }
     }
+    set flip [expr {$toward eq "up"}]
     for {set k 0} {$k < $segments - 1} {incr k} {
-        set ends [expr {$k % 2 ? $bottoms : $tops}]
+        set ends [expr {($k + $flip) % 2 ? $bottoms : $tops}]
         lassign [lindex $ends $k] xa ya1 ya2
         lassign [lindex $ends [expr {$k + 1}]] xb
-        set mid [expr {$k % 2 ? $ya1 + 60 : $ya2 - 60}]
+        set mid [expr {($k + $flip) % 2 ? $ya1 + 60 : $ya2 - 60}]
         rect metal1 [expr {$xa - 25}] [expr {$mid - 60}] [expr {$xb + 25}] [expr {$mid + 60}]
     }
     set pins [dict create ring $ring]
-    foreach {terminal ends index} [list a $bottoms 0 b [expr {$segments % 2 ? $tops : $bottoms}] end] {
+    set start [expr {$flip ? $tops : $bottoms}]
+    set finish [expr {($segments + $flip) % 2 ? $tops : $bottoms}]
+    foreach {terminal ends index} [list a $start 0 b $finish end] {
         lassign [lindex $ends $index] cx y1 y2
         if {$y1 > [lindex $::origin($name) 1]} {
             set cy [expr {$y2 - 60}]
