@@ -24,15 +24,16 @@ proc draw_follower {cell} {
         IB [pin ${cell}_source g] \
         IN [pin ${cell}_follower g] \
         VSS [pin ${cell}_follower d] \
-        OUT [list $middle [expr {$fy1 + 400}]] \
+        OUT [list $middle [expr {$fy1 + 700}]] \
         WELL [list [expr {$fx1 + 23}] [expr {$fy1 + 400}]] \
         SUPPLY_RING [list [expr {[lindex $ring 2] - 23}] [expr {$fy1 + 400}]]]
 }
 
-# the well of the follower is tied where the cell is placed
+# the well of the follower is tied where the cell is placed, on a strap below the output pin
 proc tie_well {pins net} {
     lassign [dict get $pins WELL] wx wy
-    lassign [dict get $pins $net] nx ny
+    set nx [lindex [dict get $pins $net] 0]
+    set ny $wy
     contact 1 $wx $wy
     wire metal2 52 $wx $wy $nx $ny
     if {$net eq "OUT"} {
