@@ -82,7 +82,6 @@ proc draw_cmfb1 {} {
     }
 
     # first channel
-    proc ch {ch net args} { return [concat $args] }
     track VSS [dict get $ch1 VSS] [list [dict get $replica IN] [dict get $replica VSS]]
     track IB [dict get $ch1 IB] [list [dict get $replica IB] [list [expr {$east + 1400}] [dict get $ch1 IB]]]
     track low_ref [dict get $ch1 low_ref] [list [dict get $replica OUT] \
@@ -116,7 +115,6 @@ proc draw_cmfb1 {} {
         dict lappend side_nets $edge_net [list [expr {$east + 1400}] [dict get $ch1 $edge_net]]
     }
     dict for {net points} $side_nets {
-        set channel [expr {$net in {p1_b p2_b} ? "both" : "ch1"}]
         set lower {}
         set upper {}
         foreach point $points {

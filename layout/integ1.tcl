@@ -24,10 +24,7 @@ set ota [put ota1 9100 46500]
 # row over the opamp
 set row_y 70000
 set x -1000
-resistor rb_p 0.35 1002 40 0 0 up
 lassign [resistor_ring 0.35 1002 40] rx1 ry1 rx2 ry2
-select cell rb_p
-delete
 set rb_pitch [expr {$rx2 - $rx1 + 600}]
 foreach name {rb_p rb_n} {
     resistor $name 0.35 1002 40 [expr {$x - $rx1}] [expr {$row_y - $ry1}] up

@@ -95,7 +95,6 @@ proc draw_ota1 {} {
     dict for {net x} $risers {
         riser $net $x [dict get $ch1 $net] [dict get $ch3 $net]
     }
-    proc at {risers ch net} { list [dict get $risers $net] [dict get $ch $net] }
 
     # first channel
     track OUT_P [dict get $ch1 OUT_P] [list [pin sink_p d] [at $risers $ch1 OUT_P]]
@@ -201,6 +200,11 @@ proc draw_ota1 {} {
         dict set ::cellpins(ota1) $name $point
     }
     puts "ota1 rows: nmos to $nmos_right, pmos to $pmos_right"
+}
+
+# where a riser meets a channel's track
+proc at {risers ch net} {
+    return [list [dict get $risers $net] [dict get $ch $net]]
 }
 
 # track heights of a channel from its lowest edge
