@@ -132,7 +132,7 @@ proc draw_cmfb1 {} {
 
     # capacitors over the second channel, plates taken down to the first on fourth metal
     set x [expr {$nmos_left + 400}]
-    set cap_bottom [expr {$ch2_top + 600 + 12 * 400}]
+    set cap_bottom [expr {$ch2_top + 600 + 8 * 400}]
     set ::cmfb1_jog [expr {$cap_bottom - 400}]
     set x [expr {$nmos_left + 400}]
     set plates {}

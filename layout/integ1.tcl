@@ -24,10 +24,10 @@ set ota [put ota1 9100 46500]
 # row over the opamp
 set row_y 70000
 set x -1000
-lassign [resistor_ring 0.35 1002 40] rx1 ry1 rx2 ry2
+lassign [resistor_ring 0.35 1002 20] rx1 ry1 rx2 ry2
 set rb_pitch [expr {$rx2 - $rx1 + 600}]
 foreach name {rb_p rb_n} {
-    resistor $name 0.35 1002 40 [expr {$x - $rx1}] [expr {$row_y - $ry1}] up
+    resistor $name 0.35 1002 20 [expr {$x - $rx1}] [expr {$row_y - $ry1}] up
     incr x $rb_pitch
 }
 rect metal1 -1340 $row_y [expr {$x - 600}] [expr {$row_y + 46}]
@@ -35,7 +35,7 @@ set rb_vss [list -1300 [expr {$row_y + 23}]]
 
 incr x 800
 set reset_nmos $x
-set x [slots $x $row_y 1500 {
+set x [slots $x $row_y 1100 {
     {rst_inv_n nfet_01v8 0.42 0.15 1}
     {rst_vg_p_n nfet_01v8 2 0.15 1}
     {rst_vg_n_n nfet_01v8 2 0.15 1}
@@ -43,7 +43,7 @@ set x [slots $x $row_y 1500 {
 rect metal1 $reset_nmos $row_y [lindex [pin rst_out_n ring] 2] [expr {$row_y + 46}]
 tie_source rst_inv_n
 set reset_pmos [expr {$x + 300}]
-set x [slots $reset_pmos $row_y 1700 {
+set x [slots $reset_pmos $row_y 1300 {
     {rst_inv_p pfet_01v8 0.84 0.15 1}
     {rst_vg_p_p pfet_01v8_lvt 4 0.35 1}
     {rst_vg_n_p pfet_01v8_lvt 4 0.35 1}
@@ -62,7 +62,7 @@ set fn [put follower_n [expr {$x + 1300 + 4700}] [expr {$row_y + 200}]]
 tie_well $fp OUT
 tie_well $fn OUT
 
-set cmfb_x [expr {$x + 1300 + 4700 + 4000}]
+set cmfb_x [expr {$x + 1300 + 4700 + 4200}]
 set cmfb [put cmfb1 $cmfb_x $row_y]
 select cell [lindex [cellname list instances cmfb1] 0]
 lassign [box values] cmfb_x1 cmfb_y1 cmfb_x2 cmfb_y2
