@@ -3,26 +3,26 @@
 
 * bias
 xref_source CM_REF IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 ua
-xref_diode CM_REF CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xref_diode CM_REF CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the loads and the common-mode sense; long like the loads
 
-* tail, two thirds fixed and one third under common-mode control
-xtail_fixed tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 16 ua
-xtail_cm tail cm_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 ua
+* tail, three quarters fixed and one quarter under common-mode control
+xtail_fixed tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=216 l=2 ad=62.64 as=62.64 pd=432.58 ps=432.58 $ 28 ua
+xtail_cm tail cm_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ua, 5:1 from the sense branch
 xcm_diode cm_gate cm_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcm_sense cm_gate CM_IN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 ua at CM_REF
+xcm_sense cm_gate CM_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2 ua at CM_REF, shorter than the loads for less capacitance on CM_IN
 
 * input pair, each in its own well tied to the tail
-xin_p first_n IN_P tail tail sky130_fd_pr__pfet_01v8_lvt w=250 l=1 ad=72.5 as=72.5 pd=502.58 ps=502.58 $ 250 um2 for offset and 1/f noise
-xin_n first_p IN_N tail tail sky130_fd_pr__pfet_01v8_lvt w=250 l=1 ad=72.5 as=72.5 pd=502.58 ps=502.58 $ 250 um2 for offset and 1/f noise
-xload_p first_p CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=52.5 l=5 ad=15.23 as=15.23 pd=105.58 ps=105.58 $ 262 um2, 10.5 ua
-xload_n first_n CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=52.5 l=5 ad=15.23 as=15.23 pd=105.58 ps=105.58 $ 262 um2, 10.5 ua
+xin_p first_n IN_P tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58 $ 500 um2 for offset and 1/f noise, 19 ua
+xin_n first_p IN_N tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58 $ 500 um2 for offset and 1/f noise, 19 ua
+xload_p first_p CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=20 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ 18 ua, low gm/id and the longest l for little 1/f noise
+xload_n first_n CM_REF VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=20 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ 18 ua, low gm/id and the longest l for little 1/f noise
 
 * first-stage common mode
-* a small diode load at the mean of both first-stage outputs holds their common mode at the
+* a diode load at the mean of both first-stage outputs holds their common mode at the
 * sink's gate voltage; with fixed loads alone, the tail's output conductance and Cint close a
 * positive common-mode loop through the virtual grounds
-xcm_load_p first_p first_mean VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 ua, sink density
-xcm_load_n first_n first_mean VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 ua, sink density
+xcm_load_p first_p first_mean VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.8 ua at the sink's gate voltage, 128 um2 for little 1/f noise
+xcm_load_n first_n first_mean VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.8 ua at the sink's gate voltage, 128 um2 for little 1/f noise
 xmean_p first_p first_mean VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 mohm
 xmean_n first_n first_mean VSS sky130_fd_pr__res_high_po w=0.35 l=1002 $ 1 mohm
 
