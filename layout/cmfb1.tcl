@@ -133,7 +133,7 @@ proc draw_cmfb1 {} {
     # capacitors over the second channel, plates taken down to the first on fourth metal
     set x [expr {$nmos_left + 400}]
     set cap_bottom [expr {$ch2_top + 600 + 8 * 400}]
-    set ::cmfb1_jog [expr {$cap_bottom - 400}]
+    set ::jog [expr {$cap_bottom - 400}]
     set x [expr {$nmos_left + 400}]
     set plates {}
     foreach {name size top bottom} {
@@ -148,10 +148,8 @@ proc draw_cmfb1 {} {
         set strip_x [expr {($vx1 + $vx2) / 2}]
         set plate_x [plate_down $top $plate_x [expr {$cy1 + 100}] [dict get $ch1 $top]]
         set strip_x [plate_down $bottom $strip_x $vy1 [dict get $ch1 $bottom]]
-        foreach {net px} [list $top $plate_x $bottom $strip_x] {
-            set ty [dict get $ch1 $net]
-            track $net $ty [list [list $px $ty] [list [lindex $::span($net,$ty) 0] $ty]]
-        }
+        join_track $top [dict get $ch1 $top] [list $plate_x [dict get $ch1 $top]]
+        join_track $bottom [dict get $ch1 $bottom] [list $strip_x [dict get $ch1 $bottom]]
         set x [expr {$x + $x2 - $x1 + 600}]
     }
 
@@ -181,27 +179,4 @@ proc cmfb1_channel {y names} {
         incr y $::cmfb1_pitch
     }
     return $tracks
-}
-
-# a capacitor plate taken down on fourth metal to a track; where a third-metal drop is in
-# the way, the plate steps aside at a height of its own above the second channel
-proc plate_down {net x y ytrack} {
-    set target $x
-    for {set step 0} {[clashes m3 $net $target $ytrack $target $ytrack 160 1]} {incr step} {
-        set target [expr {$x + ($step % 2 ? 1 : -1) * (($step + 2) / 2) * 20}]
-        if {$step > 400} { error "no room for $net below $x" }
-    }
-    if {$target != $x} {
-        set jog $::cmfb1_jog
-        incr ::cmfb1_jog -400
-        claim m4 $net [expr {min($x, $target)}] $jog [expr {max($x, $target)}] $jog 400
-        wire metal4 300 $x $y $x $jog
-        wire metal4 300 $x $jog $target $jog
-        set y $jog
-    }
-    claim m3 $net $target $ytrack $target $ytrack 160
-    claim m4 $net $target $ytrack $target $y 400
-    wire metal4 300 $target $y $target $ytrack
-    stack $target $ytrack 2 4
-    return $target
 }

@@ -498,3 +498,36 @@ proc slots {x y pitch devices} {
     }
     return $x
 }
+
+# a capacitor plate taken down on fourth metal to a track; where a third-metal drop is in
+# the way, the plate steps aside at a height of its own, counted down from ::jog
+proc plate_down {net x y ytrack} {
+    set target $x
+    for {set step 0} {[clashes m3 $net $target $ytrack $target $ytrack 160 1]} {incr step} {
+        set target [expr {$x + ($step % 2 ? 1 : -1) * (($step + 2) / 2) * 20}]
+        if {$step > 400} { error "no room for $net below $x" }
+    }
+    if {$target != $x} {
+        set jog $::jog
+        incr ::jog -400
+        claim m4 $net [expr {min($x, $target)}] $jog [expr {max($x, $target)}] $jog 400
+        wire metal4 300 $x $y $x $jog
+        wire metal4 300 $x $jog $target $jog
+        set y $jog
+    }
+    claim m3 $net $target $ytrack $target $ytrack 160
+    claim m4 $net $target $ytrack $target $y 400
+    wire metal4 300 $target $y $target $ytrack
+    stack $target $ytrack 2 4
+    return $target
+}
+
+# a pin joined to what a track already reaches, or the track's first pin
+proc join_track {net y point} {
+    if {[info exists ::span($net,$y)]} {
+        track $net $y [list $point [list [lindex $::span($net,$y) 0] $y]]
+    } else {
+        drop $net $point $y
+        set ::span($net,$y) [list [lindex $point 0] [lindex $point 0]]
+    }
+}

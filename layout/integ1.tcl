@@ -19,10 +19,13 @@ draw_follower follower_n
 load integ1
 array unset ::claims
 set cint [put cint 0 0]
-set ota [put ota1 9100 46500]
+set ota [put ota1 500 46500]
+select cell [lindex [cellname list instances ota1] 0]
+set ota_top [lindex [box values] 3]
+select clear
 
 # row over the opamp
-set row_y 70000
+set row_y [expr {$ota_top + 3000}]
 set x -1000
 lassign [resistor_ring 0.35 1002 20] rx1 ry1 rx2 ry2
 set rb_pitch [expr {$rx2 - $rx1 + 600}]
@@ -106,8 +109,8 @@ column INT_P $ix [expr {$iy2 - 100}] [dict get $top INT_P]
 lassign [dict get $cint INT_N] ix iy1 ix iy2
 column INT_N $ix [expr {$iy2 - 100}] [dict get $top INT_N]
 
-set columns {OUT_P -5199 OTA_P CM_REF -4399 cm_ref IB -3599 IB OUT_N 47800 OTA_N CM_IN 48600 CM_IN
-    RST 49400 INT_RST RST_B 50200 rst_b}
+set columns {OUT_P -5199 OTA_P CM_REF -4399 cm_ref IB -3599 IB OUT_N 53900 OTA_N CM_IN 54700 CM_IN
+    RST 55500 INT_RST RST_B 56300 rst_b}
 foreach {pin x net} $columns {
     lassign [side $net [dict get $ota $pin] $x] px py
     column $net $px $py [dict get $top $net]
@@ -152,7 +155,7 @@ track VG_N [dict get $top VG_N] [list [end $top VG_N 52905] [end $top VG_N $left
 track INT_P [dict get $top INT_P] [list [end $top INT_P -5999] [end $top INT_P $left] [dict get $fp IN]]
 track INT_N [dict get $top INT_N] [list [end $top INT_N 51905] [end $top INT_N $left] [dict get $fn IN]]
 track OTA_P [dict get $top OTA_P] [list [end $top OTA_P -5199] [end $top OTA_P $left] [pin rst_out_n d] [pin rst_out_p d]]
-track OTA_N [dict get $top OTA_N] [list [end $top OTA_N 47800] [end $top OTA_N $left] [pin rst_out_n s] [pin rst_out_p s]]
+track OTA_N [dict get $top OTA_N] [list [end $top OTA_N 53900] [end $top OTA_N $left] [pin rst_out_n s] [pin rst_out_p s]]
 track VCMI [dict get $top VCMI] [list [end $top VCMI $left] [pin rb_p b] [pin rb_n b] [pin rst_vg_p_n s] [pin rst_vg_p_p s] \
     [pin rst_vg_n_n s] [pin rst_vg_n_p s]]
 track IB [dict get $top IB] [list [end $top IB -3599] [end $top IB $left] [pin ib_diode d] [pin ib_diode g] \
@@ -161,12 +164,12 @@ track cm_ref [dict get $top cm_ref] [list [end $top cm_ref -4399] [dict get $cmf
 track BUF_P [dict get $top BUF_P] [list [end $top BUF_P $left] [dict get $fp OUT] [dict get $cmfb_up BUF_P]]
 track BUF_N [dict get $top BUF_N] [list [end $top BUF_N $left] [dict get $fn OUT] [dict get $cmfb_up BUF_N]]
 track CM_CTRL [dict get $top CM_CTRL] [list [end $top CM_CTRL $left] [dict get $cmfb_up CM_CTRL]]
-track CM_IN [dict get $top CM_IN] [list [end $top CM_IN $left] [end $top CM_IN 48600]]
+track CM_IN [dict get $top CM_IN] [list [end $top CM_IN $left] [end $top CM_IN 54700]]
 track CMFB_P1 [dict get $top CMFB_P1] [list [end $top CMFB_P1 $left] [dict get $cmfb_up CMFB_P1]]
 track CMFB_P2 [dict get $top CMFB_P2] [list [end $top CMFB_P2 $left] [dict get $cmfb_up CMFB_P2]]
-track INT_RST [dict get $top INT_RST] [list [end $top INT_RST $left] [end $top INT_RST 49400] [pin rst_inv_n g] \
+track INT_RST [dict get $top INT_RST] [list [end $top INT_RST $left] [end $top INT_RST 55500] [pin rst_inv_n g] \
     [pin rst_inv_p g] [pin rst_vg_p_n g] [pin rst_vg_n_n g] [pin rst_out_n g]]
-track rst_b [dict get $top rst_b] [list [end $top rst_b 50200] [pin rst_inv_n d] [pin rst_inv_p d] \
+track rst_b [dict get $top rst_b] [list [end $top rst_b 56300] [pin rst_inv_n d] [pin rst_inv_p d] \
     [pin rst_vg_p_p g] [pin rst_vg_n_p g] [pin rst_out_p g]]
 contact 1 {*}$rb_vss
 set nmos_vss [list [expr {$reset_nmos - 300}] [expr {$row_y + 23}]]

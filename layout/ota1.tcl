@@ -1,16 +1,39 @@
 # first integrator opamp: nmos row, input pair, pmos row, resistors, miller capacitors
 
-# sizes that move with the schematic: width a finger, length, fingers a unit, unit pattern
-set ota1_load {13.125 5 2 DABBAD}
-set ota1_cm_load {2 0.5 1 DABD}
-set ota1_pair {12.5 1 10 DABBAD}
-set ota1_ref_diode {7.5 5 1}
-set ota1_cm_sense {5 5 2}
+# sizes that move with the schematic: width and length of a unit, and for the pair the
+# fingers a unit and the unit pattern
+set ota1_load {34 20}
+set ota1_cm_load {4 16}
+set ota1_pair {25 1 10 DABBAD}
+set ota1_ref_diode {6 20 1}
+set ota1_cm_sense {2.2 5 1}
+set ota1_tail_fixed {18 2 12}
+set ota1_tail_cm {20 2 2}
 set ota1_gap 700
 set ota1_pitch 120
 
+# two rows of one unit a device, crossed (B A under A B) with a dummy at each end; every gate
+# is on one net, so the lower row's gates meet between the rows and leave at the left
+proc crossed_quad {name model w l x y} {
+    matched_row ${name}_low $model $w $l 1 DBAD $x $y 700
+    lassign [pin ${name}_low ring] left bottom right low_top
+    matched_row ${name}_high $model $w $l 1 DABD $x [expr {$low_top + 1000}]
+    rect metal1 $left [expr {$low_top - 46}] [expr {$left + 46}] [expr {$low_top + 1046}]
+    rect metal1 [expr {$right - 46}] [expr {$low_top - 46}] $right [expr {$low_top + 1046}]
+    set low_gates [concat [pin ${name}_low gate_A] [pin ${name}_low gate_B]]
+    set gy [lindex $low_gates 0 1]
+    set gx [lindex [lsort -integer -index 0 $low_gates] end 0]
+    wire metal2 52 [expr {$left - 300}] $gy $gx $gy
+    set ::pins($name) [dict create \
+        ring [list $left $bottom $right [lindex [pin ${name}_high ring] 3]] \
+        gates [concat [pin ${name}_high gate_A] [pin ${name}_high gate_B] [list [list [expr {$left - 300}] $gy]]] \
+        drain_A [list [pin ${name}_high drain_A] [pin ${name}_low drain_A]] \
+        drain_B [list [pin ${name}_high drain_B] [pin ${name}_low drain_B]]]
+}
+
 proc draw_ota1 {} {
-    global ota1_load ota1_cm_load ota1_pair ota1_ref_diode ota1_cm_sense ota1_gap ota1_pitch
+    global ota1_load ota1_cm_load ota1_pair ota1_ref_diode ota1_cm_sense ota1_tail_fixed ota1_tail_cm
+    global ota1_gap ota1_pitch
     load ota1
     array unset ::claims
 
@@ -19,14 +42,12 @@ proc draw_ota1 {} {
     set x [row $x 0 bottom $ota1_gap [list \
         {sink_p nfet_01v8_lvt 10 0.5 4} \
         {push_sense_n nfet_01v8_lvt 2.6 0.5 1} \
-        [concat cm_sense nfet_01v8 [lindex $ota1_cm_sense 0] [lrange $ota1_cm_sense 1 2]] \
+        [concat cm_sense nfet_01v8 $ota1_cm_sense] \
         [concat ref_diode nfet_01v8 $ota1_ref_diode]]]
-    lassign $ota1_load w l nf pattern
-    matched_row load nfet_01v8 $w $l $nf $pattern $x 0
-    set x [expr {[lindex [pin load ring] 2] + $ota1_gap + 300}]
-    lassign $ota1_cm_load w l nf pattern
-    matched_row cm_load nfet_01v8_lvt $w $l $nf $pattern $x 0
-    set x [expr {[lindex [pin cm_load ring] 2] + $ota1_gap + 300}]
+    crossed_quad load nfet_01v8 {*}$ota1_load $x 0
+    set x [expr {[lindex [pin load ring] 2] + $ota1_gap + 1300}]
+    crossed_quad cm_load nfet_01v8_lvt {*}$ota1_cm_load $x 0
+    set x [expr {[lindex [pin cm_load ring] 2] + $ota1_gap + 1300}]
     set x [row $x 0 bottom $ota1_gap {
         {rst_first_n nfet_01v8 1 0.15 1}
         {push_sense_p nfet_01v8_lvt 2.6 0.5 1}
@@ -46,7 +67,7 @@ proc draw_ota1 {} {
 
     # input pair, rings on the tail
     lassign $ota1_pair w l nf pattern
-    set pair_width [expr {$nf * ([um $l] + 58) * 4 + 4000}]
+    set pair_width [expr {$nf * ([um $l] + 58) * 4 + 2000}]
     matched_row pair pfet_01v8_lvt $w $l $nf $pattern [expr {($nmos_right - $pair_width) / 2}] [expr {$ch1_top + 200}]
     set pair_top [lindex [pin pair ring] 3]
     set ch2 [channel [expr {$pair_top + 300}] {tail IN_P IN_N}]
@@ -54,18 +75,18 @@ proc draw_ota1 {} {
 
     # pmos row, sources and rings on VDD
     set pmos_bottom [expr {$ch2_top + 200}]
-    set x [row 0 $pmos_bottom bottom $ota1_gap {
-        {source_p pfet_01v8_lvt 15 2 8}
-        {push_p pfet_01v8_lvt 10 0.5 2}
-        {push_diode_p pfet_01v8_lvt 2 0.5 1}
-        {tail_fixed pfet_01v8_lvt 16 2 8}
-        {tail_cm pfet_01v8_lvt 16 2 2}
-        {cm_diode pfet_01v8_lvt 8 2 1}
-        {ref_source pfet_01v8_lvt 12 2 1}
-        {rst_first_p pfet_01v8_lvt 2 0.35 1}
-        {push_diode_n pfet_01v8_lvt 2 0.5 1}
-        {push_n pfet_01v8_lvt 10 0.5 2}
-        {source_n pfet_01v8_lvt 15 2 8}}]
+    set x [row 0 $pmos_bottom bottom $ota1_gap [list \
+        {source_p pfet_01v8_lvt 15 2 8} \
+        {push_p pfet_01v8_lvt 10 0.5 2} \
+        {push_diode_p pfet_01v8_lvt 2 0.5 1} \
+        [concat tail_fixed pfet_01v8_lvt $ota1_tail_fixed] \
+        [concat tail_cm pfet_01v8_lvt $ota1_tail_cm] \
+        {cm_diode pfet_01v8_lvt 8 2 1} \
+        {ref_source pfet_01v8_lvt 12 2 1} \
+        {rst_first_p pfet_01v8_lvt 2 0.35 1} \
+        {push_diode_n pfet_01v8_lvt 2 0.5 1} \
+        {push_n pfet_01v8_lvt 10 0.5 2} \
+        {source_n pfet_01v8_lvt 15 2 8}]]
     set pmos_top 0
     foreach name {source_p push_p push_diode_p tail_fixed tail_cm cm_diode ref_source rst_first_p push_diode_n push_n source_n} {
         set pmos_top [expr {max($pmos_top, [lindex [pin $name ring] 3])}]
@@ -76,9 +97,9 @@ proc draw_ota1 {} {
     set ch3 [channel [expr {$pmos_top + 300}] {OUT_P OUT_N push_p push_n IB cm_gate CM_REF first_p first_n RST_B first_mean comp_p comp_n}]
     set ch3_top [expr {[dict get $ch3 comp_n] + 300}]
 
-    # resistors over the third channel, rings on VSS
-    set res_bottom [expr {$ch3_top + 200}]
-    set x [expr {$pmos_right / 2 - 9000}]
+    # resistors over the third channel, rings on VSS, between the miller capacitors
+    set res_bottom [expr {$ch3_top + 200 + 4 * 400}]
+    set x [expr {max($nmos_right, $pmos_right) / 2 - 8600}]
     foreach {name width total segments} {mean_p 0.35 1002 40 zero_p 1.41 10 2 zero_n 1.41 10 2 mean_n 0.35 1002 40} {
         lassign [resistor_ring $width $total $segments] rx1 ry1
         resistor $name $width $total $segments [expr {$x - $rx1}] [expr {$res_bottom - $ry1}]
@@ -99,17 +120,17 @@ proc draw_ota1 {} {
     # first channel
     track OUT_P [dict get $ch1 OUT_P] [list [pin sink_p d] [at $risers $ch1 OUT_P]]
     track OUT_N [dict get $ch1 OUT_N] [list [pin sink_n d] [at $risers $ch1 OUT_N]]
-    track first_p [dict get $ch1 first_p] [concat [list [pin sink_p g] [pin push_sense_n g] [pin load drain_A] \
-        [pin cm_load drain_A] [pin rst_first_n d] [pin pair drain_B] [at $risers $ch1 first_p]]]
-    track first_n [dict get $ch1 first_n] [list [pin load drain_B] [pin cm_load drain_B] [pin rst_first_n s] \
-        [pin push_sense_p g] [pin sink_n g] [pin pair drain_A] [at $risers $ch1 first_n]]
+    track first_p [dict get $ch1 first_p] [concat [list [pin sink_p g] [pin push_sense_n g] \
+        [pin rst_first_n d] [pin pair drain_B] [at $risers $ch1 first_p]] [pin load drain_A] [pin cm_load drain_A]]
+    track first_n [dict get $ch1 first_n] [concat [list [pin rst_first_n s] [pin push_sense_p g] [pin sink_n g] \
+        [pin pair drain_A] [at $risers $ch1 first_n]] [pin load drain_B] [pin cm_load drain_B]]
     track push_p [dict get $ch1 push_p] [list [pin push_sense_p d] [at $risers $ch1 push_p]]
     track push_n [dict get $ch1 push_n] [list [pin push_sense_n d] [at $risers $ch1 push_n]]
     track cm_gate [dict get $ch1 cm_gate] [list [pin cm_sense d] [at $risers $ch1 cm_gate]]
     track CM_IN [dict get $ch1 CM_IN] [list [pin cm_sense g] [list $east [dict get $ch1 CM_IN]]]
     track CM_REF [dict get $ch1 CM_REF] [concat [list [pin ref_diode d] [pin ref_diode g] [at $risers $ch1 CM_REF]] \
-        [pin load gate_A] [pin load gate_B]]
-    track first_mean [dict get $ch1 first_mean] [concat [pin cm_load gate_A] [pin cm_load gate_B] [list [at $risers $ch1 first_mean]]]
+        [pin load gates]]
+    track first_mean [dict get $ch1 first_mean] [concat [pin cm_load gates] [list [at $risers $ch1 first_mean]]]
     track RST [dict get $ch1 RST] [list [pin rst_first_n g] [list $east [dict get $ch1 RST]]]
 
     # second channel
@@ -131,50 +152,30 @@ proc draw_ota1 {} {
     track RST_B [dict get $ch3 RST_B] [list [pin rst_first_p g] [list $east [dict get $ch3 RST_B]]]
     track first_mean [dict get $ch3 first_mean] [list [pin mean_p b] [pin mean_n b] [at $risers $ch3 first_mean]]
 
-    # miller capacitors in a column at each side, bottom plates on the output
-    foreach {side sign edge} [list p -1 [expr {$west - 3600}] n 1 [expr {$east + 3600}]] {
+    # miller capacitors beside the resistors, bottom plates on the outputs
+    set ::jog [expr {$res_bottom - 400}]
+    lassign [lrange [pin mean_p ring] 0 1] left
+    set right [lindex [pin mean_n ring] 2]
+    foreach {side sign edge} [list p -1 [expr {$left - 600}] n 1 [expr {$right + 600}]] {
         set out [string toupper OUT_$side]
-        set bottom_spine [expr {$edge - $sign * 500}]
-        set top_spine [expr {$edge - $sign * 1000}]
-        set y $pmos_bottom
-        set bottom_taps {}
-        set top_taps {}
         foreach k {0 1} {
             set name comp_${side}$k
             place $name sky130_fd_pr__cap_mim_m3_1 0 0 w 25 l 25
             lassign [bounds [shapes_of $name metal3]] x1 y1 x2 y2
             set dx [expr {$sign < 0 ? $edge - $x2 : $edge - $x1}]
-            shift $name $dx [expr {$y - $y1 + 400}]
+            shift $name $dx [expr {$res_bottom - $y1}]
             lassign [bounds [shapes_of $name metal3]] x1 y1 x2 y2
+            set edge [expr {$sign < 0 ? $x1 - 600 : $x2 + 600}]
             lassign [bounds [shapes_of $name mimcapcontact]] cx1 cy1 cx2 cy2
-            set mid [expr {($y1 + $y2) / 2}]
-            wire metal3 400 [expr {$sign < 0 ? $x2 : $x1}] $mid $bottom_spine $mid
-            set cx [expr {($cx1 + $cx2) / 2}]
-            set below [expr {$y1 - 250}]
-            wire metal4 300 $cx [expr {$cy1 + 100}] $cx $below
-            wire metal4 300 $cx $below $top_spine $below
-            lappend bottom_taps $mid
-            lappend top_taps $below
-            set y [expr {$y2 + 200}]
+            lassign [bounds [shapes_of $name via3]] vx1 vy1 vx2 vy2
+            set plate_x [plate_down comp_$side [expr {($cx1 + $cx2) / 2}] [expr {$cy1 + 100}] [dict get $ch3 comp_$side]]
+            set strip_x [plate_down $out [expr {($vx1 + $vx2) / 2}] $vy1 [dict get $ch3 $out]]
+            join_track comp_$side [dict get $ch3 comp_$side] [list $plate_x [dict get $ch3 comp_$side]]
+            join_track $out [dict get $ch3 $out] [list $strip_x [dict get $ch3 $out]]
         }
-        set track_out [dict get $ch3 $out]
-        set track_comp [dict get $ch3 comp_$side]
-        set low [expr {min($track_out, [lindex $bottom_taps 0])}]
-        set high [expr {max($track_out, [lindex $bottom_taps 1])}]
-        claim m3 $out $bottom_spine $low $bottom_spine $high 200
-        wire metal3 300 $bottom_spine $low $bottom_spine $high
-        contact 2 $bottom_spine $track_out
-        set low [expr {min($track_comp, [lindex $top_taps 0])}]
-        set high [expr {max($track_comp, [lindex $top_taps 1])}]
-        claim m4 comp_$side $top_spine $low $top_spine $high 400
-        wire metal4 300 $top_spine $low $top_spine $high
-        stack $top_spine $track_comp 2 4
-        set spines($side) [list $bottom_spine $top_spine]
     }
-    track OUT_P [dict get $ch3 OUT_P] [list [list [lindex $spines(p) 0] [dict get $ch3 OUT_P]] [at $risers $ch3 OUT_P]]
-    track OUT_N [dict get $ch3 OUT_N] [list [list [lindex $spines(n) 0] [dict get $ch3 OUT_N]] [at $risers $ch3 OUT_N]]
-    track comp_p [dict get $ch3 comp_p] [list [pin zero_p b] [list [lindex $spines(p) 1] [dict get $ch3 comp_p]]]
-    track comp_n [dict get $ch3 comp_n] [list [pin zero_n b] [list [lindex $spines(n) 1] [dict get $ch3 comp_n]]]
+    join_track comp_p [dict get $ch3 comp_p] [pin zero_p b]
+    join_track comp_n [dict get $ch3 comp_n] [pin zero_n b]
 
     # VSS of the resistor rings joins the nmos row beyond the risers
     set spine [expr {$west - 2000}]
