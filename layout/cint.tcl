@@ -90,15 +90,19 @@ proc draw_cint {} {
     set west_vg [expr {$west_int - 1000}]
     set east_vg [expr {$east_int + 1000}]
 
-    # bottom plates: a second-metal line a side under every row, each unit dropping onto its own
+    # bottom plates: a second-metal line a side in the gap over every row, clear of the
+    # plates so that the two sides barely couple; each unit reaches its own on a third-metal tab
     for {set row 0} {$row < $cint_rows} {incr row} {
-        set y [expr {$row * $cint_pitch}]
-        wire metal2 100 $west_int [expr {$y + 1500}] [expr {$last_x + $ux2}] [expr {$y + 1500}]
-        wire metal2 100 $ux1 [expr {$y - 1500}] $east_int [expr {$y - 1500}]
+        set edge [expr {$row * $cint_pitch + $uy2}]
+        set line_p [expr {$edge + 100}]
+        set line_n [expr {$edge + 230}]
+        wire metal2 60 $west_int $line_p [expr {$last_x + $ux2}] $line_p
+        wire metal2 60 $ux1 $line_n $east_int $line_n
         for {set column 0} {$column < $cint_columns} {incr column} {
-            set x [expr {$column * $cint_pitch}]
-            set offset [expr {[cint_side $column $row] eq "P" ? 1500 : -1500}]
-            contact 2 [expr {$x + $px2 + 120}] [expr {$y + $offset}]
+            set x [expr {$column * $cint_pitch + $px2 + 120}]
+            set line [expr {[cint_side $column $row] eq "P" ? $line_p : $line_n}]
+            wire metal3 100 $x [expr {$edge - 100}] $x $line
+            contact 2 $x $line
         }
     }
 
