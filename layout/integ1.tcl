@@ -72,7 +72,8 @@ lassign [box values] cmfb_x1 cmfb_y1 cmfb_x2 cmfb_y2
 select clear
 
 # top channel
-set names {VG_P VG_N INT_P INT_N OTA_P OTA_N VCMI IB cm_ref BUF_P BUF_N CM_CTRL CM_IN CMFB_P1 CMFB_P2 INT_RST rst_b VDD VSS}
+# the clock and reset tracks sit over VDD, away from the common-mode and buffer nets
+set names {VSS VG_P VG_N INT_P INT_N OTA_P OTA_N VCMI IB cm_ref BUF_P BUF_N CM_CTRL CM_IN VDD INT_RST rst_b CMFB_P1 CMFB_P2}
 set top [dict create]
 set y [expr {$cmfb_y2 + 500}]
 foreach name $names {
@@ -83,6 +84,8 @@ foreach name $names {
 # verticals on fifth metal from the opamp's side pins and the array's collectors
 proc column {net x y1 y2 {low 2} {width 400}} {
     claim m5 $net $x [expr {min($y1, $y2)}] $x [expr {max($y1, $y2)}] 800
+    claim m3 $net $x $y1 $x $y1 160
+    claim m3 $net $x $y2 $x $y2 160
     wire metal5 $width $x $y1 $x $y2
     stack $x $y1 $low 5
     stack $x $y2 2 5
@@ -151,23 +154,23 @@ set right [expr {$cmfb_x2 + 3000}]
 set left -7400
 proc end {top net x} { list $x [dict get $top $net] }
 track VG_P [dict get $top VG_P] [list [end $top VG_P -6999] [end $top VG_P $left] [pin rb_p a] [pin rst_vg_p_n d] [pin rst_vg_p_p d]]
-track VG_N [dict get $top VG_N] [list [end $top VG_N 52905] [end $top VG_N $left] [pin rb_n a] [pin rst_vg_n_n d] [pin rst_vg_n_p d]]
+track VG_N [dict get $top VG_N] [list [end $top VG_N 52905] [pin rb_n a] [pin rst_vg_n_n d] [pin rst_vg_n_p d]]
 track INT_P [dict get $top INT_P] [list [end $top INT_P -5999] [end $top INT_P $left] [dict get $fp IN]]
-track INT_N [dict get $top INT_N] [list [end $top INT_N 51905] [end $top INT_N $left] [dict get $fn IN]]
+track INT_N [dict get $top INT_N] [list [end $top INT_N 51905] [dict get $fn IN]]
 track OTA_P [dict get $top OTA_P] [list [end $top OTA_P -5199] [end $top OTA_P $left] [pin rst_out_n d] [pin rst_out_p d]]
-track OTA_N [dict get $top OTA_N] [list [end $top OTA_N 53900] [end $top OTA_N $left] [pin rst_out_n s] [pin rst_out_p s]]
-track VCMI [dict get $top VCMI] [list [end $top VCMI $left] [pin rb_p b] [pin rb_n b] [pin rst_vg_p_n s] [pin rst_vg_p_p s] \
+track OTA_N [dict get $top OTA_N] [list [end $top OTA_N 53900] [pin rst_out_n s] [pin rst_out_p s]]
+track VCMI [dict get $top VCMI] [list [pin rb_p b] [pin rb_n b] [pin rst_vg_p_n s] [pin rst_vg_p_p s] \
     [pin rst_vg_n_n s] [pin rst_vg_n_p s]]
 track IB [dict get $top IB] [list [end $top IB -3599] [end $top IB $left] [pin ib_diode d] [pin ib_diode g] \
     [dict get $fp IB] [dict get $fn IB] [dict get $cmfb_up IB]]
 track cm_ref [dict get $top cm_ref] [list [end $top cm_ref -4399] [dict get $cmfb_up cm_ref]]
-track BUF_P [dict get $top BUF_P] [list [end $top BUF_P $left] [dict get $fp OUT] [dict get $cmfb_up BUF_P]]
-track BUF_N [dict get $top BUF_N] [list [end $top BUF_N $left] [dict get $fn OUT] [dict get $cmfb_up BUF_N]]
-track CM_CTRL [dict get $top CM_CTRL] [list [end $top CM_CTRL $left] [dict get $cmfb_up CM_CTRL]]
-track CM_IN [dict get $top CM_IN] [list [end $top CM_IN $left] [end $top CM_IN 54700]]
-track CMFB_P1 [dict get $top CMFB_P1] [list [end $top CMFB_P1 $left] [dict get $cmfb_up CMFB_P1]]
-track CMFB_P2 [dict get $top CMFB_P2] [list [end $top CMFB_P2 $left] [dict get $cmfb_up CMFB_P2]]
-track INT_RST [dict get $top INT_RST] [list [end $top INT_RST $left] [end $top INT_RST 55500] [pin rst_inv_n g] \
+track BUF_P [dict get $top BUF_P] [list [dict get $fp OUT] [dict get $cmfb_up BUF_P]]
+track BUF_N [dict get $top BUF_N] [list [dict get $fn OUT] [dict get $cmfb_up BUF_N]]
+track CM_CTRL [dict get $top CM_CTRL] [list [dict get $cmfb_up CM_CTRL]]
+track CM_IN [dict get $top CM_IN] [list [end $top CM_IN 54700]]
+track CMFB_P1 [dict get $top CMFB_P1] [list [dict get $cmfb_up CMFB_P1]]
+track CMFB_P2 [dict get $top CMFB_P2] [list [dict get $cmfb_up CMFB_P2]]
+track INT_RST [dict get $top INT_RST] [list [end $top INT_RST 55500] [pin rst_inv_n g] \
     [pin rst_inv_p g] [pin rst_vg_p_n g] [pin rst_vg_n_n g] [pin rst_out_n g]]
 track rst_b [dict get $top rst_b] [list [end $top rst_b 56300] [pin rst_inv_n d] [pin rst_inv_p d] \
     [pin rst_vg_p_p g] [pin rst_vg_n_p g] [pin rst_out_p g]]
@@ -178,15 +181,16 @@ contact 1 {*}$nmos_vss
 set pmos_vdd [list [expr {$reset_pmos - 300}] [expr {$row_y + 23}]]
 rect metal1 [expr {$reset_pmos - 340}] $row_y $reset_pmos [expr {$row_y + 46}]
 contact 1 {*}$pmos_vdd
-track VDD [dict get $top VDD] [list [end $top VDD -2799] [end $top VDD $left] [pin rst_inv_p s] [pin ib_diode s] \
+track VDD [dict get $top VDD] [list [end $top VDD -2799] [pin rst_inv_p s] [pin ib_diode s] \
     $pmos_vdd [dict get $fp VDD] [dict get $fn VDD] [dict get $cmfb_up VDD]]
-track VSS [dict get $top VSS] [list [end $top VSS -1999] [end $top VSS $left] $rb_vss $nmos_vss [pin rst_inv_n s] \
+track VSS [dict get $top VSS] [list [end $top VSS -1999] $rb_vss $nmos_vss [pin rst_inv_n s] \
     [dict get $fp VSS] [dict get $fn VSS] [dict get $cmfb_up VSS]]
 
 # ports, in the schematic's order
 set index 1
 foreach name {VDD VSS IB VCMI VG_P VG_N OTA_P OTA_N INT_P INT_N CM_CTRL CM_IN BUF_P BUF_N CMFB_P1 CMFB_P2 INT_RST} {
-    pin_label $name $index metal2 [expr {$left + 100}] [dict get $top $name]
+    set y [dict get $top $name]
+    pin_label $name $index metal2 [lindex $::span($name,$y) 0] $y
     incr index
 }
 
