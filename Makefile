@@ -20,7 +20,7 @@ convert: rtl-vvp
 	signoff sim signoff/nosphase.toml conversion --corner tt --samples 0 --at temp=27 | tee build/convert.log; true
 	grep -q "^row convert_typical, met" build/convert.log
 
-# integ1 drawn from the kit's generators; writes build/layout/integ1.gds
+# integ1 layout, build/layout/integ1.gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
 	test -s build/layout/integ1.gds

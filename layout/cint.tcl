@@ -1,5 +1,3 @@
-# integration capacitors: 2 x 28 units of cap_mim_m3_1 in one common-centroid array
-
 set cint_columns 8
 set cint_rows 7
 set cint_unit 29.73

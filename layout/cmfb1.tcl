@@ -1,5 +1,3 @@
-# switched-capacitor common-mode feedback: nmos switch row, pmos switch row, capacitors on top
-
 set cmfb1_gap 1600
 set cmfb1_pitch 120
 

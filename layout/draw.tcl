@@ -1,4 +1,4 @@
-# placement and wiring helpers; every coordinate is in internal units of 5 nm
+# coordinates in internal units of 5 nm
 
 proc um {value} {
     return [expr {int(round($value * 200.0))}]

@@ -1,5 +1,3 @@
-# pmos source follower: current source in a supply well, follower in a well of its own
-
 proc draw_follower {cell} {
     load $cell
     mos ${cell}_source pfet_01v8_lvt 0 0 6 2 4

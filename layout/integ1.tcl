@@ -1,7 +1,3 @@
-# buffered first integrator: capacitor array at the bottom, opamp above it, and a row with
-# the input resistors, reset switches, bias diode, followers and common-mode feedback; the
-# long verticals beside and over the blocks are on fifth metal and meet the top channel
-
 set here [file dirname [file normalize [info script]]]
 foreach part {draw cint follower ota1 cmfb1} {
     source [file join $here $part.tcl]

@@ -1,7 +1,4 @@
-# first integrator opamp: nmos row, input pair, pmos row, resistors, miller capacitors
-
-# sizes that move with the schematic: width and length of a unit, and for the pair the
-# fingers a unit and the unit pattern
+# sizes from the schematic: unit width and length, for the pair also fingers and pattern
 set ota1_load {34 20}
 set ota1_cm_load {4 16}
 set ota1_pair {25 1 10 DABBAD}
