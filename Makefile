@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run plots
+.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run plots
 
 include rtl/rtl.mk
 
@@ -32,6 +32,18 @@ clean:
 # recorded runs, too long for CI
 offset-run:
 	$(PYTHON) scripts/offset_run.py
+
+crossed-corners: rtl-vvp
+	$(PYTHON) scripts/crossed_corners.py
+
+# signoff sim exits non-zero on an unmet row; the record is kept either way
+mismatch-run: rtl-vvp
+	mkdir -p runs
+	{ echo "Mismatch at ss, recorded by make mismatch-run on $$(date +%F) from scripts/mismatch.toml."; \
+	  echo "What signoff sim printed, unchanged:"; \
+	  signoff sim scripts/mismatch.toml loop2 comparator_offset --corner ss --samples 40 \
+	    --out build/mismatch -j 4 2>&1; } > runs/mismatch_ss.txt; \
+	status=$$?; cat runs/mismatch_ss.txt; exit $$status
 
 plots:
 	$(PYTHON) -m pip install --quiet -r requirements-doc.txt

@@ -18,6 +18,7 @@ CLOCK_PERIOD = 125e-9
 RAMP = 10e-6
 RESET_RELEASE = 11e-6
 ENABLE = 12e-6
+LONG_RESET = 1e-3
 SETTLING = 32
 COUNTED = 128
 IBIAS = 5e-6
@@ -43,7 +44,7 @@ rbias_out ibias_source 0 20meg
 rbias ibias_source ibias 1k
 
 * 8 MHz bench clock through 50 ohm
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
+vclock clock_source 0 pulse(0 {vdd} {hold} 1n 1n 61.5n 125n)
 rclock clock_source clock 50
 vreset reset_source 0 pwl(0 0 {reset} 0 {reset_edge} {vdd})
 rreset reset_source rst_n 1k
@@ -89,29 +90,32 @@ def capacitor(name, unit):
     return f"@c.xmod.xbridge.x{name}{unit}.c1[capacitance]"
 
 
-def enable_wave(restart):
-    """EN as pwl points: high from ENABLE, and for a restart low again for ten periods."""
+def enable_wave(restart, hold=0.0):
+    """EN as pwl points: high from ENABLE after the hold, and for a restart low again for
+    ten periods."""
     rise = 1e-9
-    points = [(0, 0), (ENABLE, 0), (ENABLE + rise, 1)]
+    enable = ENABLE + hold
+    points = [(0, 0), (enable, 0), (enable + rise, 1)]
     if restart:
-        fall = ENABLE + 40 * PERIOD
+        fall = enable + 40 * PERIOD
         again = fall + 10 * PERIOD
         points += [(fall, 1), (fall + rise, 0), (again, 0), (again + rise, 1)]
     return points
 
 
-def write_deck(directory, header, netlist, vdd, restart):
+def write_deck(directory, header, netlist, vdd, restart, hold=0.0):
     resistors = [entry for half in HALVES for entry in bridge_nodes(half)]
     bridge_vectors = " ".join(f"{plus} {minus} {resistor(name)}" for name, plus, minus in resistors)
     bridge_saves = "\n".join(f".save {resistor(name)} v({plus[2:-1]}) v({minus[2:-1]})" for name, plus, minus in resistors)
     cap_prints = "\n".join(
         f"print {capacitor(f'c{kind}_{half}', unit)}"
         for half in HALVES for kind in ("s", "p") for unit in range(CAP_UNITS))
-    wave = enable_wave(restart)
+    wave = enable_wave(restart, hold)
     stop = wave[-1][0] + (2 + SETTLING + COUNTED + 1) * PERIOD
     deck = DECK.format(
         header=header, netlist=netlist, root=ROOT, control=directory / "control.inc",
-        ramp=RAMP, vdd=vdd, ibias=IBIAS, reset=RESET_RELEASE, reset_edge=RESET_RELEASE + 1e-9,
+        ramp=RAMP, vdd=vdd, ibias=IBIAS, hold=hold,
+        reset=RESET_RELEASE + hold, reset_edge=RESET_RELEASE + hold + 1e-9,
         enable_wave=" ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in wave),
         stop=f"{stop:.9g}", bridge_saves=bridge_saves, bridge_vectors=bridge_vectors,
         cap_prints=cap_prints)
@@ -210,6 +214,8 @@ def analyse(directory, vdd, start, log_text):
 def main():
     parser = argparse.ArgumentParser(description="one whole conversion of the transistor modulator")
     parser.add_argument("--restart", action="store_true", help="convert, drop EN for ten periods, convert again")
+    parser.add_argument("--long-reset", action="store_true",
+                        help=f"hold RST_N low with CLK stopped for {LONG_RESET * 1e3:g} ms before converting")
     options = parser.parse_args()
 
     header, netlist, directory, vdd = environment()
@@ -225,7 +231,8 @@ def main():
     link.symlink_to(image)
     control = (ROOT / "benches" / "control.inc").read_text().replace("$ROOT", ".")
     (directory / "control.inc").write_text(control)
-    wave = write_deck(directory, header, netlist, vdd, options.restart)
+    hold = LONG_RESET if options.long_reset else 0.0
+    wave = write_deck(directory, header, netlist, vdd, options.restart, hold)
     log_text = run_ngspice(directory, "conversion.sp")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = analyse(directory, vdd, wave[-1][0], log_text)

@@ -34,25 +34,36 @@ xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst integ2
 
 .control
 save v(int_p) v(int_n) v(vg_p) v(vg_n) i(vsupply_integ1)
-tran 10n 60u 0 20n
+tran 10n 90u 0 20n
 let cm = (v(int_p) + v(int_n)) / 2
 let differential = v(int_p) - v(int_n)
-meas tran cm_final avg cm from=56u to=60u
+meas tran cm_final avg cm from=80u to=90u
 meas tran start_high avg cm from=7.5u to=8u
-meas tran differential_final avg differential from=56u to=60u
-meas tran supply_current avg i(vsupply_integ1) from=56u to=60u
-let band = cm_final + 0.02
-meas tran reached when cm = band fall = last
+meas tran differential_final avg differential from=80u to=90u
+meas tran supply_current avg i(vsupply_integ1) from=80u to=90u
+
+* start-up ends where the common mode enters a 20 mv band round its final value for good;
+* the band must then hold for at least five periods
+let deviation = abs(cm - cm_final)
+meas tran reached when deviation = 0.02 fall = last
+let after = reached + 100n
+meas tran late_deviation max deviation from=$&after to=90u
 let startup = (reached - 8u) * 1e6
+let held = (90u - reached) * 1e6
 let current = supply_current * 1e6
 let offset = abs(differential_final) * 1000
 echo "int_cm_start_v = $&start_high"
 echo "int_cm_final_v = $&cm_final"
 echo "int_differential_final_mv = $&offset"
 echo "startup_us = $&startup"
+echo "band_held_us = $&held"
 echo "integ1_supply_ua = $&current"
 if start_high < cm_final + 0.5
   echo "error: the outputs did not start near VDD"
+  quit 1
+end
+if held < 10 or late_deviation > 0.02
+  echo "error: the common mode did not hold its band for five periods"
   quit 1
 end
 if offset > 50
