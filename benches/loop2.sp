@@ -7,7 +7,8 @@ xbias vdd 0 ibias ib1 ib2 vcmi vcm2 bias
 xib1_load ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ first integrator's bias diode
 
 * inputs at the follower common mode, through the follower output resistance
-vin_p in_p_source 0 1.2
+vin_p in_p_trim 0 1.2
+vtrim in_p_source in_p_trim 0
 vin_n in_n_source 0 1.2
 rin_p in_p_source in_p 20k
 rin_n in_n_source in_n 20k
@@ -29,7 +30,29 @@ iinj_n 0 out_n dc 0 ac 0
 
 .control
 save v(vdd) v(out_p) v(out_n) v(amp_p) v(amp_n) v(vcm2) i(vinj_p) i(vinj_n)
-op
+
+* the network has no dc feedback, so an amplifier offset rails the outputs; the p input is
+* searched for a balanced output, and a higher input lowers OUT_P. The search steps a source
+* of its own, since a value printed near 1.2 V keeps too few digits for the gain.
+set low = -0.05
+set high = 0.05
+set step = 0
+while $step < 30
+  let guess = ($low + $high) / 2
+  set guess = "$&guess"
+  alter vtrim = $guess
+  op
+  let balance = v(out_p) - v(out_n)
+  if balance > 0
+    set low = $guess
+  else
+    set high = $guess
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+let input_offset = $guess * 1000
+echo "input_offset_mv = $&input_offset"
 let output_cm = (v(out_p) + v(out_n)) / 2
 let output_offset = v(out_p) - v(out_n)
 let reference = v(vcm2)
@@ -46,6 +69,7 @@ alter @vinj_p[acmag] = 1
 alter @vinj_n[acmag] = 1
 alter @vinj_n[acphase] = 180
 ac dec 40 1k 1g
+set differential_voltage = $curplot
 let tv = -(v(amp_p) - v(amp_n)) / (v(out_p) - v(out_n))
 alter @vinj_p[acmag] = 0
 alter @vinj_n[acmag] = 0
@@ -53,9 +77,10 @@ alter @iinj_p[acmag] = 1
 alter @iinj_n[acmag] = 1
 alter @iinj_n[acphase] = 180
 ac dec 40 1k 1g
+set differential_current = $curplot
 let driven = -(i(vinj_p) - i(vinj_n))
 let ti = -driven / (driven + 2)
-let differential = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let differential = ({$differential_voltage}.tv * ti - 1) / ({$differential_voltage}.tv + ti + 2)
 
 * common-mode voltage and current injection
 alter @iinj_p[acmag] = 0
@@ -65,19 +90,21 @@ alter @vinj_p[acmag] = 1
 alter @vinj_n[acmag] = 1
 alter @vinj_n[acphase] = 0
 ac dec 40 1k 1g
+set common_voltage = $curplot
 let tv = -(v(amp_p) + v(amp_n)) / (v(out_p) + v(out_n))
 alter @vinj_p[acmag] = 0
 alter @vinj_n[acmag] = 0
 alter @iinj_p[acmag] = 1
 alter @iinj_n[acmag] = 1
 ac dec 40 1k 1g
+set common_current = $curplot
 let driven = -(i(vinj_p) + i(vinj_n))
 let ti = -driven / (driven + 2)
-let common = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let common = ({$common_voltage}.tv * ti - 1) / ({$common_voltage}.tv + ti + 2)
 
 * margins
-let differential_db = db(ac2.differential)
-let differential_phase = 180 / pi * cph(ac2.differential)
+let differential_db = db({$differential_current}.differential)
+let differential_phase = 180 / pi * cph({$differential_current}.differential)
 let common_db = db(common)
 let common_phase = 180 / pi * cph(common)
 meas ac ugb when differential_db = 0 fall = 1

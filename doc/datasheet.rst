@@ -91,8 +91,8 @@ Decoding
 
 The bit average mu is turned into phase by inverting the ideal bridge under square-wave
 drive and square-wave demodulation, summed over the odd harmonics up to the 199th
-(``nosphase.bridge``). mu runs from about 0.31 at the hot, low-resistance end to about
-0.69 at the cold, high-resistance end. ``nosphase.decode`` weights the last 128 bits by
+(``nosphase.bridge``). mu runs from about 0.31 at the cold, low-resistance end to about
+0.69 at the hot, high-resistance end. ``nosphase.decode`` weights the last 128 bits by
 sinc2 (two cascaded boxcars of 64). It also gives a state-corrected estimate, the bit
 count plus the change of the first integrator's output over the window divided by the
 step between the two selections, which removes the quantisation residual of a short

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import pathlib
 import shutil
 import subprocess
@@ -18,9 +19,11 @@ EXPECTED_DEG = 0.13
 TOLERANCE = 0.10
 
 
-def start(tree, out):
-    command = ["signoff", "sim", "signoff/nosphase.toml", "conversion", "--corner", "tt",
-               "--samples", "0", "--at", "temp=27", "--out", str(out)]
+def start(tree, out, config, corner, temperature):
+    # the offset is patched into ota1's schematic, so integ1 is simulated from its schematic
+    # in both runs even where a layout exists
+    command = ["signoff", "sim", config, "conversion", "--corner", corner, "--schematic",
+               "--samples", "0", "--at", f"temp={temperature}", "--out", str(out)]
     return subprocess.Popen(command, cwd=tree, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
@@ -37,6 +40,21 @@ def finish(process, out):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="conversions with and without a patched ota1 offset")
+    parser.add_argument("--patch", type=pathlib.Path, default=PATCH)
+    parser.add_argument("--config", default="signoff/nosphase.toml")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--record", type=pathlib.Path, default=RECORD)
+    parser.add_argument("--expected", type=float, default=EXPECTED_DEG,
+                        help="expected move in deg, held to +-10 %%; 0 records the move alone")
+    options = parser.parse_args()
+    patch = options.patch.resolve()
+    if not patch.is_file():
+        sys.exit(f"offset_run: no patch {options.patch}")
+    if not (ROOT / options.config).is_file():
+        sys.exit(f"offset_run: no configuration {options.config}")
+
     if WORK.exists():
         shutil.rmtree(WORK)
     tree = WORK / "tree"
@@ -46,24 +64,33 @@ def main():
         target = tree / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tree, check=True)
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tree, check=True)
     subprocess.run(["make", "--no-print-directory", "rtl-vvp"], cwd=ROOT, check=True)
     subprocess.run(["make", "--no-print-directory", "rtl-vvp"], cwd=tree, check=True)
 
-    runs = {name: start(folder, WORK / name) for name, folder in (("plain", ROOT), ("offset", tree))}
+    runs = {name: start(folder, WORK / name, options.config, options.corner, options.temp)
+            for name, folder in (("plain", ROOT), ("offset", tree))}
     plain = finish(runs["plain"], WORK / "plain")
     offset = finish(runs["offset"], WORK / "offset")
     move = offset["corrected_phase_deg"] - plain["corrected_phase_deg"]
-    within = abs(abs(move) - EXPECTED_DEG) <= TOLERANCE * EXPECTED_DEG
     lines = [
-        "ota1 input offset of 2 mV, conversion bench at tt, 1.8 V, 27 C, schematic",
+        f"ota1 input offset from {patch.relative_to(ROOT)}, conversion bench of {options.config}",
+        f"at corner {options.corner}, {options.temp:g} C, integ1 from its schematic; recorded by scripts/offset_run.py",
         f"corrected phase without offset: {plain['corrected_phase_deg']:.5f} deg",
         f"corrected phase with offset:    {offset['corrected_phase_deg']:.5f} deg",
-        f"move: {move:+.5f} deg, expected {EXPECTED_DEG} deg +-{TOLERANCE:.0%}: {'within' if within else 'outside'}",
         f"sinc2 phases: {plain['decoded_phase_deg']:.5f} and {offset['decoded_phase_deg']:.5f} deg",
+        f"phase errors against the bridge: {plain['phase_error_deg']:.5f} and {offset['phase_error_deg']:.5f} deg",
     ]
-    RECORD.parent.mkdir(exist_ok=True)
-    RECORD.write_text("\n".join(lines) + "\n")
+    within = True
+    if options.expected:
+        within = abs(abs(move) - options.expected) <= TOLERANCE * options.expected
+        lines.append(f"move: {move:+.5f} deg, expected {options.expected} deg +-{TOLERANCE:.0%}: "
+                     f"{'within' if within else 'outside'}")
+    else:
+        lines.append(f"move: {move:+.5f} deg")
+    record = options.record.resolve()
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if within else 1
 
