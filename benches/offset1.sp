@@ -1,0 +1,99 @@
+input offset of the first opamp in place
+
+* supplies, bias and references
+vdd vdd 0 {vdd}
+ib ib 0 5u
+vcmi_source vcmi_drive 0 {vdd*275/900}
+rcmi vcmi_drive vcmi 191k
+ccmi vcmi 0 10p
+
+* bridge, both drives held at mid-supply through the drive resistance
+vdrv drv_source 0 {vdd/2}
+rdrv drv_source drv 200
+vdrv_b drv_b_source 0 {vdd/2}
+rdrv_b drv_b_source drv_b 200
+xbridge drv drv_b vcmi cp_p cp_n bridge
+
+* chopper held straight
+vref ref_source 0 {vdd}
+rref ref_source ref 200
+vref_b ref_b_source 0 0
+rref_b ref_b_source ref_b 200
+xchopper vdd 0 cp_p cp_n vg_p vg_n ref ref_b chopper
+
+* second integrator as the load of the buffers
+vcm2 vcm2_source 0 {vdd*0.8/1.8}
+rcm2 vcm2_source vcm2 10k
+ib2 ib2 0 5u
+vrst2 rst2 0 0
+xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
+
+* clocks of the common-mode feedback, k = 3, 4 and k = 10, 11 of the 8 mhz count
+vp1 p1_source 0 pulse(0 {vdd} 375n 1n 1n 249n 2u)
+rp1 p1_source p1 200
+vp2 p2_source 0 pulse(0 {vdd} 1250n 1n 1n 249n 2u)
+rp2 p2_source p2 200
+vrst rst 0 0
+
+xdut vdd 0 ib vcmi vg_p vg_n ota_p ota_n ota_p ota_n cm_in cm_in buf_p buf_n p1 p2 rst integ1
+
+* the switched-capacitor feedback has no dc path, so the operating point takes CM_IN from
+* this source; the inductor is a short for dc and open in the transient
+vsearch search 0 0.7
+lsearch search cm_in 1meg
+
+* a dc path across each Cint closes the differential loop with unit gain, so the virtual
+* grounds show the offset and keep their common mode at VCMI; the reference is the ideal
+* source, since VCMI behind its 191 kohm let the operating point find a false state, and
+* 1 kh is slow against the transient where 1 mh stopped it in some samples
+efeedback_p feedback_p vcmi_drive ota_p ota_n 0.5
+lfeedback_p feedback_p vg_p 1k
+efeedback_n feedback_n vcmi_drive ota_n ota_p 0.5
+lfeedback_n feedback_n vg_n 1k
+
+.control
+set num_threads=1
+save v(vdd) v(ota_p) v(ota_n) v(xdut.cm_ref) v(vg_p) v(vg_n)
+
+* settle the feedback with its clocks running
+op
+let start = v(xdut.cm_ref)
+set supply = "$&v(vdd)"
+alter vsearch = $&start
+tran 5n 40u 0 10n
+let cm = (v(ota_p) + v(ota_n)) / 2
+meas tran cm_settled avg cm from=36u to=40u
+set settled = "$&cm_settled"
+echo "ota1_cm_settled_v = $settled"
+
+* bisect CM_IN for the settled output common mode; a higher CM_IN lowers it
+set low = 0
+set high = $supply
+set step = 0
+while $step < 40
+  let guess = ($low + $high) / 2
+  set guess = "$&guess"
+  alter vsearch = $guess
+  op
+  let cm_op = (v(ota_p) + v(ota_n)) / 2
+  if cm_op > $settled
+    set low = $guess
+  else
+    set high = $guess
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+set found = "$&cm_op"
+echo "ota1_cm_op_v = $found"
+echo "cm_in_search_v = $guess"
+let miss = abs($found - $settled)
+if miss > 0.01
+  echo "error: the operating point misses the settled common mode by more than 10 mV"
+  quit 1
+end
+
+let offset = (v(vg_p) - v(vg_n)) * 1000
+echo "ota1_offset_mv = $&offset"
+.endc
+.end
