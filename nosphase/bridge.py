@@ -53,11 +53,21 @@ def demodulate(current, theta_deg):
     return float(np.sum(terms))
 
 
+def share_from_charges(q0, q1):
+    """Share of periods on phi1 that leaves no net charge, from the charge a period on each phase."""
+    if not (math.isfinite(q0) and math.isfinite(q1)) or q0 * q1 >= 0:
+        raise ValueError(f"the charges of phi0 and phi1 ({q0:.4g}, {q1:.4g}) need opposite signs")
+    return q0 / (q0 - q1)
+
+
 def balance(current):
     """Share of periods on phi1 that leaves no net charge for these Cp currents."""
-    q0 = demodulate(current, -REF_OFFSET_DEG)
-    q1 = demodulate(current, REF_OFFSET_DEG)
-    return q0 / (q0 - q1)
+    return share_from_charges(demodulate(current, -REF_OFFSET_DEG), demodulate(current, REF_OFFSET_DEG))
+
+
+def phase_from_charges(q0, q1):
+    """Bridge phase in degrees that balances the measured charges a period on phi0 and phi1."""
+    return phase_from_mu(share_from_charges(q0, q1))
 
 
 def _ideal_current(x, harmonics):

@@ -52,3 +52,16 @@ def sample_at(time, values, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise ValueError("an instant lies outside the record")
     return np.interp(instants, time, np.asarray(values, dtype=float))
+
+
+def integral(time, values, start, stop):
+    """Time integral of values from start to stop by the trapezoid rule, ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and values must be sequences of one length")
+    if not start < stop:
+        raise ValueError(f"the window {start:.6g} to {stop:.6g} is empty")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(sample_at(time, values, points), points))

@@ -64,3 +64,22 @@ def test_halves_phase_refuses_bad_values():
         bridge.halves_phase_deg([(64e3, 5e-12, -1.0, 5e-12)])
     with pytest.raises(ValueError):
         bridge.halves_phase_deg([(64e3, 5e-12, 64e3)])
+
+
+def test_phase_from_charges():
+    # charges of an ideal bridge at x = 1.2 decode to its phase, whatever their scale
+    q0 = bridge.demodulated(1.2, -bridge.REF_OFFSET_DEG)
+    q1 = bridge.demodulated(1.2, bridge.REF_OFFSET_DEG)
+    assert bridge.phase_from_charges(q0, q1) == pytest.approx(float(bridge.phase_from_x(1.2)), abs=1e-6)
+    assert bridge.phase_from_charges(-3e-12 * q0, -3e-12 * q1) == pytest.approx(float(bridge.phase_from_x(1.2)), abs=1e-6)
+    assert bridge.share_from_charges(3.0, -1.0) == pytest.approx(0.75)
+    assert bridge.share_from_charges(-1.0, 3.0) == pytest.approx(0.25)
+
+
+def test_charges_need_opposite_signs():
+    with pytest.raises(ValueError, match="opposite"):
+        bridge.share_from_charges(1.0, 2.0)
+    with pytest.raises(ValueError, match="opposite"):
+        bridge.share_from_charges(0.0, -1.0)
+    with pytest.raises(ValueError, match="opposite"):
+        bridge.share_from_charges(float("nan"), -1.0)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nosphase.waveform import crossings, read_table, sample_at
+from nosphase.waveform import crossings, integral, read_table, sample_at
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -57,3 +57,24 @@ def test_read_table_refuses_garbled_input(tmp_path):
         read_table(backwards)
     with pytest.raises(OSError):
         read_table(tmp_path / "missing.dat")
+
+
+def test_integral_of_known_signals():
+    time = np.linspace(0, 4e-6, 4001)
+    # a full period of a sine on an offset: offset times the window
+    values = 2.0 + np.sin(2 * np.pi * 5e5 * time)
+    assert integral(time, values, 0.3e-6, 2.3e-6) == pytest.approx(4e-6, rel=1e-5)
+    # a ramp between sample points, ends interpolated: (t2^2 - t1^2) / 2
+    ramp = np.array([0.0, 1.0, 2.0])
+    assert integral(ramp, ramp, 0.25, 1.75) == pytest.approx((1.75 ** 2 - 0.25 ** 2) / 2)
+    assert integral(ramp, -ramp, 0.25, 1.75) == pytest.approx(-(1.75 ** 2 - 0.25 ** 2) / 2)
+
+
+def test_integral_refuses_bad_windows():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(ValueError, match="empty"):
+        integral(time, time, 1.5, 0.5)
+    with pytest.raises(ValueError, match="outside"):
+        integral(time, time, 0.5, 2.5)
+    with pytest.raises(ValueError, match="one length"):
+        integral(time, time[:2], 0.5, 1.0)

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+import pathlib
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nosphase import bridge  # noqa: E402
+from nosphase.bench import environment, run_ngspice  # noqa: E402
+from nosphase.waveform import integral, read_table  # noqa: E402
+
+SUPPLIES = (1.62, 1.98)
+PHASES = (0, 1)
+PERIOD = 2e-6
+CLOCK_PERIOD = 125e-9
+EDGE = 0.2e-9
+DRIVE_RISE = 0.5e-6
+SETTLING = 4
+SETTLED_DEG = 1e-4
+
+DECK = """\
+phase moved by the drive and the chopper between the supply ends
+.include {header}
+.include {netlist}
+
+* drive and reference chains, bridge and chopper into held virtual grounds; the logic's
+* flip-flops drive each chain through 1 kohm with 0.2 ns edges
+.subckt path VDD VCMI DRV_S DRV_B_S REF_S REF_B_S VG_P VG_N
+rdrv DRV_S drv 1k
+rdrv_b DRV_B_S drv_b 1k
+rref REF_S ref 1k
+rref_b REF_B_S ref_b 1k
+xdrive_p VDD 0 drv drv_o drive
+xdrive_n VDD 0 drv_b drvb_o drive
+xref_p VDD 0 ref ref_o drive
+xref_n VDD 0 ref_b refb_o drive
+xbridge drv_o drvb_o VCMI cp_p cp_n bridge
+xchopper VDD 0 cp_p cp_n VG_P VG_N ref_o refb_o chopper
+
+* wire loads as in the modulator
+cw_drv_o drv_o 0 30f
+cw_drvb_o drvb_o 0 30f
+cw_ref_o ref_o 0 60f
+cw_refb_o refb_o 0 60f
+cw_cp_p cp_p 0 20f
+cw_cp_n cp_n 0 20f
+.ends path
+
+{copies}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+op
+{statics}
+save {saves}
+tran 0.1n {stop} 0 {max_step}
+wrdata supply_shift.dat {saves}
+quit
+.endc
+.end
+"""
+
+COPY = """\
+* {label}
+vdd_{label} vdd_{label} 0 {supply}
+vcmi_{label} vcmi_{label} 0 {vcmi}
+vdrv_{label} drv_{label} 0 pulse(0 {supply} {drive_rise} {edge} {edge} {width} {period})
+vdrv_b_{label} drv_b_{label} 0 pulse({supply} 0 {drive_rise} {edge} {edge} {width} {period})
+vref_{label} ref_{label} 0 pulse(0 {supply} {ref_rise} {edge} {edge} {width} {period})
+vref_b_{label} ref_b_{label} 0 pulse({supply} 0 {ref_rise} {edge} {edge} {width} {period})
+xpath_{label} vdd_{label} vcmi_{label} drv_{label} drv_b_{label} ref_{label} ref_b_{label} vg_p_{label} vg_n_{label} path
+vmeter_p_{label} vg_p_{label} vcmi_{label} 0
+vmeter_n_{label} vg_n_{label} vcmi_{label} 0
+"""
+
+# the chopper's straight path and both drive output devices, each 1 mV from its rail or VCMI
+STATIC = """\
+* {label} static resistances
+vdd_s{label} vdd_s{label} 0 {supply}
+vcmi_s{label} vcmi_s{label} 0 {vcmi}
+vin_s{label} in_s{label} 0 {vcmi_up}
+xchopper_s{label} vdd_s{label} 0 in_s{label} vcmi_s{label} out_s{label} vcmi_s{label} vdd_s{label} 0 chopper
+vout_s{label} out_s{label} vcmi_s{label} 0
+xdrive_up{label} vdd_s{label} 0 vdd_s{label} up_s{label} drive
+vup_s{label} up_s{label} 0 {up}
+xdrive_down{label} vdd_s{label} 0 0 down_s{label} drive
+vdown_s{label} down_s{label} 0 1m
+"""
+
+STATIC_PRINT = """\
+let chopper_{label} = 1e-3 / i(vout_s{label})
+let drive_{label} = (1e-3 / i(vup_s{label}) - 1e-3 / i(vdown_s{label})) / 2
+echo "static {label} $&chopper_{label} $&drive_{label}"
+"""
+
+
+def label(supply, phase=None):
+    text = f"{supply:.2f}".replace(".", "v")
+    return text if phase is None else f"{text}_{phase}"
+
+
+def reference_rise(phase):
+    """REF rises one clock before the drive for phi0 and one clock after it for phi1."""
+    return DRIVE_RISE + (CLOCK_PERIOD if phase else -CLOCK_PERIOD)
+
+
+def write_deck(directory, header, netlist):
+    copies, statics, prints, saves = [], [], [], []
+    for supply in SUPPLIES:
+        vcmi = 0.55 * supply / 1.8
+        for phase in PHASES:
+            name = label(supply, phase)
+            copies.append(COPY.format(
+                label=name, supply=supply, vcmi=f"{vcmi:.6g}", drive_rise=f"{DRIVE_RISE:.6g}",
+                ref_rise=f"{reference_rise(phase):.6g}", edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}",
+                period=f"{PERIOD:.6g}"))
+            saves += [f"i(vmeter_p_{name})", f"i(vmeter_n_{name})"]
+        name = label(supply)
+        statics.append(STATIC.format(label=name, supply=supply, vcmi=f"{vcmi:.6g}",
+                                     vcmi_up=f"{vcmi + 1e-3:.6g}", up=f"{supply - 1e-3:.6g}"))
+        prints.append(STATIC_PRINT.format(label=name))
+    stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
+    deck = DECK.format(header=header, netlist=netlist, copies="\n".join(copies + statics),
+                       statics="\n".join(prints), saves=" ".join(saves), stop=f"{stop:.6g}",
+                       max_step=f"{CLOCK_PERIOD / 25:.6g}")
+    (directory / "supply_shift.sp").write_text(deck)
+
+
+def static_resistances(log_text):
+    """Chopper and drive resistance for each supply, from the 'static' lines of the log."""
+    found = {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "static":
+            found[fields[1]] = (float(fields[2]), float(fields[3]))
+    missing = [label(supply) for supply in SUPPLIES if label(supply) not in found]
+    if missing:
+        raise RuntimeError(f"no static resistances for {', '.join(missing)} in the ngspice log")
+    return {supply: found[label(supply)] for supply in SUPPLIES}
+
+
+def period_charges(table, name, periods):
+    """Charge into the virtual grounds, p less n, over each of the given drive periods."""
+    time = table["time"]
+    current = table[f"i(vmeter_p_{name})"] - table[f"i(vmeter_n_{name})"]
+    # windows start mid-period, clear of every drive and reference edge
+    starts = [DRIVE_RISE + (period + 0.25) * PERIOD for period in periods]
+    return [integral(time, current, start, start + PERIOD) for start in starts]
+
+
+def supply_phases(table):
+    """Decoded phase at each supply over the last period and over the one before."""
+    phases = {}
+    for supply in SUPPLIES:
+        charges = [period_charges(table, label(supply, phase), (SETTLING - 1, SETTLING)) for phase in PHASES]
+        phases[supply] = [bridge.phase_from_charges(q0, q1) for q0, q1 in zip(*charges)]
+    return phases
+
+
+def settled_shift(phases):
+    """Phase moved between the supply ends, once it has stopped changing from period to period."""
+    low, high = SUPPLIES
+    earlier, last = (abs(phases[high][index] - phases[low][index]) for index in (0, 1))
+    if abs(last - earlier) > SETTLED_DEG:
+        raise RuntimeError(f"the supply shift still changes by {abs(last - earlier):.2g} deg a period")
+    return last
+
+
+def main():
+    header, netlist, directory, _ = environment()
+    write_deck(directory, header, netlist)
+    log_text = run_ngspice(directory, "supply_shift.sp")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    phases = supply_phases(read_table(directory / "supply_shift.dat"))
+    shift = settled_shift(phases)
+    resistances = static_resistances(log_text)
+    print(f"supply_shift_deg = {shift:.6f}")
+    for supply in SUPPLIES:
+        print(f"phase_{label(supply)}_deg = {phases[supply][-1]:.6f}")
+    for supply in SUPPLIES:
+        chopper, drive = resistances[supply]
+        print(f"chopper_{label(supply)}_ohm = {chopper:.2f}")
+        print(f"drive_{label(supply)}_ohm = {drive:.2f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"supply_shift: {error}")
