@@ -24,6 +24,7 @@ IBIAS = 5e-6
 
 HALVES = ("p", "n")
 CAP_UNITS = 4
+SEGMENTS = 8
 
 DECK = """\
 nosphase conversion
@@ -76,17 +77,39 @@ def resistor(name):
     return f"@r.xmod.xbridge.x{name}.rsky130_fd_pr__res_generic_po[i]"
 
 
+def segments(kind, half):
+    """Name and terminal vectors of each segment of one bridge resistor, kind rs or rp."""
+    if kind == "rs":
+        drive = "v(xmod.drv_o)" if half == "p" else "v(xmod.drvb_o)"
+        start, end = drive, f"v(xmod.xbridge.s_{half})"
+    else:
+        start, end = f"v(xmod.xbridge.x_{half})", "v(xmod.vcmi)"
+    nodes = [start] + [f"v(xmod.xbridge.{kind}_{half}{index})" for index in range(1, SEGMENTS)] + [end]
+    return [(f"{kind}_{half}{index}", nodes[index], nodes[index + 1]) for index in range(SEGMENTS)]
+
+
 def bridge_nodes(half):
-    """Resistor name and its two terminal vectors for each resistor of a half."""
-    drive = "v(xmod.drv_o)" if half == "p" else "v(xmod.drvb_o)"
-    return [
-        (f"rs_{half}", drive, f"v(xmod.xbridge.s_{half})"),
-        (f"rp_{half}", f"v(xmod.xbridge.x_{half})", "v(xmod.vcmi)"),
-    ]
+    """Name and terminal vectors of every resistor segment of a half."""
+    return segments("rs", half) + segments("rp", half)
 
 
 def capacitor(name, unit):
     return f"@c.xmod.xbridge.x{name}{unit}.c1[capacitance]"
+
+
+def ground_capacitor(name):
+    return f"@c.xmod.xbridge.{name}[capacitance]"
+
+
+def node_capacitors(kind, half):
+    """Names of the capacitors to ground on each node of one resistor's segments, S and X
+    with their bottom plates and wiring."""
+    nodes = [[f"csub_{kind}_{half}{index}"] for index in range(SEGMENTS + 1)]
+    if kind == "rs":
+        nodes[-1].append(f"cw_s_{half}")
+    else:
+        nodes[0] += [f"cbottom_{half}", f"cw_x_{half}"]
+    return nodes
 
 
 def enable_wave(restart):
@@ -102,11 +125,14 @@ def enable_wave(restart):
 
 def write_deck(directory, header, netlist, vdd, restart):
     resistors = [entry for half in HALVES for entry in bridge_nodes(half)]
-    bridge_vectors = " ".join(f"{plus} {minus} {resistor(name)}" for name, plus, minus in resistors)
-    bridge_saves = "\n".join(f".save {resistor(name)} v({plus[2:-1]}) v({minus[2:-1]})" for name, plus, minus in resistors)
-    cap_prints = "\n".join(
-        f"print {capacitor(f'c{kind}_{half}', unit)}"
-        for half in HALVES for kind in ("s", "p") for unit in range(CAP_UNITS))
+    voltages = list(dict.fromkeys(vector for _, plus, minus in resistors for vector in (plus, minus)))
+    bridge_vectors = " ".join(voltages + [resistor(name) for name, _, _ in resistors])
+    bridge_saves = "\n".join(f".save {vector}" for vector in bridge_vectors.split())
+    prints = [capacitor(f"c{kind}_{half}", unit)
+              for half in HALVES for kind in ("s", "p") for unit in range(CAP_UNITS)]
+    prints += [ground_capacitor(name) for half in HALVES for kind in ("rs", "rp")
+               for node in node_capacitors(kind, half) for name in node]
+    cap_prints = "\n".join(f"print {name}" for name in prints)
     wave = enable_wave(restart)
     stop = wave[-1][0] + (2 + SETTLING + COUNTED + 1) * PERIOD
     deck = DECK.format(
@@ -120,33 +146,45 @@ def write_deck(directory, header, netlist, vdd, restart):
 
 
 def element_values(directory, log_text):
-    """Bridge elements of this very run: resistors from v/i, capacitors from the log."""
+    """Bridge elements of this very run: resistor segments from v/i, capacitors from the log.
+
+    Returns, for each half, the series and parallel ladders and Cs and Cp as
+    nosphase.bridge.segmented_halves_phase_deg takes them.
+    """
     table = read_table(directory / "bridge.dat")
-    values = {}
-    for half in HALVES:
-        for name, plus, minus in bridge_nodes(half):
-            voltage = table[plus] - table[minus]
-            current = table[resistor(name)]
-            weight = np.dot(current, current)
-            if weight <= 0:
-                raise RuntimeError(f"no current through {name}")
-            fit = float(np.dot(voltage, current) / weight)
-            residual = voltage - fit * current
-            if np.sqrt(np.mean(residual ** 2)) > 1e-3 * np.sqrt(np.mean(voltage ** 2)):
-                raise RuntimeError(f"{name} is not a linear resistor in this run")
-            values[name] = abs(fit)
     capacitance = {}
     for line in log_text.splitlines():
         if "[capacitance]" in line and "=" in line:
             key, _, number = line.partition("=")
             capacitance[key.strip()] = float(number)
+
+    def logged(name):
+        if name not in capacitance:
+            raise RuntimeError(f"{name} is missing from the ngspice log")
+        return capacitance[name]
+
+    def segment_resistance(name, plus, minus):
+        voltage = table[plus] - table[minus]
+        current = table[resistor(name)]
+        weight = np.dot(current, current)
+        if weight <= 0:
+            raise RuntimeError(f"no current through {name}")
+        fit = float(np.dot(voltage, current) / weight)
+        residual = voltage - fit * current
+        if np.sqrt(np.mean(residual ** 2)) > 1e-3 * np.sqrt(np.mean(voltage ** 2)):
+            raise RuntimeError(f"{name} is not a linear resistor in this run")
+        return abs(fit)
+
+    halves = []
     for half in HALVES:
-        for kind in ("s", "p"):
-            units = [capacitance.get(capacitor(f"c{kind}_{half}", unit)) for unit in range(CAP_UNITS)]
-            if None in units:
-                raise RuntimeError(f"capacitance of c{kind}_{half} missing from the ngspice log")
-            values[f"c{kind}_{half}"] = sum(units)
-    return values
+        ladders = {}
+        for kind in ("rs", "rp"):
+            resistances = [segment_resistance(*entry) for entry in segments(kind, half)]
+            nodes = [sum(logged(ground_capacitor(name)) for name in node) for node in node_capacitors(kind, half)]
+            ladders[kind] = (resistances, nodes)
+        cs, cp = (sum(logged(capacitor(f"c{kind}_{half}", unit)) for unit in range(CAP_UNITS)) for kind in ("s", "p"))
+        halves.append((ladders["rs"], cs, ladders["rp"], cp))
+    return halves
 
 
 def conversion_window(table, vdd, start):
@@ -179,10 +217,7 @@ def analyse(directory, vdd, start, log_text):
     """Figures of one conversion from the tables and log that ngspice left in directory."""
     table = read_table(directory / "conversion.dat")
     bits, samples, (first, last) = conversion_window(table, vdd, start)
-    elements = element_values(directory, log_text)
-    halves = [tuple(elements[f"{kind}_{half}"] for kind in ("rs", "cs", "rp", "cp")) for half in HALVES]
-
-    bridge_phase = bridge.halves_phase_deg(halves)
+    bridge_phase = bridge.segmented_halves_phase_deg(element_values(directory, log_text))
     decoded = decode.phase(bits)
     corrected = decode.corrected_phase(bits, samples)
 

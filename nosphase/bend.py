@@ -7,18 +7,25 @@ import numpy as np
 from nosphase import bridge
 
 
-def x_from_phase(phase_deg):
-    """x = w R C of equal elements whose bridge phase is phase_deg."""
-    slope = -3 * math.tan(math.radians(phase_deg))
-    return (slope + math.sqrt(slope * slope + 4)) / 2
+def x_from_phase(phase_deg, low=0.2, high=5.0):
+    """x = w R C of the bridge model whose phase is phase_deg, by bisection; the phase falls as x rises."""
+    if not (bridge.designed_phase(high) < phase_deg < bridge.designed_phase(low)):
+        raise ValueError(f"bridge phase {phase_deg!r} deg is outside the model's range")
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        if bridge.designed_phase(mid) > phase_deg:
+            low = mid
+        else:
+            high = mid
+    return 0.5 * (low + high)
 
 
 def phase_error(loaded, shorted, harmonics=bridge.HARMONICS):
     """Decoded phase of a loaded bridge less that of the same bridge into a short, in degrees.
 
     loaded and shorted are the Cp current phasors at the odd harmonics 1, 3, 5 ...
-    with the drive at zero phase.  Their ratio moves each harmonic of the ideal
-    current, and harmonics past the measured ones keep the ideal current.
+    with the drive at zero phase.  Their ratio moves each harmonic of the bridge
+    model's current, and harmonics past the measured ones keep the model's current.
     """
     loaded = np.asarray(loaded, dtype=complex)
     shorted = np.asarray(shorted, dtype=complex)
@@ -26,15 +33,15 @@ def phase_error(loaded, shorted, harmonics=bridge.HARMONICS):
         raise ValueError("loaded and shorted currents must be sequences of one length")
     if not (np.all(np.isfinite(loaded)) and np.all(np.isfinite(shorted))) or np.any(shorted == 0):
         raise ValueError("a current is zero or not a number")
-    ideal_phase = math.degrees(np.angle(shorted[0])) - 90
-    x = x_from_phase(ideal_phase)
+    shorted_phase = math.degrees(np.angle(shorted[0])) - 90
+    x = x_from_phase(shorted_phase)
     order = np.arange(1, harmonics + 1, 2)
     if loaded.size > order.size:
         raise ValueError(f"{loaded.size} harmonics given, the fold stops at {order.size}")
     ratio = np.ones(order.size, dtype=complex)
     ratio[:loaded.size] = loaded / shorted
-    current = bridge.cp_current(order, 1.0, x, 1.0, x, freq=1 / (2 * math.pi)) * ratio
-    return bridge.phase_from_mu(bridge.balance(current), harmonics) - float(bridge.phase_from_x(x))
+    current = bridge.designed_current(x, order) * ratio
+    return bridge.phase_from_mu(bridge.balance(current), harmonics) - bridge.designed_phase(x)
 
 
 def departure(temperatures, errors, through):

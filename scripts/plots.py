@@ -61,8 +61,8 @@ def conversion_plot(run, output):
 def decode_plot(run, output):
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     x = np.linspace(0.72, 1.41, 100)
-    axis.plot([bridge.mu_from_x(value) for value in x], bridge.phase_from_x(x), color="0.5",
-              label="ideal bridge, odd harmonics to 199")
+    axis.plot([bridge.mu_from_x(value) for value in x], [bridge.designed_phase(value) for value in x],
+              color="0.5", label="bridge model, odd harmonics to 199")
     for folder in sorted((run / "spec" / "conversion").iterdir()):
         if "sample" in folder.name:
             continue

@@ -7,13 +7,14 @@ from nosphase import bend, bridge
 
 
 def shorted_currents(x, count=25):
-    order = np.arange(1, 2 * count, 2)
-    return bridge.cp_current(order, 1.0, x, 1.0, x, freq=1 / (2 * math.pi))
+    return bridge.designed_current(x, np.arange(1, 2 * count, 2))
 
 
 def test_x_from_phase_inverts_the_bridge():
     for x in (0.72, 1.0, 1.41):
-        assert bend.x_from_phase(float(bridge.phase_from_x(x))) == pytest.approx(x, abs=1e-12)
+        assert bend.x_from_phase(bridge.designed_phase(x)) == pytest.approx(x, abs=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        bend.x_from_phase(80.0)
 
 
 def test_no_load_gives_no_error():

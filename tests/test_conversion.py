@@ -65,15 +65,20 @@ def test_window_needs_enough_bits():
         conversion.conversion_window(table, VDD, 40 * conversion.PERIOD)
 
 
+def segment_names():
+    return [entry for half in conversion.HALVES for entry in conversion.bridge_nodes(half)]
+
+
 def bridge_files(tmp_path, resistances, current_shape=np.sin):
+    """bridge.dat with each segment's terminals and current, and the log's capacitor lines."""
     time = np.linspace(0, 4e-6, 200)
     columns = {"time": time}
-    for (name, plus, minus), resistance in zip(
-            [entry for half in conversion.HALVES for entry in conversion.bridge_nodes(half)], resistances):
-        current = 1e-5 * current_shape(2 * np.pi * 5e5 * time)
-        columns[conversion.resistor(name)] = current
-        columns[minus] = columns.get(minus, np.full(time.size, 0.5))
-        columns[plus] = columns[minus] + resistance * 1e-5 * np.sin(2 * np.pi * 5e5 * time)
+    drive = 1e-5 * np.sin(2 * np.pi * 5e5 * time)
+    # from the far end of each resistor, so that a segment's minus terminal is set before its plus
+    for (name, plus, minus), resistance in reversed(list(zip(segment_names(), resistances))):
+        columns[conversion.resistor(name)] = 1e-5 * current_shape(2 * np.pi * 5e5 * time)
+        columns.setdefault(minus, np.full(time.size, 0.5))
+        columns[plus] = columns[minus] + resistance * drive
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     with open(tmp_path / "bridge.dat", "w") as handle:
@@ -85,22 +90,39 @@ def bridge_files(tmp_path, resistances, current_shape=np.sin):
             for unit in range(conversion.CAP_UNITS):
                 value = 1.3e-12 if (half, kind, unit) == ("n", "p", 2) else 1.25e-12
                 lines.append(f"{conversion.capacitor(f'c{kind}_{half}', unit)} = {value:.6e}")
+        for kind in ("rs", "rp"):
+            for node in conversion.node_capacitors(kind, half):
+                for name in node:
+                    value = {"cbottom": 100.8e-15, "cw_s": 20e-15, "cw_x": 30e-15}.get(name[:-2], 34e-15)
+                    lines.append(f"{conversion.ground_capacitor(name)} = {value:.6e}")
     return "\n".join(lines)
 
 
 def test_element_values_of_a_known_bridge(tmp_path):
-    resistances = [64e3, 65e3, 63e3, 64.5e3]
+    count = conversion.SEGMENTS
+    resistances = list(np.linspace(7.9e3, 8.1e3, 4 * count))
     log = bridge_files(tmp_path, resistances)
-    values = conversion.element_values(tmp_path, log)
-    assert [values[name] for name in ("rs_p", "rp_p", "rs_n", "rp_n")] == pytest.approx(resistances, rel=1e-6)
-    assert values["cs_p"] == pytest.approx(5.0e-12)
-    assert values["cp_n"] == pytest.approx(5.05e-12)
+    halves = conversion.element_values(tmp_path, log)
+    assert len(halves) == 2
+    (series, cs, parallel, cp), (_, _, _, cp_n) = halves
+    assert series[0] == pytest.approx(resistances[:count], rel=1e-6)
+    assert parallel[0] == pytest.approx(resistances[count:2 * count], rel=1e-6)
+    assert len(series[1]) == len(parallel[1]) == count + 1
+    # S adds its wiring to the line's last node, X its bottom plates and wiring to the first
+    assert series[1][-1] == pytest.approx(34e-15 + 20e-15)
+    assert parallel[1][0] == pytest.approx(34e-15 + 100.8e-15 + 30e-15)
+    assert series[1][1] == pytest.approx(34e-15)
+    assert cs == pytest.approx(5.0e-12)
+    assert cp_n == pytest.approx(5.05e-12)
 
 
 def test_element_values_refuse_a_nonlinear_or_missing_element(tmp_path):
-    log = bridge_files(tmp_path, [64e3] * 4, current_shape=lambda phase: np.sin(phase) ** 3)
+    count = 4 * conversion.SEGMENTS
+    log = bridge_files(tmp_path, [8e3] * count, current_shape=lambda phase: np.sin(phase) ** 3)
     with pytest.raises(RuntimeError, match="not a linear resistor"):
         conversion.element_values(tmp_path, log)
-    log = bridge_files(tmp_path, [64e3] * 4)
+    log = bridge_files(tmp_path, [8e3] * count)
     with pytest.raises(RuntimeError, match="missing"):
         conversion.element_values(tmp_path, "\n".join(log.splitlines()[1:]))
+    with pytest.raises(RuntimeError, match="missing"):
+        conversion.element_values(tmp_path, "\n".join(line for line in log.splitlines() if "cbottom_n" not in line))

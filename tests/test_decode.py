@@ -45,7 +45,7 @@ def test_decoded_phase_of_a_second_order_loop():
     for x in (0.8, 1.0, 1.3):
         mu = bridge.mu_from_x(x)
         bits = second_order_bits(mu, 160)
-        assert decode.phase(bits) == pytest.approx(float(bridge.phase_from_x(x)), abs=0.1)
+        assert decode.phase(bits) == pytest.approx(bridge.designed_phase(x), abs=0.1)
 
 
 def test_state_corrected_average_is_exact():

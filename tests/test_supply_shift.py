@@ -45,9 +45,9 @@ def test_phases_and_shift_of_known_charges():
         for phase in supply_shift.PHASES:
             charges[supply_shift.label(supply, phase)] = 1e-11 * pair[phase]
     phases = supply_shift.supply_phases(charge_table(charges))
-    assert phases[LOW][-1] == pytest.approx(float(bridge.phase_from_x(1.0)), abs=1e-3)
-    assert phases[HIGH][-1] == pytest.approx(float(bridge.phase_from_x(1.1)), abs=1e-3)
-    expected = abs(float(bridge.phase_from_x(1.1) - bridge.phase_from_x(1.0)))
+    assert phases[LOW][-1] == pytest.approx(bridge.designed_phase(1.0), abs=1e-3)
+    assert phases[HIGH][-1] == pytest.approx(bridge.designed_phase(1.1), abs=1e-3)
+    expected = abs(bridge.designed_phase(1.1) - bridge.designed_phase(1.0))
     assert supply_shift.settled_shift(phases) == pytest.approx(expected, abs=1e-3)
 
 
