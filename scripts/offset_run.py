@@ -55,9 +55,11 @@ def main():
     if not (ROOT / options.config).is_file():
         sys.exit(f"offset_run: no configuration {options.config}")
 
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    tree = WORK / "tree"
+    # one folder a record, so runs for two records can go at once
+    work = WORK / options.record.stem
+    if work.exists():
+        shutil.rmtree(work)
+    tree = work / "tree"
     tree.mkdir(parents=True)
     files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
     for name in filter(None, files.decode().split("\0")):
@@ -68,10 +70,10 @@ def main():
     subprocess.run(["make", "--no-print-directory", "rtl-vvp"], cwd=ROOT, check=True)
     subprocess.run(["make", "--no-print-directory", "rtl-vvp"], cwd=tree, check=True)
 
-    runs = {name: start(folder, WORK / name, options.config, options.corner, options.temp)
+    runs = {name: start(folder, work / name, options.config, options.corner, options.temp)
             for name, folder in (("plain", ROOT), ("offset", tree))}
-    plain = finish(runs["plain"], WORK / "plain")
-    offset = finish(runs["offset"], WORK / "offset")
+    plain = finish(runs["plain"], work / "plain")
+    offset = finish(runs["offset"], work / "offset")
     move = offset["corrected_phase_deg"] - plain["corrected_phase_deg"]
     lines = [
         f"ota1 input offset from {patch.relative_to(ROOT)}, conversion bench of {options.config}",
