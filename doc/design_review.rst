@@ -137,3 +137,77 @@ reviewers.
        shorted together, leaving each Cint across them.
      - The start-up bench of integ1, which starts in reset with the outputs and virtual
        grounds at VDD.
+
+Review of the typical circuit
+-----------------------------
+
+Once every block had landed as transistors and every transistor row was met on the
+schematic at tt, ss and ff, the circuit itself was read as a design review: every cell,
+bench and the logic. Runs outside the project checked what the reading suggested (ota1's
+noise in place, conversions at both supply ends and at crossed corners, and a Python
+model of the bridge with distributed resistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 13
+     - serious
+     - ota1's noise and offset came from its loads. At tt and 27 C the input pair gave 9 %
+       of the input-referred noise power at 1 Hz and 20 % of the white noise; the two
+       2/0.5 common-mode load devices and the 52.5/5 loads gave the rest, and sigma Vos
+       was about 1.2 mV rather than 0.5 mV. At the slow, hot crossing a 3 sigma part came
+       near the 1.0 deg decode limit.
+     - Loads of 68/20 and common-mode loads of 8/16, a 500 um2 input pair and a 38 uA
+       tail (see the design notes). The pair now gives 58 to 61 % of the noise power at
+       1 and 10 Hz at every corner, and sigma Vos is 0.75 mV.
+     - The noise1 bench and its row ota1_pair_share (at least 50 %) at every corner; the
+       offset1 bench and the stretch row ota1_sigma_vos over 40 samples; the recorded
+       conversion with a 3 sigma offset at the slow, hot crossing
+       (runs/offset_3sigma_ss_high_hot.txt).
+   * - 14
+     - serious
+     - The chopper conducted through its NMOS alone and the drive's output devices saw the
+       full supply, so both resistances followed VDD. Whole conversions moved by 0.024 to
+       0.045 deg between 1.62 and 1.98 V, which a trim at one supply leaves as 0.7 to
+       1.3 C.
+     - SUPPLY_FIX
+     - The supply_shift bench and its row (at most 0.01 deg) at every corner and both
+       temperature ends.
+   * - 15
+     - serious
+     - The kit's res_generic_po and cap_mim_m3_1 models carry no capacitance to the
+       substrate. Each 1 x 1253.5 um bridge resistor has about 0.27 pF along it, which
+       moves the bridge's own phase by about -1.5 deg and bends the ideal decoder's error
+       against x, while the decode row compared with the ideal elements.
+     - BRIDGE_FIX
+     - The decode rows with the parasitics in place; tests of the bridge phase against a
+       segmented line of known answer (tests/test_bridge.py).
+   * - 16
+     - minor
+     - The datasheet put mu = 0.31 at the hot end, but res_generic_po rises with
+       temperature, so 0.31 is the cold, low-resistance end.
+     - The sentence is corrected.
+     - Datasheet.
+   * - 17
+     - minor
+     - CM_CTRL of the first integrator floats while RST_N is low or CLK stops, and a long
+       reset at 125 C had not been simulated. The start-up bench ended at the last
+       crossing of a band above the final common mode, which a small limit cycle would
+       pass.
+     - Start-up now ends where the common mode enters a 20 mV band round its final value
+       for good, and the band must then hold for at least five periods. A conversion
+       after a 1 ms reset with CLK stopped was run at ff, 125 C.
+     - The startup row; the long_reset case in runs/crossed_corners.txt.
+   * - 18
+     - minor
+     - The whole CI took 123 CPU-minutes on 8 cores, so a 2-core machine would need about
+       an hour, and extraction and the model bench add to it.
+     - The CPU of each bench is recorded in the README and the whole CI is kept under
+       180 CPU-minutes; long sweeps are make targets with recorded results.
+     - README's CPU table.
