@@ -38,8 +38,11 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI
-offset-run:
+offset-run: rtl-vvp
 	$(PYTHON) scripts/offset_run.py
+	$(PYTHON) scripts/offset_run.py --patch tests/cases/ota1_offset_3sigma.patch \
+	  --config scripts/crossed_corners.toml --corner ss_high_hot --temp 125 --expected 0 \
+	  --record runs/offset_3sigma_ss_high_hot.txt
 
 crossed-corners: rtl-vvp
 	$(PYTHON) scripts/crossed_corners.py
