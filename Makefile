@@ -38,11 +38,13 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI
+# both records are written even when the first misses its expected move
 offset-run: rtl-vvp
-	$(PYTHON) scripts/offset_run.py
+	status=0; $(PYTHON) scripts/offset_run.py || status=1; \
 	$(PYTHON) scripts/offset_run.py --patch tests/cases/ota1_offset_3sigma.patch \
 	  --config scripts/crossed_corners.toml --corner ss_high_hot --temp 125 --expected 0 \
-	  --record runs/offset_3sigma_ss_high_hot.txt
+	  --record runs/offset_3sigma_ss_high_hot.txt || status=1; \
+	exit $$status
 
 crossed-corners: rtl-vvp
 	$(PYTHON) scripts/crossed_corners.py
