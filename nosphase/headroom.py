@@ -83,14 +83,25 @@ def parse_subcircuits(text):
     return subcircuits
 
 
-def flatten(text, top, instance="xdut"):
-    """Every MOS below one instance of top, its nets named as top's ports where they are ports."""
+@dataclass(frozen=True)
+class Element:
+    path: str
+    model: str
+    nets: tuple
+
+
+def elements(text, top, instance="xdut"):
+    """Every kit device below one instance of top, its nets named as top's ports where they are ports.
+
+    A net inside the hierarchy is named by the path of the instance that holds it, as in
+    xdut.xota.tail; ground is VSS.
+    """
     subcircuits = parse_subcircuits(text)
     top = top.lower()
     if top not in subcircuits:
         raise NetlistError(f"no subcircuit {top}")
     ports = subcircuits[top][0]
-    devices = []
+    found = []
 
     def walk(name, path, nets, depth):
         if depth > 20:
@@ -106,22 +117,33 @@ def flatten(text, top, instance="xdut"):
             else:
                 model = head[-1]
                 terminals = head[1:-1]
+
             def resolve(net):
                 if net in ("0", "gnd"):
                     return "VSS"
-                return nets.get(net, f"{local.rsplit('.', 1)[0]}.{net}")
-            if model in MOS_MODELS:
-                if len(terminals) != 4:
-                    raise NetlistError(f"{local} has {len(terminals)} terminals")
-                d, g, s, b = (resolve(n) for n in terminals)
-                devices.append(Device(local, model, d, g, s, b))
-            elif model in subcircuits:
+                return nets.get(net, f"{path}.{net}")
+
+            if model in subcircuits and model not in MOS_MODELS:
                 inner_ports = subcircuits[model][0]
                 if len(inner_ports) != len(terminals):
                     raise NetlistError(f"{local} gives {len(terminals)} nets to {model}")
                 walk(model, local, dict(zip(inner_ports, (resolve(n) for n in terminals))), depth + 1)
+            else:
+                found.append(Element(local, model, tuple(resolve(n) for n in terminals)))
 
     walk(top, instance, {p: p.upper() for p in ports}, 0)
+    return found
+
+
+def flatten(text, top, instance="xdut"):
+    """Every MOS below one instance of top, its nets named as in elements."""
+    devices = []
+    for element in elements(text, top, instance):
+        if element.model not in MOS_MODELS:
+            continue
+        if len(element.nets) != 4:
+            raise NetlistError(f"{element.path} has {len(element.nets)} terminals")
+        devices.append(Device(element.path, element.model, *element.nets))
     return devices
 
 

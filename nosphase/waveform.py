@@ -65,3 +65,47 @@ def integral(time, values, start, stop):
     inside = (time > start) & (time < stop)
     points = np.concatenate([[start], time[inside], [stop]])
     return float(np.trapezoid(sample_at(time, values, points), points))
+
+
+def read_raw(path):
+    """Vectors of a real ngspice raw file written with filetype=ascii, by name."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    header = {}
+    row = 0
+    while row < len(lines) and lines[row].strip() != "Variables:":
+        key, colon, value = lines[row].partition(":")
+        if colon:
+            header[key.strip()] = value.strip()
+        row += 1
+    if row == len(lines) or "No. Variables" not in header or "No. Points" not in header:
+        raise ValueError(f"{path}: not an ascii raw file")
+    if header.get("Flags", "") != "real":
+        raise ValueError(f"{path}: only real vectors are read, the file has {header.get('Flags')!r}")
+    count, points = int(header["No. Variables"]), int(header["No. Points"])
+
+    names = []
+    for line in lines[row + 1:row + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    row += 1 + count
+    if row >= len(lines) or lines[row].strip() != "Values:":
+        raise ValueError(f"{path}: no values after {count} variables")
+
+    fields = " ".join(lines[row + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise ValueError(f"{path}: {len(fields)} fields for {points} points of {count} vectors")
+    try:
+        data = np.array(fields, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not np.array_equal(data[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: points are not numbered in order")
+    values = data[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not a number")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a vector name repeats")
+    return {name: values[:, column] for column, name in enumerate(names)}
