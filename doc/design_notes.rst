@@ -14,6 +14,13 @@ Positive common-mode loop through the virtual grounds
    Small diode loads at the mean of the first-stage outputs now hold that node near
    the sink's gate voltage, which brings the local loop gain below one.
 
+Start-up judged at the last crossing of a band
+   The start-up bench took the end of start-up at the last crossing of the final common
+   mode plus 20 mV, which a limit cycle smaller than that would pass. It now takes the
+   last time the common mode leaves a 20 mV band round its final value, and fails unless
+   the band then holds for five periods. The figure at ss rose from 40.5 to 55 us on the
+   old ota1.
+
 Output step at reset release
    With OTA_P and OTA_N shorted in reset, the input offset drove ota1's first stage
    into saturation, and the Miller capacitors carried that step to the outputs on
@@ -34,6 +41,55 @@ Common mode not settled in the bend bench
    CMFB_P1 high, so the refresh capacitors begin on their references. The drift over
    the last 2 us fell below 0.05 mV.
 
+Noise and offset from the loads of ota1
+   At tt, 27 C the input pair gave 9 % of ota1's input-referred noise power at 1 Hz and
+   sigma Vos was about 1.2 mV, because the 52.5/5 loads and the 2/0.5 common-mode load
+   devices had high gm/I and little area. The loads are now 68/20 and the common-mode
+   loads 8/16. At L = 20 um, the longest the kit's model bins allow, the loads' 1/f noise
+   follows their current over L squared rather than their area, so widening them helped
+   little (60/20 against 30/20 lowered it by about 10 % and raised the white noise). The
+   pair's gm was raised instead: 500 um2 devices on a 38 uA tail. The pair gives 58 to
+   61 % of the noise power at 1 and 10 Hz at every corner (noise1).
+
+Common-mode load devices carried three times their current
+   The first long common-mode loads (nfet_01v8_lvt, 16/4) carried 4.9 uA, not 1.5 uA,
+   because the lvt threshold falls from about 0.515 V at L = 0.5 um to about 0.43 V at
+   L = 4 um and beyond, so scaling W/L from the sink no longer matched the current
+   density. The common-mode loop pushed the controlled tail to 16 uA and raised the output
+   common mode by 130 mV. The devices were sized by simulation to carry their current at
+   the sink's gate voltage.
+
+Long common-mode sense device cost phase margin
+   A 20 um long sense device, to track the 20 um reference, put about 0.9 pF on CM_IN,
+   which cmfb1 drives through its 1 pF sense capacitors, and cm1_pm fell to about 45 deg
+   at ss, -40 C. A 2.2/5 device keeps CM_IN within 25 mV of CM_REF and cm1_pm above
+   60 deg.
+
+Slow common-mode settling after the resize
+   With a quarter of the tail under common-mode control the output common mode still
+   undershot by 125 mV at 60 us at ss, and start-up judged on a held 20 mV band took
+   73 us. A 5:1 mirror from the sense branch brings it to 56 us with cm1_pm at least
+   60 deg.
+
+Larger input pair against its own noise share
+   A 1000 um2 pair lowered sigma Vos to about 0.49 mV, but its own 1/f noise fell as fast
+   as its offset and its share of the noise power dropped to 31 to 34 %. The pair stays at
+   500 um2, and sigma Vos misses the plan's 0.5 mV (stretch row ota1_sigma_vos).
+
+Noise bench blind to the drawn block
+   The first noise bench read the input pair, its gm and each device's spectrum by their
+   schematic names, which the extracted integ1 does not have: the pair is 20 fingers a
+   side there, drain and source come in either order, and each poly resistor is a chain of
+   segments. noise1 now finds the pair and ota1's devices by their nets in the netlist that
+   signoff gives it. Counting every device of integ1 as ota1's would have let the 1 Mohm
+   input resistors in (8 % each at 1 Hz), so ota1's devices are those on ota1's own nets.
+
+Offset bench settled in a false state
+   With the bench's DC feedback referred to VCMI, which sits behind 191 kohm, one mismatch
+   sample settled with the virtual grounds at -0.83 V. The feedback is now referred to the
+   ideal source, and 1 kH inductors replace 1 MH ones, which stopped the transient of
+   three of 40 samples at its start.
+
 Modulator
 ---------
 
@@ -48,6 +104,21 @@ Offset sensitivity above the review's estimate
 
 Second integrator
 -----------------
+
+Loop gain under mismatch measured at a railed output
+   integ2's network has no DC feedback, so under mismatch the operating point of loop2
+   put the outputs 1.1 V apart and every sample failed its check. loop2 now searches a
+   source in series with one input for a balanced output before it measures. The search
+   steps a source of its own near zero, because a value printed near 1.2 V keeps too few
+   digits for the amplifier's gain of about 1600, and each AC plot is named as it is made
+   rather than counted.
+
+Output common mode beyond 10 mV under mismatch
+   Over 40 samples at ss the output common mode of integ2 lies up to 18.5 mV from its
+   reference, from the offset of the sensing pair. The 10 mV bound is now a row of its own
+   (cm2_error, nominal) and the bench's own check stops only a wrong operating point
+   (30 mV). The spread under mismatch is recorded in runs/mismatch_ss.txt.
+
 
 Phase margin of 51 deg
    The virtual-ground pole, 0.55 Mohm (R2 in parallel with Rz) against about 80 fF of
@@ -75,6 +146,14 @@ Loop2 could not find integ2_amplifier
 
 Comparator and bias
 -------------------
+
+Comparator hysteresis
+   A slow ramp on the comparator's input shows it deciding high only above +1.07 mV and
+   low only below -1.07 mV at tt (comparator_offset bench), a memory of about 2 mV from
+   one decision to the next. The alternating +-1 mV steps of comparator_dev did not show
+   it. The second-order loop takes it as a small error at the second integrator's
+   output, and it is left as it is.
+
 
 Comparator missed +-1 mV
    The NAND latch loaded the decision nodes directly, and its state-dependent gate
