@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run plots layout layout-png
+.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run plots layout layout-png
 
 include rtl/rtl.mk
 
@@ -38,8 +38,25 @@ clean:
 	rm -rf build
 
 # recorded runs, too long for CI
-offset-run:
-	$(PYTHON) scripts/offset_run.py
+# both records are written even when the first misses its expected move
+offset-run: rtl-vvp
+	status=0; $(PYTHON) scripts/offset_run.py || status=1; \
+	$(PYTHON) scripts/offset_run.py --patch tests/cases/ota1_offset_3sigma.patch \
+	  --config scripts/crossed_corners.toml --corner ss_high_hot --temp 125 --expected 0 \
+	  --record runs/offset_3sigma_ss_high_hot.txt || status=1; \
+	exit $$status
+
+crossed-corners: rtl-vvp
+	$(PYTHON) scripts/crossed_corners.py
+
+# signoff sim exits non-zero on an unmet row; the record is kept either way
+mismatch-run: rtl-vvp
+	mkdir -p runs
+	{ echo "Mismatch at ss, recorded by make mismatch-run on $$(date +%F) from scripts/mismatch.toml."; \
+	  echo "What signoff sim printed, unchanged:"; \
+	  signoff sim scripts/mismatch.toml loop2 comparator_offset --corner ss --samples 40 \
+	    --out build/mismatch -j 4 2>&1; } > runs/mismatch_ss.txt; \
+	status=$$?; cat runs/mismatch_ss.txt; exit $$status
 
 plots:
 	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
