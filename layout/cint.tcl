@@ -88,19 +88,25 @@ proc draw_cint {} {
     set west_vg [expr {$west_int - 1000}]
     set east_vg [expr {$east_int + 1000}]
 
-    # bottom plates: a second-metal line a side in the gap over every row, clear of the
-    # plates so that the two sides barely couple; each unit reaches its own on a third-metal tab
-    for {set row 0} {$row < $cint_rows} {incr row} {
-        set edge [expr {$row * $cint_pitch + $uy2}]
-        set line_p [expr {$edge + 100}]
-        set line_n [expr {$edge + 230}]
-        wire metal2 60 $west_int $line_p [expr {$last_x + $ux2}] $line_p
-        wire metal2 60 $ux1 $line_n $east_int $line_n
-        for {set column 0} {$column < $cint_columns} {incr column} {
-            set x [expr {$column * $cint_pitch + $px2 + 120}]
-            set line [expr {[cint_side $column $row] eq "P" ? $line_p : $line_n}]
-            wire metal3 100 $x [expr {$edge - 100}] $x $line
-            contact 2 $x $line
+    # bottom plates: a second-metal line in every gap, sides alternating as for the top plates,
+    # so that no line runs beside one of the other side; the vias stay on their own plates
+    for {set gap 0} {$gap <= $cint_rows} {incr gap} {
+        set side [cint_gap_side $gap]
+        set y [expr {($gap - 1) * $cint_pitch + $uy2 + $gap_y / 2}]
+        if {$side eq "P"} {
+            wire metal2 60 $west_int $y [expr {$last_x + $ux2}] $y
+        } else {
+            wire metal2 60 $ux1 $y $east_int $y
+        }
+        foreach row [list [expr {$gap - 1}] $gap] {
+            if {$row < 0 || $row >= $cint_rows} continue
+            for {set column 0} {$column < $cint_columns} {incr column} {
+                if {[cint_side $column $row] ne $side} continue
+                set x [expr {$column * $cint_pitch + $px2 + 120}]
+                set via [expr {$row * $cint_pitch + ($row < $gap ? $uy2 - 200 : $uy1 + 200)}]
+                contact 2 $x $via
+                wire metal2 60 $x $via $x $y
+            }
         }
     }
 

@@ -345,7 +345,7 @@ proc matched_row {name model w l nf pattern x y {reach 100}} {
     set bottom $y
     set top [expr {$y + [lindex $ring 3] - [lindex $ring 1]}]
 
-    # bars: source low, then one drain bar a device going up
+    # bars: source high, then one drain bar a device going down
     lassign [lindex [shapes_of [lindex $units 0 0] {ndiffc pdiffc}] 0] sx1 sy1 sx2 sy2
     set sy1 [expr {$sy1 - 12}]
     set sy2 [expr {$sy2 + 12}]
@@ -357,6 +357,8 @@ proc matched_row {name model w l nf pattern x y {reach 100}} {
     if {[lindex $heights 1] - [lindex $heights 0] < 80} {
         error "$name: fingers too short for [expr {$count + 1}] bars"
     }
+    # the source bar runs next to the gates and keeps the drains away from them
+    set heights [lreverse $heights]
     set source_y [lindex $heights 0]
     set pins [dict create ring [list $left $bottom $right $top]]
     set gates {}

@@ -58,9 +58,10 @@ proc draw_ota1 {} {
     rect metal1 0 0 $nmos_right 46
 
     # first channel
-    set names {OUT_P OUT_N first_p first_n push_p push_n cm_gate CM_IN CM_REF first_mean RST}
+    # quiet nets between the two sides of each differential pair of tracks
+    set names {OUT_P CM_REF OUT_N first_mean first_p RST first_n cm_gate push_p CM_IN push_n}
     set ch1 [channel [expr {$nmos_top + 300}] $names]
-    set ch1_top [expr {[dict get $ch1 RST] + 300}]
+    set ch1_top [expr {[dict get $ch1 push_n] + 300}]
 
     # input pair, rings on the tail
     lassign $ota1_pair w l nf pattern
