@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run plots layout layout-png
+.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run plots layout layout-png extract
 
 include rtl/rtl.mk
 
@@ -15,7 +15,7 @@ test: pytest rtl-test
 
 # signoff sim exits non-zero while any row of the bench is unmet (agreement waits for the
 # model), so the target is judged on the typical row itself
-convert: rtl-vvp
+convert: rtl-vvp extract
 	mkdir -p build
 	signoff sim signoff/nosphase.toml conversion --corner tt --samples 0 --at temp=27 | tee build/convert.log; true
 	grep -q "^row convert_typical, met" build/convert.log
@@ -25,10 +25,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
 	test -s build/layout/integ1.gds
 
+# the netlist that the benches of signoff/nosphase.toml simulate
+extract: layout
+	signoff extract signoff/integ1.toml integ1
+	$(PYTHON) -m nosphase.extraction integ1 build/extracted/integ1.spice build/extracted/integ1_merged.spice
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/integ1.gds doc/images/integ1_layout.png --width 900
 
-signoff: layout rtl-vvp
+signoff: extract rtl-vvp
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 ci:

@@ -1,0 +1,129 @@
+"""Parallel fingers of a flat extracted subcircuit merged into one device each.
+
+Magic writes every finger of a drawn transistor as a device of its own. Fingers with the
+same model, gate, body, drain and source nets, length and finger width become one device
+whose w, ad, as, pd, ps and nf are the fingers' sums, which BSIM4 and the kit's mismatch
+(drawn over the whole area) treat as the drawn device. Dummies with drain, gate and source
+on one net that is a supply or their body are dropped. Every other line is kept as it is.
+"""
+
+import argparse
+import pathlib
+import sys
+
+from nosphase.headroom import MOS_MODELS, NetlistError, _logical_lines
+
+SUPPLIES = {"vdd", "vss"}
+SUMMED = ("w", "ad", "as", "pd", "ps", "nf")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix."""
+    value = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if value.endswith(suffix):
+            try:
+                return float(value[:-len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    try:
+        return float(value)
+    except ValueError:
+        raise NetlistError(f"{text!r} is not a number") from None
+
+
+def _mos(tokens):
+    """Name, nets, model and parameters of a MOS line, or None for any other line."""
+    head = [token for token in tokens if "=" not in token]
+    if len(head) != 6 or head[0][0].lower() not in "xm" or head[5].lower() not in MOS_MODELS:
+        return None
+    parameters = {}
+    for token in tokens[6:]:
+        key, equals, value = token.partition("=")
+        if not equals or not value:
+            raise NetlistError(f"{head[0]}: parameter {token!r} has no value")
+        parameters[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"{head[0]} has no {key}")
+    return head[0], head[1:5], head[5], parameters
+
+
+def _dummy(nets):
+    drain, gate, source, body = (net.lower() for net in nets)
+    return drain == gate == source and (body == drain or drain in SUPPLIES)
+
+
+def merge_fingers(text, cell):
+    """Netlist text with the parallel fingers of subcircuit cell merged; (text, fingers, devices)."""
+    lines = _logical_lines(text)
+    output, groups, order = [], {}, []
+    inside, found, fingers = False, False, 0
+    for line in lines:
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower():
+            inside, found = True, True
+            output.append(line)
+            continue
+        if inside and keyword == ".ends":
+            for key in order:
+                name, nets, model, parameters = groups[key]
+                values = " ".join(f"{k}={v:.6g}" if k in SUMMED else f"{k}={v}"
+                                  for k, v in parameters.items())
+                output.append(f"{name} {' '.join(nets)} {model} {values}")
+            inside = False
+            output.append(line)
+            continue
+        device = _mos(tokens) if inside else None
+        if device is None:
+            output.append(line)
+            continue
+        name, nets, model, parameters = device
+        fingers += 1
+        if _dummy(nets):
+            continue
+        parameters = {key: (number(value) if key in SUMMED else value)
+                      for key, value in parameters.items()}
+        parameters.setdefault("nf", 1.0)
+        finger_width = parameters["w"] / parameters["nf"]
+        rest = tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED))
+        drain, gate, source, body = nets
+        key = (model.lower(), gate, body, frozenset((drain, source)), f"{finger_width:.6g}", rest)
+        if key in groups:
+            held = groups[key][3]
+            for quantity in SUMMED:
+                held[quantity] = held.get(quantity, 0.0) + parameters.get(quantity, 0.0)
+        else:
+            groups[key] = (name, nets, model, parameters)
+            order.append(key)
+    if not found:
+        raise NetlistError(f"no subcircuit {cell}")
+    if inside:
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+    if fingers == 0:
+        raise NetlistError(f"subcircuit {cell} has no transistor")
+    return "\n".join(output) + "\n", fingers, len(order)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cell")
+    parser.add_argument("source", type=pathlib.Path)
+    parser.add_argument("target", type=pathlib.Path)
+    options = parser.parse_args()
+    try:
+        text = options.source.read_text()
+        merged, fingers, devices = merge_fingers(text, options.cell)
+    except (OSError, NetlistError) as error:
+        sys.exit(f"extraction: {error}")
+    header = f"* generated by nosphase.extraction from {options.source}: parallel fingers merged\n"
+    options.target.parent.mkdir(parents=True, exist_ok=True)
+    options.target.write_text(header + merged)
+    print(f"extraction: {fingers} fingers of {options.cell} in {devices} devices")
+
+
+if __name__ == "__main__":
+    main()
