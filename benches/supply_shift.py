@@ -76,23 +76,30 @@ vmeter_p_{label} vg_p_{label} vcmi_{label} 0
 vmeter_n_{label} vg_n_{label} vcmi_{label} 0
 """
 
-# the chopper's straight path and both drive output devices, each 1 mV from its rail or VCMI
+# the chopper's straight path and both drive output devices, each at 1 and 2 mV from VCMI or its
+# rail; the difference of the two currents leaves out the leakage of the devices that are off
 STATIC = """\
 * {label} static resistances
 vdd_s{label} vdd_s{label} 0 {supply}
 vcmi_s{label} vcmi_s{label} 0 {vcmi}
-vin_s{label} in_s{label} 0 {vcmi_up}
-xchopper_s{label} vdd_s{label} 0 in_s{label} vcmi_s{label} out_s{label} vcmi_s{label} vdd_s{label} 0 chopper
-vout_s{label} out_s{label} vcmi_s{label} 0
-xdrive_up{label} vdd_s{label} 0 vdd_s{label} up_s{label} drive
-vup_s{label} up_s{label} 0 {up}
-xdrive_down{label} vdd_s{label} 0 0 down_s{label} drive
-vdown_s{label} down_s{label} 0 1m
+{points}
+"""
+
+STATIC_POINT = """\
+vin_s{label}_{step} in_s{label}_{step} 0 {in_level}
+xchopper_s{label}_{step} vdd_s{label} 0 in_s{label}_{step} vcmi_s{label} out_s{label}_{step} vcmi_s{label} vdd_s{label} 0 chopper
+vout_s{label}_{step} out_s{label}_{step} vcmi_s{label} 0
+xdrive_up{label}_{step} vdd_s{label} 0 vdd_s{label} up_s{label}_{step} drive
+vup_s{label}_{step} up_s{label}_{step} 0 {up_level}
+xdrive_down{label}_{step} vdd_s{label} 0 0 down_s{label}_{step} drive
+vdown_s{label}_{step} down_s{label}_{step} 0 {step}m
 """
 
 STATIC_PRINT = """\
-let chopper_{label} = 1e-3 / i(vout_s{label})
-let drive_{label} = (1e-3 / i(vup_s{label}) - 1e-3 / i(vdown_s{label})) / 2
+let chopper_{label} = 1e-3 / (i(vout_s{label}_2) - i(vout_s{label}_1))
+let up_{label} = 1e-3 / (i(vup_s{label}_2) - i(vup_s{label}_1))
+let down_{label} = 1e-3 / (i(vdown_s{label}_1) - i(vdown_s{label}_2))
+let drive_{label} = (up_{label} + down_{label}) / 2
 echo "static {label} $&chopper_{label} $&drive_{label}"
 """
 
@@ -119,8 +126,9 @@ def write_deck(directory, header, netlist):
                 period=f"{PERIOD:.6g}"))
             saves += [f"i(vmeter_p_{name})", f"i(vmeter_n_{name})"]
         name = label(supply)
-        statics.append(STATIC.format(label=name, supply=supply, vcmi=f"{vcmi:.6g}",
-                                     vcmi_up=f"{vcmi + 1e-3:.6g}", up=f"{supply - 1e-3:.6g}"))
+        points = "".join(STATIC_POINT.format(label=name, step=step, in_level=f"{vcmi + step * 1e-3:.6g}",
+                                             up_level=f"{supply - step * 1e-3:.6g}") for step in (1, 2))
+        statics.append(STATIC.format(label=name, supply=supply, vcmi=f"{vcmi:.6g}", points=points))
         prints.append(STATIC_PRINT.format(label=name))
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
     deck = DECK.format(header=header, netlist=netlist, copies="\n".join(copies + statics),
