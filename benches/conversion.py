@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import pathlib
 import resource
 import sys
@@ -65,7 +66,7 @@ set wr_vecnames
 option numdgt=9
 run
 wrdata conversion.dat v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(xmod.int_p) v(xmod.int_n)
-wrdata bridge.dat {bridge_vectors}
+{segment_fits}
 {cap_prints}
 quit
 .endc
@@ -91,6 +92,18 @@ def segments(kind, half):
 def bridge_nodes(half):
     """Name and terminal vectors of every resistor segment of a half."""
     return segments("rs", half) + segments("rp", half)
+
+
+# each segment's resistance by least squares over the run, and the share of its voltage that
+# the fit leaves; ngspice does the sums, since the vectors of 32 segments would fill a large table
+SEGMENT_FIT = """\
+let fit_v = {plus} - {minus}
+let fit_i = {current}
+let fit_r = mean(fit_v * fit_i) / mean(fit_i * fit_i)
+let fit_rest = fit_v - fit_r * fit_i
+let fit_left = sqrt(mean(fit_rest * fit_rest) / mean(fit_v * fit_v))
+echo "segment {name} $&fit_r $&fit_left"
+"""
 
 
 def capacitor(name, unit):
@@ -126,8 +139,9 @@ def enable_wave(restart):
 def write_deck(directory, header, netlist, vdd, restart):
     resistors = [entry for half in HALVES for entry in bridge_nodes(half)]
     voltages = list(dict.fromkeys(vector for _, plus, minus in resistors for vector in (plus, minus)))
-    bridge_vectors = " ".join(voltages + [resistor(name) for name, _, _ in resistors])
-    bridge_saves = "\n".join(f".save {vector}" for vector in bridge_vectors.split())
+    bridge_saves = "\n".join(f".save {vector}" for vector in voltages + [resistor(name) for name, _, _ in resistors])
+    segment_fits = "".join(SEGMENT_FIT.format(name=name, plus=plus, minus=minus, current=resistor(name))
+                           for name, plus, minus in resistors)
     prints = [capacitor(f"c{kind}_{half}", unit)
               for half in HALVES for kind in ("s", "p") for unit in range(CAP_UNITS)]
     prints += [ground_capacitor(name) for half in HALVES for kind in ("rs", "rp")
@@ -139,47 +153,48 @@ def write_deck(directory, header, netlist, vdd, restart):
         header=header, netlist=netlist, root=ROOT, control=directory / "control.inc",
         ramp=RAMP, vdd=vdd, ibias=IBIAS, reset=RESET_RELEASE, reset_edge=RESET_RELEASE + 1e-9,
         enable_wave=" ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in wave),
-        stop=f"{stop:.9g}", bridge_saves=bridge_saves, bridge_vectors=bridge_vectors,
+        stop=f"{stop:.9g}", bridge_saves=bridge_saves, segment_fits=segment_fits,
         cap_prints=cap_prints)
     (directory / "conversion.sp").write_text(deck)
     return wave
 
 
-def element_values(directory, log_text):
-    """Bridge elements of this very run: resistor segments from v/i, capacitors from the log.
+def element_values(log_text):
+    """Bridge elements of this very run from the ngspice log: resistor segments from their v/i
+    fits, capacitors from their printed values.
 
     Returns, for each half, the series and parallel ladders and Cs and Cp as
     nosphase.bridge.segmented_halves_phase_deg takes them.
     """
-    table = read_table(directory / "bridge.dat")
-    capacitance = {}
+    capacitance, fits = {}, {}
     for line in log_text.splitlines():
         if "[capacitance]" in line and "=" in line:
             key, _, number = line.partition("=")
             capacitance[key.strip()] = float(number)
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "segment":
+            fits[fields[1]] = (float(fields[2]), float(fields[3]))
 
     def logged(name):
         if name not in capacitance:
             raise RuntimeError(f"{name} is missing from the ngspice log")
         return capacitance[name]
 
-    def segment_resistance(name, plus, minus):
-        voltage = table[plus] - table[minus]
-        current = table[resistor(name)]
-        weight = np.dot(current, current)
-        if weight <= 0:
+    def segment_resistance(name):
+        if name not in fits:
+            raise RuntimeError(f"no fit of segment {name} in the ngspice log")
+        resistance, left = fits[name]
+        if not (math.isfinite(resistance) and math.isfinite(left)) or resistance == 0:
             raise RuntimeError(f"no current through {name}")
-        fit = float(np.dot(voltage, current) / weight)
-        residual = voltage - fit * current
-        if np.sqrt(np.mean(residual ** 2)) > 1e-3 * np.sqrt(np.mean(voltage ** 2)):
+        if left > 1e-3:
             raise RuntimeError(f"{name} is not a linear resistor in this run")
-        return abs(fit)
+        return abs(resistance)
 
     halves = []
     for half in HALVES:
         ladders = {}
         for kind in ("rs", "rp"):
-            resistances = [segment_resistance(*entry) for entry in segments(kind, half)]
+            resistances = [segment_resistance(name) for name, _, _ in segments(kind, half)]
             nodes = [sum(logged(ground_capacitor(name)) for name in node) for node in node_capacitors(kind, half)]
             ladders[kind] = (resistances, nodes)
         cs, cp = (sum(logged(capacitor(f"c{kind}_{half}", unit)) for unit in range(CAP_UNITS)) for kind in ("s", "p"))
@@ -217,7 +232,7 @@ def analyse(directory, vdd, start, log_text):
     """Figures of one conversion from the tables and log that ngspice left in directory."""
     table = read_table(directory / "conversion.dat")
     bits, samples, (first, last) = conversion_window(table, vdd, start)
-    bridge_phase = bridge.segmented_halves_phase_deg(element_values(directory, log_text))
+    bridge_phase = bridge.segmented_halves_phase_deg(element_values(log_text))
     decoded = decode.phase(bits)
     corrected = decode.corrected_phase(bits, samples)
 

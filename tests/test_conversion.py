@@ -66,25 +66,12 @@ def test_window_needs_enough_bits():
 
 
 def segment_names():
-    return [entry for half in conversion.HALVES for entry in conversion.bridge_nodes(half)]
+    return [name for half in conversion.HALVES for name, _, _ in conversion.bridge_nodes(half)]
 
 
-def bridge_files(tmp_path, resistances, current_shape=np.sin):
-    """bridge.dat with each segment's terminals and current, and the log's capacitor lines."""
-    time = np.linspace(0, 4e-6, 200)
-    columns = {"time": time}
-    drive = 1e-5 * np.sin(2 * np.pi * 5e5 * time)
-    # from the far end of each resistor, so that a segment's minus terminal is set before its plus
-    for (name, plus, minus), resistance in reversed(list(zip(segment_names(), resistances))):
-        columns[conversion.resistor(name)] = 1e-5 * current_shape(2 * np.pi * 5e5 * time)
-        columns.setdefault(minus, np.full(time.size, 0.5))
-        columns[plus] = columns[minus] + resistance * drive
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(tmp_path / "bridge.dat", "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data, fmt="%.12e")
-    lines = []
+def bridge_log(resistances, left=1e-9):
+    """ngspice log lines of a bridge: each segment's fit and every capacitor's value."""
+    lines = [f"segment {name} {resistance:.6g} {left:.6g}" for name, resistance in zip(segment_names(), resistances)]
     for half in conversion.HALVES:
         for kind in ("s", "p"):
             for unit in range(conversion.CAP_UNITS):
@@ -98,15 +85,16 @@ def bridge_files(tmp_path, resistances, current_shape=np.sin):
     return "\n".join(lines)
 
 
-def test_element_values_of_a_known_bridge(tmp_path):
+def test_element_values_of_a_known_bridge():
     count = conversion.SEGMENTS
     resistances = list(np.linspace(7.9e3, 8.1e3, 4 * count))
-    log = bridge_files(tmp_path, resistances)
-    halves = conversion.element_values(tmp_path, log)
+    # a fit of the opposite sign is the same resistor with its current taken the other way
+    resistances[3] = -resistances[3]
+    halves = conversion.element_values(bridge_log(resistances))
     assert len(halves) == 2
     (series, cs, parallel, cp), (_, _, _, cp_n) = halves
-    assert series[0] == pytest.approx(resistances[:count], rel=1e-6)
-    assert parallel[0] == pytest.approx(resistances[count:2 * count], rel=1e-6)
+    assert series[0] == pytest.approx(np.abs(resistances[:count]), rel=1e-5)
+    assert parallel[0] == pytest.approx(resistances[count:2 * count], rel=1e-5)
     assert len(series[1]) == len(parallel[1]) == count + 1
     # S adds its wiring to the line's last node, X its bottom plates and wiring to the first
     assert series[1][-1] == pytest.approx(34e-15 + 20e-15)
@@ -116,13 +104,23 @@ def test_element_values_of_a_known_bridge(tmp_path):
     assert cp_n == pytest.approx(5.05e-12)
 
 
-def test_element_values_refuse_a_nonlinear_or_missing_element(tmp_path):
+def test_element_values_refuse_a_nonlinear_or_missing_element():
     count = 4 * conversion.SEGMENTS
-    log = bridge_files(tmp_path, [8e3] * count, current_shape=lambda phase: np.sin(phase) ** 3)
     with pytest.raises(RuntimeError, match="not a linear resistor"):
-        conversion.element_values(tmp_path, log)
-    log = bridge_files(tmp_path, [8e3] * count)
+        conversion.element_values(bridge_log([8e3] * count, left=0.01))
+    log = bridge_log([8e3] * count)
+    with pytest.raises(RuntimeError, match="no fit of segment rs_p0"):
+        conversion.element_values("\n".join(log.splitlines()[1:]))
+    with pytest.raises(RuntimeError, match="no current"):
+        conversion.element_values(log.replace("segment rp_n7 8000", "segment rp_n7 nan"))
     with pytest.raises(RuntimeError, match="missing"):
-        conversion.element_values(tmp_path, "\n".join(log.splitlines()[1:]))
-    with pytest.raises(RuntimeError, match="missing"):
-        conversion.element_values(tmp_path, "\n".join(line for line in log.splitlines() if "cbottom_n" not in line))
+        conversion.element_values("\n".join(line for line in log.splitlines() if "cbottom_n" not in line))
+
+
+def test_deck_fits_every_segment(tmp_path):
+    conversion.write_deck(tmp_path, "header.spice", "cells.spice", 1.8, restart=False)
+    deck = (tmp_path / "conversion.sp").read_text()
+    for name in segment_names():
+        assert f'echo "segment {name} ' in deck
+    assert deck.count("let fit_r =") == 4 * conversion.SEGMENTS
+    assert "print @c.xmod.xbridge.cbottom_p[capacitance]" in deck
