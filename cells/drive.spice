@@ -2,7 +2,7 @@
 .subckt drive VDD VSS IN OUT
 
 * input stage
-* 60 um from the logic's 1 kohm; rise and fall delays within 60 ps of each other
+* 60 um from the logic's 1 kohm; rise and fall delays within 65 ps of each other
 * hvt pmos here and below: a plain pfet_01v8 of l=0.15 leaks 0.17 uA/um at ff, 125 C
 xmp1 mid IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 m=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
