@@ -90,6 +90,105 @@ Offset bench settled in a false state
    ideal source, and 1 kH inductors replace 1 MH ones, which stopped the transient of
    three of 40 samples at its start.
 
+Front end
+---------
+
+Chopper and drive followed the supply
+   The chopper conducted through its NMOS alone, with a gate drive of about 0.69 VDD,
+   and the drive's output devices saw the full supply, so the front end moved the phase
+   by 0.016 to 0.025 deg between 1.62 and 1.98 V. The chopper is now four 120 um
+   nfet_01v8_lvt switches and the drive about five times wider, which leaves 0.0017 to
+   0.0041 deg (supply_shift).
+
+Chopper PMOS halves did nothing
+   At VCMI a 24 um pfet_01v8 half measured 8 kohm to 700 Mohm over the corners, and an lvt
+   half 1.2 kohm to 8 Mohm, well under 1 % of the NMOS current. With and without them the
+   supply shift agreed within 0.0003 deg, and each output already has one NMOS on REF and
+   one on REF_B, so the feedthrough cancels without them. They were removed.
+
+Drive leakage at ff, 125 C
+   The wider drive's plain pfet_01v8 devices at L = 0.15 um leaked 0.17 uA/um there, and a
+   conversion at ff, 125 C took 490 uW. The leakage also made single-point resistance
+   readings rise with VDD. The PMOS devices are hvt now, and resistances are taken as the
+   difference of two points.
+
+Balanced drive edges raised the supply shift
+   Balancing the drive's rise and fall raised the shift at ss, 125 C from 0.0036 to
+   0.0052 deg, because the first sizing's timing partly cancelled the resistance term.
+   The sizing is judged by the supply_shift bench, not by skew alone.
+
+Bridge without substrate capacitance
+   The kit's models give the bridge resistors no capacitance to the substrate. With about
+   0.27 pF along each resistor the bridge's phase moves by -1.8 to -2.7 deg, and the ideal
+   decoder erred by up to 0.15 deg against x and by 0.16 deg over the capacitor corners.
+   The cell now has segmented lines and the decoder models the same shares.
+
+A sign check broke the decoder's search
+   A check that the two demodulated charges have opposite signs, placed in the balance
+   function, stopped the decoder's bisection outside the range. It now applies only to
+   measured charges.
+
+Layout of the first integrator
+------------------------------
+
+Tap rings at full contact coverage
+   Generated tap rings with contacts on all four sides at full coverage failed contact
+   spacing at the corners. They are drawn at 80 % and covered in first metal.
+
+Trial instances left their wires
+   Deleting a trial resistor instance left its painted wires behind, which shorted OTA_P
+   and CM_IN to VSS. Ring sizes are now probed by procedures that paint nothing.
+
+Clash check missed a narrow spine
+   Clash checks by centre distance missed a 300 nm spine beside a riser, which shorted
+   comp_p to first_mean. The check now uses the widest wire's spacing.
+
+Via on a MIM top plate
+   Magic refuses a via on a MIM top plate over its own contact. Fourth-metal tabs reach
+   into the gaps between rows, alternating between the P and N plates.
+
+Via stack on a dummy's plate
+   The VSS via stack of the dummy ring landed on a dummy's plate contact (KLayout via3.1)
+   and was moved above the ring.
+
+Port label off its track
+   The VG_P label sat off its track, so LVS split VG_P. Labels now sit at the start of
+   their tracks.
+
+Planted fault became a short
+   With the follower's output pin at the height of the well strap, the planted fault gave
+   a BUF_N to VDD short rather than a body error. The pin sits 1.5 um above the strap.
+
+Quads tied to VSS through the substrate
+   The upper rows of the crossed quads reached VSS only through the substrate, which LVS
+   rejects. Both rows' rings are joined in first metal.
+
+Clock track beside CM_IN
+   A CMFB_P1 track ran beside CM_IN for about 300 um (26 fF). Each P1 edge kicked the
+   follower outputs, the common-mode ripple rose to 32 to 34 mV and headroom fell to
+   98.7 mV, under its 100 mV row. Clock and reset tracks now run above VDD, and the ripple
+   is 10 to 13 mV.
+
+Bottom-plate lines side by side
+   Bottom-plate lines of both sides running next to each other gave 288 fF between INT_P
+   and INT_N. One line a gap brings it to 106 fF and gains about 2 deg of margin at ss,
+   125 C.
+
+Fifth-metal columns too close
+   Two fifth-metal columns 1.475 um apart broke the 1.6 um rule and were respaced.
+
+Phase margin lost to the drawn block
+   The extracted loop has about 20 deg less margin than the schematic (57.7 deg at ss,
+   125 C against 73.6 deg). About half is Cint's bottom plates on INT, 0.55 pF to the
+   substrate a side, and the rest the first-stage nodes' wiring. The row is met; more
+   compensation in ota1 or Cint's bottom plates on the virtual grounds would win it back.
+
+Conversion CPU on the extracted block
+   Magic writes each finger as a device, 166 transistors in integ1 against 73 in its
+   schematic, and a conversion took about 1,100 s of CPU. Merging the parallel fingers
+   (nosphase.extraction, make extract) gives 65 devices and halves the time, with loop1
+   within 0.15 deg of the unmerged netlist.
+
 Modulator
 ---------
 

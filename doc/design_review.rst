@@ -176,7 +176,9 @@ model of the bridge with distributed resistors).
        full supply, so both resistances followed VDD. Whole conversions moved by 0.024 to
        0.045 deg between 1.62 and 1.98 V, which a trim at one supply leaves as 0.7 to
        1.3 C.
-     - SUPPLY_FIX
+     - The chopper is four 120 um nfet_01v8_lvt switches with no PMOS halves, and the
+       drive's output stage is about five times wider with hvt PMOS devices. The front
+       end now moves the phase by 0.0017 to 0.0041 deg between the supply ends.
      - The supply_shift bench and its row (at most 0.01 deg) at every corner and both
        temperature ends.
    * - 15
@@ -185,7 +187,11 @@ model of the bridge with distributed resistors).
        substrate. Each 1 x 1253.5 um bridge resistor has about 0.27 pF along it, which
        moves the bridge's own phase by about -1.5 deg and bends the ideal decoder's error
        against x, while the decode row compared with the ideal elements.
-     - BRIDGE_FIX
+     - Each bridge resistor is eight res_generic_po segments with its substrate
+       capacitance from the kit's poly-over-field coefficients, and each MIM unit carries
+       its bottom plate's capacitance. The conversion bench computes the bridge's own
+       phase from this very ladder, and the decoder models the same shares of
+       capacitance, which leaves at most 0.015 deg over x = 0.72 to 1.41.
      - The decode rows with the parasitics in place; tests of the bridge phase against a
        segmented line of known answer (tests/test_bridge.py).
    * - 16
