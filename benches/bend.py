@@ -9,7 +9,9 @@ from nosphase import bend  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
 from nosphase.waveform import read_table  # noqa: E402
 
-TEMPERATURES = list(range(-40, 126, 5))
+# 10 K steps and the trim points; the departure is smooth in temperature, and a 5 K grid
+# costs a bend run as much as a conversion on the drawn integ1
+TEMPERATURES = sorted([-40, -35, 105, 125] + list(range(-30, 121, 10)))
 HARMONICS = 25
 SETTLE = 16e-6
 

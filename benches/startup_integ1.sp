@@ -42,12 +42,20 @@ meas tran start_high avg cm from=7.5u to=8u
 meas tran differential_final avg differential from=80u to=90u
 meas tran supply_current avg i(vsupply_integ1) from=80u to=90u
 
-* start-up ends where the common mode enters a 20 mv band round its final value for good;
+* start-up ends with the last period whose mean common mode lies outside a 20 mv band round
+* its final value; period means leave out the common-mode feedback's switching ripple, and
 * the band must then hold for at least five periods
-let deviation = abs(cm - cm_final)
-meas tran reached when deviation = 0.02 fall = last
-let after = reached + 100n
-meas tran late_deviation max deviation from=$&after to=90u
+let reached = 8u
+let index = 0
+while index < 41
+  let first = 8u + index * 2u
+  let last = first + 2u
+  meas tran period_mean avg cm from=$&first to=$&last
+  if abs(period_mean - cm_final) > 0.02
+    let reached = last
+  end
+  let index = index + 1
+end
 let startup = (reached - 8u) * 1e6
 let held = (90u - reached) * 1e6
 let current = supply_current * 1e6
@@ -62,7 +70,7 @@ if start_high < cm_final + 0.5
   echo "error: the outputs did not start near VDD"
   quit 1
 end
-if held < 10 or late_deviation > 0.02
+if held < 10
   echo "error: the common mode did not hold its band for five periods"
   quit 1
 end

@@ -22,10 +22,10 @@ SystemVerilog, and decimation and decoding are in Python.
 
 | Block | File | Contents |
 |---|---|---|
-| bridge | cells/bridge.spice | two halves of 64 kohm res_generic_po and 5 pF cap_mim_m3_1, f0 = 497 kHz |
-| drive | cells/drive.spice | non-inverting inverter chain, one each for DRV, DRV_B, REF, REF_B |
-| chopper | cells/chopper.spice | four transmission gates before the first integrator |
-| integ1 | cells/integ1.spice | ota1, two pfet_01v8_lvt followers, cmfb1, 2 x 50 pF Cint, reset, 1 Mohm input common-mode resistors |
+| bridge | cells/bridge.spice | two halves of 64 kohm res_generic_po and 5 pF cap_mim_m3_1, f0 = 497 kHz; each resistor eight segments with its estimated substrate capacitance |
+| drive | cells/drive.spice | non-inverting inverter chain with hvt PMOS, one each for DRV, DRV_B, REF, REF_B |
+| chopper | cells/chopper.spice | four 120 um nfet_01v8_lvt switches before the first integrator |
+| integ1 | cells/integ1.spice, layout/integ1.tcl | ota1, two pfet_01v8_lvt followers, cmfb1, 2 x 50 pF Cint, reset, 1 Mohm input common-mode resistors; drawn in Magic |
 | integ2 | cells/integ2.spice | two-stage Miller active-RC integrator, R2 = 1 Mohm, C2 = 5 pF with Rz = 1.2 Mohm |
 | comparator | cells/comparator.spice | StrongARM latch with NAND latch |
 | bias | cells/bias.spice | mirrors from the 5 uA IBIAS, VCMI and VCM2 dividers |
@@ -93,8 +93,9 @@ minutes. `make signoff` runs the whole sign-off, and `bash .ci/run` the whole of
 ## Tools
 
 The project needs ngspice 45 (with d_cosim and the Icarus bridge ivlng), Icarus Verilog
-13, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
-command that judges the project against its locked specification. The last line of a
+13, Magic, netgen and KLayout, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command that judges the project against its locked
+specification. The last line of a
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
@@ -103,9 +104,12 @@ that everything that failed is on the pending list, `signoff/pending`, which CI 
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
+| layout/ | Magic Tcl scripts that draw integ1 from the kit's device generators (`make layout`) |
 | rtl/ | conversion control in SystemVerilog, and its make fragment |
 | benches/ | ngspice decks and the command benches that write them |
 | nosphase/ | bridge model, decoding, waveform and headroom measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, Icarus testbenches (tests/logic), inputs written for them (tests/cases) |
+| signoff/ | the sign-off configurations (nosphase.toml of kind models, integ1.toml of kind analog), the locked limits and the pending list |
+| scripts/ | recorded runs too long for CI (crossed corners, mismatch at ss, offset runs), plots, the layout picture |
+| runs/ | the records those scripts write, each naming its generator |
+| tests/ | pytest tests, Icarus testbenches (tests/logic), inputs written for them (tests/cases), planted faults (tests/faults) |
 | doc/ | datasheet, design review, design notes |
