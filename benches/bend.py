@@ -7,6 +7,8 @@ sys.path.insert(0, str(ROOT))
 
 from nosphase import bend  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
+from nosphase.headroom import elements  # noqa: E402
+from nosphase.noise import block_net  # noqa: E402
 from nosphase.waveform import read_table  # noqa: E402
 
 # 10 K steps and the trim points; the departure is smooth in temperature, and a 5 K grid
@@ -74,7 +76,7 @@ vmeter_cm cm_ctrl cm_in 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(int_p) v(int_n) v(cm_in) v(xdut.cm_ref) v(buf_p) v(buf_n) v(xdut.xcmfb.low_ref) v(cp_p) v(chop_p) v(cp_n) v(chop_n)
+save v(int_p) v(int_n) v(cm_in) v(xdut.cm_ref) v(buf_p) v(buf_n) v({low_ref}) v(cp_p) v(chop_p) v(cp_n) v(chop_n)
 + i(vmeter_p) i(vmeter_n) i(vshort_p) i(vshort_n)
 {steps}
 quit
@@ -105,7 +107,7 @@ end
 
 # charge balance of the switched-capacitor feedback: follower mean less CM_CTRL equals the
 # reference mean less the bias
-BALANCE = "(v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v(xdut.xcmfb.low_ref)) / 2 + v(xdut.cm_ref)"
+BALANCE = "(v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v({low_ref})) / 2 + v(xdut.cm_ref)"
 
 STEP = """\
 option temp={temperature}
@@ -141,17 +143,20 @@ def label(temperature):
 
 
 def write_deck(directory, header, netlist, vdd):
+    # the replica's output is xcmfb.low_ref in the schematic and xcmfb_low_ref when extracted
+    low_ref = block_net(elements(pathlib.Path(netlist).read_text(), "integ1"), "low_ref", block="xcmfb")
     steps = []
     for temperature in TEMPERATURES:
         steps.append(STEP.format(
-            balance_search=BISECT.format(vdd=vdd, quantity=BALANCE.format(vdd=vdd), level=0),
+            balance_search=BISECT.format(vdd=vdd, quantity=BALANCE.format(vdd=vdd, low_ref=low_ref), level=0),
             settled_search=BISECT.format(vdd=vdd, quantity="(v(int_p) + v(int_n)) / 2", level="$settled"),
             temperature=temperature, settle=f"{SETTLE:.4g}", window_start=f"{SETTLE - 2e-6:.4g}",
             early_start=f"{SETTLE - 4e-6:.4g}", vdd=vdd, harmonics=HARMONICS,
             top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=label(temperature)))
     steps = "\n".join(steps)
     deck = DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
-                       vdd_cmi=vdd * 275 / 900, vdd_cm2=vdd * 0.8 / 1.8, steps=steps)
+                       vdd_cmi=vdd * 275 / 900, vdd_cm2=vdd * 0.8 / 1.8, steps=steps,
+                       low_ref=low_ref)
     (directory / "bend.sp").write_text(deck)
 
 
