@@ -7,11 +7,15 @@ a square wave, and a second-order phase-domain delta-sigma modulator compares it
 current with two references that lie one 8 MHz clock period (22.5 deg) either side of
 the drive. The bitstream, one bit per 2 us period, gives the share of periods that used
 the later reference, from which the host decodes the bridge phase and then temperature.
+The first integrator, whose input impedance sits in series with the bridge, is a Miller
+opamp buffered by PMOS source followers and is drawn in Magic.
 
-Every figure on this page comes from transistor-level schematic simulation in ngspice
-under ``signoff``, with the kit's models, junction areas and estimated wire loads, unless
-it says otherwise. Nothing here is from an extracted layout yet, and nothing from the
-real-number model, which is not built yet.
+Figures on this page come from transistor-level simulation in ngspice under ``signoff``,
+with the kit's models and junction areas. The first integrator (integ1) is simulated
+from its extracted layout, with Magic's capacitances and its parallel fingers merged
+(``make extract``); every other block is simulated from its schematic with estimated
+wire loads. Each figure names its run. Nothing here is from the real-number model,
+which is not built yet.
 
 Pins
 ----
@@ -89,24 +93,33 @@ latch with its outputs at VDD.
 Decoding
 --------
 
-The bit average mu is turned into phase by inverting the ideal bridge under square-wave
-drive and square-wave demodulation, summed over the odd harmonics up to the 199th
-(``nosphase.bridge``). mu runs from about 0.31 at the cold, low-resistance end to about
-0.69 at the hot, high-resistance end. ``nosphase.decode`` weights the last 128 bits by
-sinc2 (two cascaded boxcars of 64). It also gives a state-corrected estimate, the bit
-count plus the change of the first integrator's output over the window divided by the
-step between the two selections, which removes the quantisation residual of a short
-record.
+The bit average mu is turned into phase by inverting the bridge under square-wave drive
+and square-wave demodulation, summed over the odd harmonics up to the 199th
+(``nosphase.bridge``). The kit's resistor and MIM models carry no capacitance to the
+substrate, so each bridge resistor is simulated as eight segments with its estimated
+poly-over-field capacitance (0.27 pF a resistor at the nominal corner, from the kit's
+Magic coefficients and the models' capacitor corner factor) and each MIM unit with its
+bottom plate (12.6 fF). These move the bridge's phase by -1.8 to -2.7 deg. The decoder
+models the same fixed shares of capacitance (``nosphase.bridge.DESIGN``), which leaves at
+most 0.015 deg against the simulated bridge over x = 0.72 to 1.41 and both capacitor
+corners, where the ideal bridge erred by up to 0.16 deg. mu runs from about 0.33 at the
+cold, low-resistance end to about 0.74 at the hot, high-resistance end.
 
-The bridge phase moves -0.034 deg/K with the kit's res_generic_po, less than the 0.04 to
-0.08 deg/K of the specification, so 0.5 mdeg of phase is about 15 mK.
+``nosphase.decode`` weights the last 128 bits by sinc2 (two cascaded boxcars of 64). It
+also gives a state-corrected estimate, the bit count plus the change of the first
+integrator's output over the window divided by the step between the two selections,
+which removes the quantisation residual of a short record.
+
+The ideal bridge phase moves -0.034 deg/K with the kit's res_generic_po, less than the
+0.04 to 0.08 deg/K of the specification, so 0.5 mdeg of phase is about 15 mK.
 
 Performance
 -----------
 
-From the sign-off run of signoff/nosphase.toml on 2026-12-19, schematic. Worst values
-over tt (1.8 V, 27 C), ss (1.62 V, -40 C, low resistors and capacitors) and ff (1.98 V,
-125 C, high resistors and capacitors), at -40 and 125 C where the row names them.
+From the sign-off run of signoff/nosphase.toml in CI on 2026-12-20 (``bash .ci/run`` on a
+clean clone), integ1 extracted. Worst values over tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+low resistors and capacitors) and ff (1.98 V, 125 C, high resistors and capacitors), at
+-40 and 125 C where the row names them.
 
 .. list-table::
    :header-rows: 1
@@ -117,52 +130,72 @@ over tt (1.8 V, 27 C), ss (1.62 V, -40 C, low resistors and capacitors) and ff (
      - Limit
    * - Decoded phase against the bridge's own phase
      - 128 periods, sinc2, every corner, -40 and 125 C
-     - 0.44 to 0.57 deg
+     - 0.134 deg (ff, 125 C)
+     - 1.0 deg
+   * - The same at the typical corner
+     - tt, 27 C
+     - 0.101 deg
      - 1.0 deg
    * - The same under mismatch
      - tt, 5 samples
-     - 0.39 to 0.57 deg
+     - 0.158 deg (sample 1)
      - 1.0 deg
    * - Power of the analog core
      - tt, 1.8 V, 27 C
-     - 270 uW
+     - 301.8 uW
      - 350 uW
-   * - Power of the analog core
-     - ss, -40 C and ff, 125 C
-     - 222 and 376 uW
-     -
-   * - Bridge phase
-     - tt, -40, 27 and 125 C
-     - 2.00, -0.20 and -3.69 deg
-     -
-   * - Input-impedance phase error
-     - -40 to 125 C
-     - -0.18 to -0.25 deg
-     -
-   * - Its departure from the line through -35 and 105 C
-     - each corner
-     - 0.0053 deg at most
-     - 0.015 deg
-   * - Chopper on-resistance at VCMI
-     - -40 and 125 C, each corner
-     - 29 to 102 ohm
-     -
    * - Buffered opamp loop unity-gain frequency
      - every corner, -40 and 125 C
-     - 10.9 to 15.7 MHz
+     - 17.06 MHz (ss, 125 C)
      - 5 MHz
    * - Its phase margin
      - every corner, -40 and 125 C
-     - 88.8 deg at least
+     - 57.7 deg (ss, 125 C)
      - 55 deg
+   * - First integrator common-mode loop phase margin
+     - every corner, -40 and 125 C
+     - 52.74 deg (ss, 125 C)
+     - 45 deg
+   * - Departure of the input-impedance phase error from its line through -35 and 105 C
+     - each corner, -40 to 125 C in 10 K steps
+     - 0.0029 deg (ff)
+     - 0.015 deg
    * - Least saturation margin of ota1's outputs and the followers
-     - ss, 1.62 V, -40 C, 40 samples, 434 mV swing
-     - 200.6 mV
+     - ss, 1.62 V, -40 C, 40 samples
+     - 163.3 mV (ss sample 4)
      - 100 mV
-   * - First integrator swing in a conversion
+   * - Headroom swing over the modulator's swing
      - ss, -40 C
-     - 303 mV
-     -
+     - 1.36 (409.9 / 300.6 mV)
+     - 1.1
+   * - Second integrator phase margin, common-mode phase margin
+     - every corner, -40 and 125 C
+     - 63.35 deg (ss, -40 C), 75.83 deg (ss, 125 C)
+     - 55 deg, 45 deg
+   * - Second integrator output common mode against its reference
+     - every corner, -40 and 125 C
+     - 5.0 mV (ss, -40 C)
+     - 10 mV (project row)
+   * - Phase moved by the chopper and drive between 1.62 and 1.98 V
+     - every corner, -40 and 125 C
+     - 0.0041 deg (ss, 125 C)
+     - 0.01 deg (project row)
+   * - Input pair's share of ota1's noise power, lesser of 1 and 10 Hz
+     - every corner
+     - 58.1 % (ff)
+     - 50 % (project row)
+   * - ota1 input offset, sigma
+     - tt, 40 samples
+     - not measured in CI (2 of 40 samples stop on a time step too small); 0.86 mV over 10 samples under signoff sim
+     - 0.5 mV (plan's target, stretch)
+   * - Conversion after EN drops for ten periods
+     - tt
+     - 0.132 deg
+     - 1.0 deg (project row)
+   * - First integrator start-up from outputs at VDD
+     - every corner
+     - 48 us (ss)
+     - 64 us (project row)
    * - Resolution in 10 ms
      - model, from .noise
      - not estimated yet
@@ -175,24 +208,124 @@ over tt (1.8 V, 27 C), ss (1.62 V, -40 C, low resistors and capacitors) and ff (
 The logic's own power is not included, since it runs in Icarus during the conversion;
 the flow that would report it is not built yet.
 
+First integrator layout
+-----------------------
+
+integ1 is drawn by layout/integ1.tcl from the kit's device generators and measures
+334.4 by 552.9 um (184,900 um2). It passes Magic's and the kit's KLayout DRC with no
+error and matches its schematic in LVS (signoff/integ1.toml, SIGNOFF PASS in the same CI
+run). The 2 x 28 Cint units form one 8 by 7 array in common centroid (rows alternating
+PNNPPNNP and NPPNNPPN) inside a ring of dummies, with the bottom-plate lines of each side
+in alternate gaps between rows. ota1 sits above it: the input pair in one row as
+DABBAD, 10 fingers of 25 um a unit, and the loads and common-mode loads as crossed quads
+with dummies. The two Rb, the reset switches, both followers side by side in the same
+orientation, each in its own n-well tied to its source, and cmfb1 with paired sense and
+refresh capacitors form the top row.
+
+.. figure:: images/integ1_layout.png
+
+   integ1 as drawn (``make layout-png``).
+
+The extracted loop has less phase margin than the schematic, because Cint's bottom
+plates (0.55 pF to the substrate a side) and the first-stage wiring load the loop.
+loop1 at ss, 125 C gives 57.7 deg extracted against 73.6 deg on the schematic, at tt,
+125 C 69.7 against 85.2 deg, and cm1_pm at ss 52.8 against about 60 deg. Magic also
+reports a metal4-over-metal3 capacitance across each MIM unit's own area, about 2.24 pF
+between each virtual ground and its output, which looks counted twice with the MIM
+itself (listed in signoff/pending). The headroom over two samples at ss is 150 to
+167 mV extracted against 174 to 187 mV on the schematic.
+
+Noise and offset
+----------------
+
+ota1's input-referred noise in place (noise1 bench, loop1's operating point, integ1
+extracted), in nV/rtHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 Hz
+     - 10 Hz
+     - 100 Hz
+     - white
+     - pair's share at 1 and 10 Hz
+   * - tt
+     - 630
+     - 229
+     - 85
+     - 13.3
+     - 60.9 and 61.0 %
+   * - ss
+     - 615
+     - 224
+     - 83
+     - 10.7
+     - 61.0 and 61.0 %
+   * - ff
+     - 643
+     - 230
+     - 85
+     - 16.6
+     - 58.0 and 60.0 %
+
+The figures are from runs of the noise1 bench under ``signoff sim`` on 2026-12-20; the
+CI run gives the row. The input pair is 2 x 500 um2 on a 38 uA tail, with 68/20 loads
+and 8/16 common-mode loads.
+
+A 2 mV input offset of ota1 moves the state-corrected phase by -0.151 deg at tt
+(runs/offset_2mv.txt, integ1 from its schematic), 16 % more than the design review's
+0.13 deg, because the 1 Mohm input common-mode resistors add to the switched Cp
+admittance. A 3 sigma offset (2.24 mV) at the worst crossing, slow transistors with high
+resistors and capacitors at 1.62 V and 125 C, moves it by -0.161 deg and leaves a phase
+error of 0.328 deg against 0.186 deg without it (runs/offset_3sigma_ss_high_hot.txt).
+
+Over 40 mismatch samples at ss (runs/mismatch_ss.txt, ``make mismatch-run``) the second
+integrator keeps at least 61.2 deg of phase margin and 74.3 deg in its common-mode
+loop, and its output common mode lies within 24.3 mV of its reference (3 sigma), more
+than the 10 mV held at the nominal corners. The comparator's input offset is 16.4 mV
+(3 sigma). It decides with a memory of about 2 mV from one decision to the next
+(+-1.07 mV at tt, comparator_offset bench), which the loop takes as a small error at
+the second integrator's output.
+
+Supply and crossed corners
+--------------------------
+
+The chopper (four 120 um nfet_01v8_lvt switches) and the drive (hvt PMOS output stage)
+move the phase by 0.0017 to 0.0041 deg between 1.62 and 1.98 V at the locked corners and
+by at most 0.0049 deg at the crossed ones (supply_shift bench). Their resistances are 6
+to 18 ohm for the chopper and 11 to 20 ohm for the drive.
+
+runs/crossed_corners.txt (``make crossed-corners``) holds each block's shortest bench at
+slow transistors with high resistors and capacitors and fast transistors with low ones
+(1.62 V, -40 and 125 C), fast at 1.98 V and -40 C, slow at 1.98 V and 125 C, and the
+skewed sf and fs corners at 1.62 V for the comparator, chopper and drive. Every row is
+met there except start-up: at slow transistors with high resistors and capacitors,
+1.62 V and -40 C, the first integrator's common mode takes 72 us to settle from VDD
+against the 64 us of its row (listed in signoff/pending). A conversion after a 1 ms reset
+with CLK stopped at ff, 125 C decodes within 0.146 deg. The whole conversions at the
+crossings were stopped before they finished (exit 143 in the record), to leave the
+machine to CI; at the slow, hot crossing a conversion decodes within 0.186 deg
+(runs/offset_3sigma_ss_high_hot.txt, run without the offset).
+
 Curves
 ------
 
 .. figure:: images/conversion.png
 
    First integrator outputs and the bitstream during a conversion at tt, 1.8 V, 27 C
-   (conversion bench, schematic).
+   (conversion bench, integ1 extracted).
 
 .. figure:: images/decode.png
 
    Bit average and bridge phase of the conversions at the corner and temperature points,
-   on the ideal decoding curve (conversion bench, schematic).
+   on the decoding curve (conversion bench, integ1 extracted).
 
 .. figure:: images/bend.png
 
    Phase error from the first integrator's input impedance and the chopper, -40 to
-   125 C, at each corner (bend bench, schematic). The row holds the departure from the
-   line through -35 and 105 C.
+   125 C, at each corner (bend bench, integ1 extracted). The row holds the departure
+   from the line through -35 and 105 C.
 
 The plots are made by ``make plots`` (scripts/plots.py) from the sign-off run named in
 the performance table.
@@ -211,18 +344,33 @@ Verification
        and common-mode loop gain by Middlebrook's method at the break pins, after the
        common-mode feedback is settled in a transient and CM_IN is found by a DC search
      - ugb, pm, cm1_pm
+   * - integ1_loop (signoff/integ1.toml)
+     - integ1 alone with the bridge's parallel arm and the second integrator's input
+       resistors in kit devices; with DRC, LVS and extraction of the layout
+     - integ1_pm
+   * - noise1
+     - ota1's input-referred noise in place at loop1's operating point; the pair and
+       ota1's devices are found by their nets in the netlist
+     - ota1_pair_share
+   * - offset1
+     - ota1's input offset with a DC path across Cint, 40 samples
+     - ota1_sigma_vos (stretch)
    * - bend
-     - bridge, chopper and integ1 in AC at the odd harmonics to 24.5 MHz, -40 to 125 C
-       in 5 K steps, folded and decoded against the same bridge into a short; also the
-       chopper's on-resistance at both temperature ends
+     - bridge, chopper and integ1 in AC at the odd harmonics to 24.5 MHz, -40 to 125 C,
+       folded and decoded against the same bridge into a short
      - bend
    * - headroom
      - integ1 at ss, 1.62 V, -40 C, 40 mismatch samples, loaded by integ2, swept over
-       more than 430 mV on each output; devices found by their terminal nets
+       more than 400 mV on each output; devices found by their terminal nets
      - headroom, test_swing, goal swing_cover
    * - loop2
-     - integ2 with its network and the comparator as load, Middlebrook's method
-     - pm2, cm2_pm
+     - integ2 with its network and the comparator as load, Middlebrook's method, after a
+       search that balances its outputs
+     - pm2, cm2_pm, cm2_error
+   * - supply_shift
+     - drive, bridge and chopper into virtual grounds held at VCMI, at 1.62 and 1.98 V,
+       demodulated charge per period for both references
+     - supply_shift
    * - conversion
      - the whole modulator from a supply ramp, the logic in Icarus through d_cosim, 32
        settling and 128 counted periods
@@ -231,7 +379,8 @@ Verification
      - the same, with EN dropped for ten periods before the counted conversion
      - restart
    * - startup_integ1
-     - integ1 powered up with outputs and virtual grounds held at VDD
+     - integ1 powered up with outputs and virtual grounds held at VDD; period means of
+       the common mode against a 20 mV band held for five periods
      - startup
    * - logic
      - the Icarus testbenches of the conversion control (timing, and unknown outputs
@@ -244,9 +393,12 @@ Verification
        error is reported.
      - trim_error, resolution, one_point, agreement
 
+Two faults are planted: a second integrator with half its Miller capacitance, which
+pm2 catches, and a follower's n-well tied to VDD in the layout, which LVS catches.
+
 Open items
 ----------
 
 The real-number model, the model's rows, the bench around the model for the logic, the
-OpenROAD flow of the logic, the layout of integ1 and the planted faults are not built
-yet. signoff/pending lists each of them.
+OpenROAD flow of the logic and the faults in the model and the logic are not built yet.
+signoff/pending lists each of them with every figure that is not met.

@@ -183,11 +183,34 @@ Phase margin lost to the drawn block
    substrate a side, and the rest the first-stage nodes' wiring. The row is met; more
    compensation in ota1 or Cint's bottom plates on the virtual grounds would win it back.
 
+Bend bench lost its balance search on the drawn block
+   The bend bench started each temperature from a charge-balance search that read the
+   replica follower's output as xdut.xcmfb.low_ref, a name that the flat extracted integ1
+   does not have (xcmfb_low_ref). The search ran blind, and the common mode still moved
+   by 66 mV over the last 2 us of a settling run. The bench now finds the net under either
+   name in the netlist, and the drift is 0.1 mV again.
+
+Start-up band broken by the switching ripple
+   On the extracted integ1 at ff, 125 C the common-mode feedback's ripple carries the
+   outputs' common mode more than 20 mV from its mean at every P1 edge, so the start-up
+   bench never saw the band held. Start-up is now judged on the mean common mode of each
+   2 us period, which leaves out the ripple but still catches any slower limit cycle.
+
+Start-up too slow at the slow, high-capacitance crossing
+   At slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
+   integrator's common mode settles 72 us after release, against 64 us for the locked
+   corners' row (48 us at ss). The larger Cint and cmfb1's refresh capacitors, an eighth
+   of its sense capacitors, slow the common-mode loop. It is listed in signoff/pending and
+   not mended yet.
+
 Conversion CPU on the extracted block
    Magic writes each finger as a device, 166 transistors in integ1 against 73 in its
-   schematic, and a conversion took about 1,100 s of CPU. Merging the parallel fingers
-   (nosphase.extraction, make extract) gives 65 devices and halves the time, with loop1
-   within 0.15 deg of the unmerged netlist.
+   schematic, and a conversion took 1,284 s of CPU on a loaded machine. Merging the
+   parallel fingers (nosphase.extraction, make extract) gives 65 devices and halved the
+   time of a 60 us trial, with loop1 within 0.15 deg of the unmerged netlist. A whole
+   conversion still takes about 12 minutes of CPU when CI runs eight at once, against
+   about 6.5 minutes for the schematic under the same load, and the whole CI is over its
+   180 CPU-minute aim (signoff/pending).
 
 Modulator
 ---------

@@ -37,46 +37,68 @@ design failures met so far doc/design_notes.rst.
 
 ## Results
 
-All figures are from the sign-off run of signoff/nosphase.toml on 2026-12-19 (`signoff
-run`, verdict SIGNOFF OPEN), on transistor-level schematics with junction areas and
-estimated wire loads. None is from an extracted layout, since integ1 is not drawn yet,
-and none from the model, which is not built yet. The worst value is over the row's
-corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C), the temperature ends it names
-and its mismatch samples.
+All figures are from the sign-off run of signoff/nosphase.toml in CI on 2026-12-20
+(`bash .ci/run` on a clean clone, verdict SIGNOFF OPEN, and SIGNOFF PASS for signoff/integ1.toml), on transistor-level netlists with
+junction areas. integ1 is simulated from its extracted layout (Magic's capacitances,
+parallel fingers merged), every other block from its schematic with estimated wire
+loads. None is from the real-number model, which is not built yet. The worst value is
+over the row's corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C), the
+temperature ends it names and its mismatch samples.
 
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| ugb, buffered opamp unity-gain bandwidth | >= 5 MHz | 10.9 MHz | ff, 125 C | loop1 | met, schematic |
-| pm, buffered opamp phase margin | >= 55 deg | 88.8 deg | ss, 125 C | loop1 | met, schematic |
-| cm1_pm, first integrator common-mode loop | >= 45 deg | 61.8 deg | ss, -40 C | loop1 | met, schematic |
-| bend, input-impedance error off its line | <= 0.015 deg | 0.0053 deg | ff | bend | met, schematic |
-| headroom, 40 samples at ss, -40 C | >= 100 mV | 200.6 mV | ss sample 36 | headroom | met, schematic |
-| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.43 (434 / 303 mV) | ss, -40 C | headroom, conversion | met, schematic |
-| pm2, second integrator phase margin | >= 55 deg | 63.4 deg | ss, -40 C | loop2 | met, schematic |
-| cm2_pm, second integrator common-mode loop | >= 45 deg | 75.8 deg | ss, 125 C | loop2 | met, schematic |
-| convert_typical, decoded against bridge phase | <= 1.0 deg | 0.490 deg | tt, 27 C | conversion | met, schematic |
-| decode, every corner, both temperature ends | <= 1.0 deg | 0.569 deg | ff, 125 C | conversion | met, schematic |
-| convert_mismatch, 5 samples | <= 1.0 deg | 0.570 deg | tt sample 4 | conversion | met, schematic |
-| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 270 uW | tt | conversion | met, schematic |
-| restart, conversion after EN drops (project row) | <= 1.0 deg | 0.490 deg | tt | restart | met, schematic |
-| startup, integ1 from outputs at VDD (project row) | <= 64 us | 40.5 us | ss, -40 C | startup_integ1 | met, schematic |
-| reset_unknowns | 0 | 0 | Icarus | logic | met |
-| agreement, model against transistors | <= 0.04 deg | not measured | | conversion | open, no model |
-| trim_error, resolution, one_point (stretch) | | not measured | | model | open, not built |
-| logic_failures | 0 | not measured | | logic | open, no bench around the model |
-| route_violations, setup_slack, hold_slack | | not measured | | flow | open, not built |
+| Row | Limit | Worst | Bench | Status |
+|---|---|---|---|---|
+| ugb, buffered opamp unity-gain bandwidth | >= 5 MHz | 17.06 MHz (ss, 125 C) | loop1 | met, extracted |
+| pm, buffered opamp phase margin | >= 55 deg | 57.7 deg (ss, 125 C) | loop1 | met, extracted |
+| cm1_pm, first integrator common-mode loop | >= 45 deg | 52.74 deg (ss, 125 C) | loop1 | met, extracted |
+| bend, input-impedance error off its line | <= 0.015 deg | 0.0029 deg (ff) | bend | met, extracted |
+| headroom, 40 samples at ss, -40 C | >= 100 mV | 163.3 mV (ss sample 4) | headroom | met, extracted |
+| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.36 (409.9 / 300.6 mV) | headroom, conversion | met, extracted |
+| pm2, second integrator phase margin | >= 55 deg | 63.35 deg (ss, -40 C) | loop2 | met, schematic |
+| cm2_pm, second integrator common-mode loop | >= 45 deg | 75.83 deg (ss, 125 C) | loop2 | met, schematic |
+| convert_typical, decoded against bridge phase | <= 1.0 deg | 0.101 deg | conversion | met, extracted |
+| decode, every corner, both temperature ends | <= 1.0 deg | 0.134 deg (ff, 125 C) | conversion | met, extracted |
+| convert_mismatch, 5 samples | <= 1.0 deg | 0.158 deg (sample 1) | conversion | met, extracted |
+| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 301.8 uW | conversion | met, extracted |
+| restart, conversion after EN drops (project row) | <= 1.0 deg | 0.132 deg | restart | met, extracted |
+| startup, integ1 from outputs at VDD (project row) | <= 64 us | 48 us (ss) | startup_integ1 | met, extracted; 72 us at a crossed corner (pending) |
+| supply_shift, chopper and drive, 1.62 to 1.98 V (project row) | <= 0.01 deg | 0.0041 deg (ss, 125 C) | supply_shift | met, schematic |
+| cm2_error, integ2 output common mode (project row) | <= 10 mV | 5.0 mV (ss, -40 C) | loop2 | met, schematic |
+| ota1_pair_share, input pair's noise power (project row) | >= 50 % | 58.1 % (ff) | noise1 | met, extracted |
+| ota1_sigma_vos, 40 samples (stretch) | <= 0.5 mV | not measured in CI: 2 of 40 samples stop on a time step too small; 0.86 mV over 10 samples (signoff sim) | offset1 | missed, extracted (pending) |
+| integ1_pm, integ1 alone (signoff/integ1.toml) | >= 55 deg | 57.33 deg (ss) | integ1_loop | met, extracted |
+| DRC (Magic and KLayout), LVS of integ1 | 0 errors, match | 0, match | signoff/integ1.toml | met |
+| reset_unknowns | 0 | 0 | logic | met |
+| agreement, model against transistors | <= 0.04 deg | not measured | conversion | open, no model |
+| trim_error, resolution, one_point (stretch) | | not measured | model | open, not built |
+| logic_failures | 0 | not measured | logic | open, no bench around the model |
+| route_violations, setup_slack, hold_slack | | not measured | flow | open, not built |
 
-One conversion (a supply ramp, one reset period, 32 settling and 128 counted periods,
-339 us of transient) takes 180 to 200 s of CPU on one core (cpu_s of the conversion
-bench in the same run), against the plan's budget of 10 minutes. The same conversion
-with the time step held to 2 ns in place of 10 ns moved the state-corrected phase by
-0.007 deg. The whole sign-off run took 8.5 minutes on 8 cores.
+integ1 measures 334.4 by 552.9 um (184,900 um2). Runs too long for CI are make targets
+with recorded results: `make crossed-corners` (runs/crossed_corners.txt), `make
+mismatch-run` (runs/mismatch_ss.txt) and `make offset-run` (runs/offset_2mv.txt,
+runs/offset_3sigma_ss_high_hot.txt).
 
-A conversion with a 2 mV input offset added to ota1 by the patch
-tests/cases/ota1_offset_2mv.patch (scripts/offset_run.py, record in runs/offset_2mv.txt)
-moved the state-corrected phase by -0.146 deg, 12 % more than the 0.13 deg +-10 % that
-the design review expects, because the 1 Mohm input common-mode resistors carry the
-offset too; that miss stands in signoff/pending.
+### CPU
+
+The whole CI took 211 CPU-minutes (user plus sys of `time bash .ci/run`) and
+34 minutes on 8 cores, over the 180 CPU-minute aim, so a 2-core machine would need
+about 105 minutes. The conversion figures are the bench's own cpu_s; the others
+are the sum of each run's wall time while CI ran eight simulations at once, which bounds
+their CPU from above.
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| conversion (12 runs) and restart (1) | 13 | 145.8 (cpu_s, 11.2 each) |
+| headroom | 40 | 17.5 |
+| bend | 3 | 26.6 |
+| offset1 | 40 | 12.2 |
+| loop1 | 6 | 2.5 |
+| integ1_loop (signoff/integ1.toml), with DRC, LVS and extraction | 3 | about 4 for the configuration |
+| noise1 | 3 | 1.0 |
+| supply_shift | 6 | 1.0 (cpu_s) |
+| startup_integ1 | 3 | 0.8 |
+| loop2 | 6 | 0.2 |
+| logic | 1 | 0.1 |
 
 ## Getting started
 
@@ -87,8 +109,8 @@ make test             # pytest and the Icarus logic tests
 
 The first command installs the Python packages, builds the logic's co-simulation image
 with Icarus and runs one whole conversion under `signoff sim`, which prints the decoded
-phase, the bridge's own phase, their difference and the power. It takes about four
-minutes. `make signoff` runs the whole sign-off, and `bash .ci/run` the whole of CI.
+phase, the bridge's own phase, their difference and the power. It draws and extracts
+integ1 first, and takes about ten minutes. `make signoff` runs the whole sign-off, and `bash .ci/run` the whole of CI.
 
 ## Tools
 
