@@ -228,12 +228,13 @@ refresh capacitors form the top row.
 
 The extracted loop has less phase margin than the schematic, because Cint's bottom
 plates (0.55 pF to the substrate a side) and the first-stage wiring load the loop.
-loop1 at ss, 125 C gives 57.7 deg extracted against 73.6 deg on the schematic, at tt,
-125 C 69.7 against 85.2 deg, and cm1_pm at ss 52.8 against about 60 deg. Magic also
+In loop1 runs under signoff sim on 2026-12-20, ss at 125 C gives 57.7 deg extracted
+against 73.6 deg on the schematic, tt at 125 C 69.7 against 85.2 deg, and cm1_pm at ss
+52.8 against about 60 deg. Magic also
 reports a metal4-over-metal3 capacitance across each MIM unit's own area, about 2.24 pF
 between each virtual ground and its output, which looks counted twice with the MIM
-itself (listed in signoff/pending). The headroom over two samples at ss is 150 to
-167 mV extracted against 174 to 187 mV on the schematic.
+itself (listed in signoff/pending). In headroom runs of two samples at ss under signoff
+sim the margin is 150 to 167 mV extracted against 174 to 187 mV on the schematic.
 
 Noise and offset
 ----------------
