@@ -1,0 +1,228 @@
+"""Real-number model of the modulator in Icarus, with the conversion control as drawn."""
+
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+from dataclasses import dataclass
+
+import numpy as np
+
+from nosphase import bridge
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# packages before the module that imports them
+MODEL_SOURCES = [ROOT / "model" / name for name in ("phasor.sv", "parameter_file.sv", "modulator.sv")]
+CONTROL = ROOT / "rtl" / "conversion_control.sv"
+TESTBENCH = ROOT / "model" / "model_tb.sv"
+
+ICARUS = pathlib.Path(os.environ.get("ICARUS_BIN", "/usr/local/bin"))
+
+# the harmonics that the model sums, as the decoder does
+TERMS = (bridge.HARMONICS + 1) // 2
+
+# design values of the blocks around the bridge
+BRIDGE_OHM = 64e3
+SEGMENTS = 8
+CINT = 50e-12
+R2 = 1e6
+C2 = 5e-12
+RZ = 1.2e6
+
+
+@dataclass
+class Parameters:
+    vdd: float
+    halves: tuple
+    drive_ohm: float
+    chopper_ohm: float
+    input_impedance: tuple
+    drive_delay: float
+    reference_delay: float
+    cint: float
+    r2: float
+    c2: float
+    rz: float
+    ota1_offset: float = 0.0
+    comparator_offset: float = 0.0
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not a finite number: {value!r}")
+    return number
+
+
+def _ladder(name, ladder):
+    """Resistances and node capacitances of one bridge resistor, checked."""
+    try:
+        resistances, nodes = ladder
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be (resistances, node capacitances)") from None
+    resistances = [_number(f"{name} resistance", value) for value in resistances]
+    nodes = [_number(f"{name} node capacitance", value) for value in nodes]
+    if not resistances:
+        raise ValueError(f"{name} has no segment")
+    if len(nodes) != len(resistances) + 1:
+        raise ValueError(f"{name} has {len(resistances)} segments and needs {len(resistances) + 1} node capacitances")
+    if any(value <= 0 for value in resistances) or any(value < 0 for value in nodes):
+        raise ValueError(f"{name} has a resistance that is not positive or a negative capacitance")
+    return resistances, nodes
+
+
+def parameter_lines(parameters):
+    """The model's parameter file as "name value" lines, after checking every field."""
+    values = {}
+    for name in ("vdd", "drive_ohm", "chopper_ohm", "drive_delay", "reference_delay",
+                 "cint", "r2", "c2", "rz", "ota1_offset", "comparator_offset"):
+        values[name] = _number(name, getattr(parameters, name))
+    for name in ("vdd", "cint", "r2", "c2"):
+        if values[name] <= 0:
+            raise ValueError(f"{name} must be positive, not {values[name]!r}")
+    for name in ("drive_ohm", "chopper_ohm", "drive_delay", "reference_delay", "rz"):
+        if values[name] < 0:
+            raise ValueError(f"{name} must not be negative, not {values[name]!r}")
+
+    impedance = list(parameters.input_impedance)
+    if not 1 <= len(impedance) <= TERMS:
+        raise ValueError(f"input_impedance needs 1 to {TERMS} harmonics, not {len(impedance)}")
+    values["input_impedance_harmonics"] = len(impedance)
+    for index, value in enumerate(impedance):
+        value = complex(value)
+        values[f"input_impedance_real_{index}"] = _number("input_impedance", value.real)
+        values[f"input_impedance_imag_{index}"] = _number("input_impedance", value.imag)
+
+    if len(parameters.halves) != 2:
+        raise ValueError(f"the bridge has two halves, not {len(parameters.halves)}")
+    for name, half in zip(("p", "n"), parameters.halves):
+        if len(half) != 4:
+            raise ValueError(f"half {name} needs its series ladder, Cs, parallel ladder and Cp")
+        series, cs, parallel, cp = half
+        for kind, ladder in (("series", series), ("parallel", parallel)):
+            resistances, nodes = _ladder(f"half {name} {kind}", ladder)
+            values[f"{name}_{kind}_segments"] = len(resistances)
+            values.update({f"{name}_{kind}_resistance_{index}": value for index, value in enumerate(resistances)})
+            values.update({f"{name}_{kind}_node_{index}": value for index, value in enumerate(nodes)})
+        for kind, value in (("cs", cs), ("cp", cp)):
+            values[f"{name}_{kind}"] = _number(f"half {name} {kind}", value)
+            if values[f"{name}_{kind}"] <= 0:
+                raise ValueError(f"half {name} {kind} must be positive")
+    return [f"{name} {value!r}" for name, value in values.items()]
+
+
+def design_halves(x, resistance=BRIDGE_OHM, segments=SEGMENTS, parasitics=bridge.DESIGN):
+    """Both halves of the designed bridge at x = w R C, each resistor a ladder of equal segments."""
+    x = _number("x", x)
+    if x <= 0:
+        raise ValueError(f"x must be positive, not {x!r}")
+    capacitance = x / (2 * math.pi * bridge.DRIVE_HZ * resistance)
+    line = parasitics.line * capacitance
+    series_r, series_c = bridge.line_segments(resistance, line, segments)
+    parallel_r, parallel_c = bridge.line_segments(resistance, line, segments)
+    series_c[-1] += parasitics.node_s * capacitance
+    parallel_c[0] += parasitics.node_x * capacitance
+    half = ((series_r, series_c), capacitance, (parallel_r, parallel_c), capacitance)
+    return (half, half)
+
+
+def ideal_parameters(x, vdd=1.8, parasitics=bridge.DESIGN):
+    """Model parameters of the designed bridge at x with an ideal front end: no drive or
+    chopper resistance, no input impedance, no delay and no offset."""
+    return Parameters(vdd=vdd, halves=design_halves(x, parasitics=parasitics), drive_ohm=0.0,
+                      chopper_ohm=0.0, input_impedance=(0j,), drive_delay=0.0, reference_delay=0.0,
+                      cint=CINT, r2=R2, c2=C2, rz=RZ)
+
+
+def _tool(name):
+    path = ICARUS / name
+    if path.exists():
+        return str(path)
+    found = shutil.which(name)
+    if found is None:
+        raise RuntimeError(f"{name} is not installed")
+    return found
+
+
+def compile_model(directory):
+    """The model, the conversion control and the testbench compiled into directory."""
+    image = pathlib.Path(directory) / "model_tb.vvp"
+    command = [_tool("iverilog"), "-g2012", "-Wall", "-o", str(image),
+               *map(str, MODEL_SOURCES), str(CONTROL), str(TESTBENCH)]
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise RuntimeError(f"iverilog failed\n{compiled.stdout}{compiled.stderr}")
+    return image
+
+
+def parse_log(text):
+    """Strobe samples and bits from the testbench's output, as (time ns, value) arrays."""
+    strobes, bits, done = [], [], False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) == 3 and fields[0] == "strobe":
+                strobes.append((float(fields[1]), float(fields[2])))
+                continue
+            if len(fields) == 3 and fields[0] == "bit" and fields[2] in ("0", "1"):
+                bits.append((float(fields[1]), int(fields[2])))
+                continue
+            if len(fields) == 2 and fields[0] == "done":
+                int(fields[1])
+                done = True
+                continue
+        except ValueError:
+            pass
+        raise ValueError(f"line {number} of the model's output is not understood: {line!r}")
+    if not done:
+        raise ValueError("the model's run did not finish")
+    return np.array(strobes, dtype=float).reshape(-1, 2), np.array(bits, dtype=float).reshape(-1, 2)
+
+
+def window(strobes, bits, settling, counted):
+    """Counted bits after the settling ones, and the strobe sample before each and after the last."""
+    if bits.shape[0] < settling + counted:
+        raise ValueError(f"only {bits.shape[0]} bits, need {settling + counted}")
+    chosen = bits[settling:settling + counted]
+    samples = []
+    for time, _ in chosen:
+        before = strobes[strobes[:, 0] < time]
+        if before.shape[0] == 0:
+            raise ValueError("a bit came before any comparator strobe")
+        samples.append(before[-1, 1])
+    after = strobes[strobes[:, 0] > chosen[-1, 0]]
+    if after.shape[0] == 0:
+        raise ValueError("the run stops before the strobe that closes the window")
+    samples.append(after[0, 1])
+    values = np.array(samples)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("an integrator sample is not a number")
+    return chosen[:, 1].astype(int), values
+
+
+def run(parameters, directory, settling=32, counted=128, start=None):
+    """Counted bits and the first integrator's differential output at the strobe before each,
+    plus the one after the last, from one run of the model in directory."""
+    directory = pathlib.Path(directory)
+    if not directory.is_dir():
+        raise ValueError(f"{directory} is not a folder")
+    if settling < 0 or counted < 1:
+        raise ValueError(f"settling {settling} and counted {counted} must be at least 0 and 1")
+    (directory / "model.parameters").write_text("\n".join(parameter_lines(parameters)) + "\n")
+    image = compile_model(directory)
+
+    command = [_tool("vvp"), "-n", str(image), "+parameters=model.parameters", f"+periods={settling + counted}"]
+    if start is not None:
+        first, second = (_number("start", value) for value in start)
+        command += [f"+integrator_start={first!r}", f"+integrator2_start={second!r}"]
+    ran = subprocess.run(command, cwd=directory, capture_output=True, text=True)
+    (directory / "model.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or ran.stderr.strip():
+        raise RuntimeError(f"vvp exited with {ran.returncode}\n{ran.stdout[-2000:]}{ran.stderr[-2000:]}")
+    strobes, bits = parse_log(ran.stdout)
+    return window(strobes, bits, settling, counted)
