@@ -7,6 +7,8 @@ import numpy as np
 from nosphase import bridge
 
 PERIODS = 128
+# a 10 ms conversion of 2 us periods
+CONVERSION_PERIODS = 5000
 
 
 def _bits(bits):
@@ -74,6 +76,16 @@ def state_corrected_average(bits, samples):
 def phase(bits, periods=PERIODS):
     """Bridge phase in degrees decoded from the bitstream by sinc2."""
     return bridge.phase_from_mu(sinc2_average(bits, periods))
+
+
+def conversion_average(bits):
+    """Share of periods on phi1 in a 10 ms conversion, sinc2 over its last CONVERSION_PERIODS bits."""
+    return sinc2_average(bits, CONVERSION_PERIODS)
+
+
+def conversion_phase(bits):
+    """Bridge phase in degrees of a 10 ms conversion."""
+    return bridge.phase_from_mu(conversion_average(bits))
 
 
 def corrected_phase(bits, samples):

@@ -35,6 +35,31 @@ def test_sinc2_weights():
     assert weights[0] == 1 and weights[-1] == 0
 
 
+def test_conversion_weights():
+    weights = decode.sinc2_weights(decode.CONVERSION_PERIODS)
+    assert decode.CONVERSION_PERIODS == 5000
+    assert weights.size == 5000
+    assert weights.sum() == pytest.approx(2500 * 2500)
+    assert weights.max() == 2500
+    assert weights[0] == 1 and weights[-1] == 0
+
+
+def test_conversion_of_a_second_order_loop():
+    for x in (0.8, 1.0, 1.3):
+        mu = bridge.mu_from_x(x)
+        bits = second_order_bits(mu, 5100, start=(0.4, -0.3))
+        assert decode.conversion_average(bits) == pytest.approx(mu, abs=2e-6)
+        assert decode.conversion_phase(bits) == pytest.approx(bridge.designed_phase(x), abs=1e-3)
+
+
+def test_conversion_takes_the_last_bits():
+    bits = np.concatenate([np.ones(3000, dtype=int), np.tile([1, 0, 0, 0], 1250)])
+    assert decode.conversion_average(bits) == pytest.approx(0.25, abs=1e-4)
+    assert decode.conversion_average(1 - bits) == pytest.approx(0.75, abs=1e-4)
+    with pytest.raises(ValueError, match="sinc2 needs 5000"):
+        decode.conversion_average(bits[:4999])
+
+
 def test_sinc2_average_of_a_known_pattern():
     bits = np.tile([1, 0, 0, 0], 40)
     assert decode.sinc2_average(bits) == pytest.approx(0.25, abs=2e-3)
