@@ -69,6 +69,8 @@ module modulator_model (
     longint drive_origin_p = 0;
     longint drive_origin_n = 0;
     longint chopper_origin = 0;
+    bit     offset_deferred = 1'b0;
+    longint deferred_from = 0;
     bit     drive_seen = 1'b0;
     event   strobe;
 
@@ -226,6 +228,47 @@ module modulator_model (
         return sum;
     endfunction
 
+    // offset charge of the chopper's square wave that began at its last rising edge, counted
+    // where that wave agrees with the chopper. A low phase that outlasts the wave is counted
+    // at the next rising edge with the next wave, so that a change of reference keeps the
+    // offset's sign on every stretch of the period.
+    function automatic real offset_charge(input longint from_ps, input longint to_ps);
+        longint window_start;
+        longint window_end;
+        longint start;
+        longint stop;
+
+        if (ota1_offset == 0.0)
+            return 0.0;
+        window_start = chopper_origin + (chopper_straight ? 0 : PERIOD_PS / 2);
+        window_end = window_start + PERIOD_PS / 2;
+        if (!chopper_straight && to_ps > window_end && !offset_deferred) begin
+            offset_deferred = 1'b1;
+            deferred_from = from_ps > window_end ? from_ps : window_end;
+        end
+        start = from_ps > window_start ? from_ps : window_start;
+        stop = to_ps < window_end ? to_ps : window_end;
+        if (start >= stop)
+            return 0.0;
+        return charge_at(OFFSET, instant(stop, chopper_origin)) - charge_at(OFFSET, instant(start, chopper_origin));
+    endfunction
+
+    // the deferred end of a low phase, on the wave that begins now
+    task automatic settle_offset();
+        longint now;
+        longint start;
+        real    charge;
+
+        now = now_ps();
+        start = deferred_from > now - PERIOD_PS / 2 ? deferred_from : now - PERIOD_PS / 2;
+        offset_deferred = 1'b0;
+        if (reset_held || start >= now)
+            return;
+        charge = charge_at(OFFSET, 0) - charge_at(OFFSET, instant(start, now));
+        integrator_output = integrator_output + charge / cint;
+        integrator2_output = -(rz / r2) * integrator_output + integrator2_state;
+    endtask
+
     // both integrators from the last event to now
     task automatic advance();
         longint now;
@@ -242,7 +285,7 @@ module modulator_model (
         end else begin
             charge_p = charge_at(HALF_P, instant(now, drive_origin_p)) - charge_at(HALF_P, instant(last_ps, drive_origin_p));
             charge_n = charge_at(HALF_N, instant(now, drive_origin_n)) - charge_at(HALF_N, instant(last_ps, drive_origin_n));
-            charge_offset = charge_at(OFFSET, instant(now, chopper_origin)) - charge_at(OFFSET, instant(last_ps, chopper_origin));
+            charge_offset = offset_charge(last_ps, now);
 
             // straight while REF is high, crossed while it is low
             differential = (chopper_straight ? 1.0 : -1.0) * (charge_p - charge_n + charge_offset);
@@ -326,8 +369,11 @@ module modulator_model (
     always @(straight) begin
         advance();
         chopper_straight = (straight === 1'b1);
-        if (straight === 1'b1)
+        if (straight === 1'b1) begin
             chopper_origin = last_ps;
+            if (offset_deferred)
+                settle_offset();
+        end
     end
 
     // both integrators held at zero in reset, and set to their start state at its release

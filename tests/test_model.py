@@ -79,15 +79,35 @@ def test_two_start_states_agree(tmp_path):
         decode.corrected_phase(first_bits, first_samples), abs=0.01)
 
 
+def offset_shift(parameters, offset):
+    """Phase moved by ota1's offset in steady state: the chopped square wave of +-offset/2 on
+    each Cp arm draws a mean current out of the virtual grounds through each arm's admittance."""
+    order = np.arange(1, bridge.HARMONICS + 1, 2)
+    w = 2 * math.pi * bridge.DRIVE_HZ * order
+    total = np.zeros(order.size, dtype=complex)
+    mean = 0.0
+    for series, cs, parallel, cp in parameters.halves:
+        a, b, _, _ = bridge.ladder(*series, w)
+        b = a / (1j * w * cs) + b
+        _, parallel_b, _, parallel_d = bridge.ladder(*parallel, w)
+        total += 1j * w * cp / (a + b * (1j * w * cp + parallel_d / parallel_b))
+        admittance = 1 / (1 / (1j * w * cp) + 1 / (a / b + parallel_d / parallel_b))
+        mean += np.sum(0.5 * (4 / (math.pi * order)) ** 2 * offset / 2 * admittance.real)
+    q0 = bridge.demodulate(total, -bridge.REF_OFFSET_DEG) * parameters.vdd / 2
+    q1 = bridge.demodulate(total, bridge.REF_OFFSET_DEG) * parameters.vdd / 2
+    return bridge.phase_from_mu((q0 - mean) / (q0 - q1)) - bridge.phase_from_mu(q0 / (q0 - q1))
+
+
 def test_ota1_offset_moves_the_phase_by_its_sign(tmp_path):
-    # vg_p 2 mV below vg_n, as the transistor run of runs/offset_2mv.txt, moved it by -0.151 deg
-    # with the input common-mode resistors, which the model leaves out
+    # vg_p 2 mV below vg_n, as in the transistor run of runs/offset_2mv.txt, which moved it by
+    # -0.151 deg with the input common-mode resistors that the model leaves out
     parameters = model.ideal_parameters(1.0)
     base = corrected(parameters, tmp_path)
     lower = corrected(dataclasses.replace(parameters, ota1_offset=-2e-3), tmp_path) - base
     higher = corrected(dataclasses.replace(parameters, ota1_offset=2e-3), tmp_path) - base
-    assert -0.15 < lower < -0.07
-    assert 0.07 < higher < 0.15
+    assert lower == pytest.approx(offset_shift(parameters, -2e-3), rel=0.03)
+    assert higher == pytest.approx(offset_shift(parameters, 2e-3), rel=0.03)
+    assert -0.15 < lower < -0.1
 
 
 def test_missing_parameter_fails(tmp_path, monkeypatch):
