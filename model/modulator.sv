@@ -12,8 +12,8 @@ module modulator_model (
     output logic CMP
 );
 
-    import phasor::*;
-    import parameter_file::*;
+    import complex_math::*;
+    import file_parameters::*;
 
     localparam int HARMONICS = 199;
     localparam int TERMS = (HARMONICS + 1) / 2;

@@ -13,8 +13,8 @@ from nosphase import bridge
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# packages before the module that imports them
-MODEL_SOURCES = [ROOT / "model" / name for name in ("phasor.sv", "parameter_file.sv", "modulator.sv")]
+# packages before the module that imports them, which is also their order by name
+MODEL_SOURCES = [ROOT / "model" / name for name in ("complex_math.sv", "file_parameters.sv", "modulator.sv")]
 CONTROL = ROOT / "rtl" / "conversion_control.sv"
 TESTBENCH = ROOT / "model" / "model_tb.sv"
 

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-package parameter_file;
+package file_parameters;
 
     string source;
     string names[$];

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-package phasor;
+package complex_math;
 
     // complex numbers as pairs of reals, since icarus has no unpacked structs
 
