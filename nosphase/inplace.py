@@ -1,0 +1,312 @@
+"""The first integrator in place: bridge, chopper and integ2 around the drawn integ1.
+
+bend, noise1 and the block parameters simulate this circuit. Each finds CM_IN for the
+operating point that the common-mode feedback settles to with its clocks running, since
+the switched-capacitor feedback has no DC path.
+"""
+
+import pathlib
+
+from nosphase.headroom import elements
+from nosphase.noise import block_net
+
+SUPPLIES = """\
+* supplies, bias and references
+vdd vdd 0 {vdd}
+ib ib 0 5u
+vcmi_source vcmi_drive 0 {vdd_cmi}
+rcmi vcmi_drive vcmi 191k
+ccmi vcmi 0 10p
+"""
+
+LOAD = """\
+* second integrator as the load of the buffers
+vcm2_source vcm2_drive 0 {vdd_cm2}
+rcm2 vcm2_drive vcm2 10k
+ib2 ib2 0 5u
+vrst2 rst2 0 0
+xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
+"""
+
+# a higher CM_IN lowers both the quantity and ota1's output common mode
+BISECT = """\
+set low = 0
+set high = {vdd}
+set step = 0
+while $step < {steps}
+  let guess = ($low + $high) / 2
+  set guess = "$&guess"
+  alter vsearch = $guess
+  op
+  let quantity = {quantity}
+  if quantity > {level}
+    set low = $guess
+  else
+    set high = $guess
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+"""
+
+IMPEDANCE_DECK = """\
+input-impedance phase error of the first integrator over temperature
+.include {header}
+.include {netlist}
+
+{supplies}
+* both bridges driven in antiphase through the drive resistance
+vdrv drv_source 0 dc {vdd_half} ac 1
+rdrv drv_source drv 200
+vdrv_b drv_b_source 0 dc {vdd_half} ac 1 180
+rdrv_b drv_b_source drv_b 200
+
+* bridge into the chopper and the integrator
+xbridge drv drv_b vcmi cp_p cp_n bridge
+xchopper vdd 0 cp_p cp_n chop_p chop_n ref ref_b chopper
+vref ref 0 {vdd}
+vref_b ref_b 0 0
+vmeter_p chop_p vg_p 0
+vmeter_n chop_n vg_n 0
+
+* the same bridge into a short
+xbridge_short drv drv_b vcmi short_p short_n bridge
+vshort_p short_p vcmi 0
+vshort_n short_n vcmi 0
+
+{load}
+* clocks of the common-mode feedback at k = 3, 4 and k = 10, 11, with time zero at k = 3;
+* the operating point then finds the refresh capacitors on their references, so a run
+* that starts from the feedback's charge balance settles in a few periods
+* a repeated pwl stalls the time step at its corners, so the first pulse has a source of its own
+vp1_first p1_first 0 pwl(0 {vdd} 249n {vdd} 250n 0)
+vp1 p1_source p1_first pulse(0 {vdd} 1999n 1n 1n 249n 2u)
+rp1 p1_source p1 200
+vp2 p2_source 0 pulse(0 {vdd} 874n 1n 1n 249n 2u)
+rp2 p2_source p2 200
+vrst rst 0 0
+xdut vdd 0 ib vcmi vg_p vg_n int_p int_n int_p int_n cm_ctrl cm_in buf_p buf_n p1 p2 rst integ1
+
+* CM_IN from a source for the operating point; the inductor is open in the transient
+vsearch search 0 0.7
+lsearch search cm_in 1meg
+vmeter_cm cm_ctrl cm_in 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(int_p) v(int_n) v(cm_in) v(xdut.cm_ref) v(buf_p) v(buf_n) v({low_ref}) v(cp_p) v(chop_p) v(cp_n) v(chop_n)
++ i(vmeter_p) i(vmeter_n) i(vshort_p) i(vshort_n){saves}
+{steps}
+quit
+.endc
+.end
+"""
+
+# charge balance of the switched-capacitor feedback: follower mean less CM_CTRL equals the
+# reference mean less the bias
+BALANCE = "(v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v({low_ref})) / 2 + v(xdut.cm_ref)"
+
+IMPEDANCE_STEP = """\
+option temp={temperature}
+{balance_search}
+tran 10n {settle} 0 20n
+let cm = (v(int_p) + v(int_n)) / 2
+meas tran cm_settled avg cm from={window_start} to={settle}
+meas tran cm_early avg cm from={early_start} to={window_start}
+set settled = "$&cm_settled"
+let drift = abs(cm_settled - cm_early) * 1000
+echo "settle {temperature} $settled $&drift"
+{settled_search}
+echo "search {temperature} $&quantity"
+ac lin {harmonics} 500k {top}
+let ip = i(vmeter_p) - i(vmeter_n)
+let is = i(vshort_p) - i(vshort_n)
+let ichop = i(vmeter_p)
+let vchop = v(cp_p) - v(chop_p)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+let is_re = real(is)
+let is_im = imag(is)
+let ichop_re = real(ichop)
+let ichop_im = imag(ichop)
+let vchop_re = real(vchop)
+let vchop_im = imag(vchop)
+{extra}wrdata ac_{label}.dat ip_re ip_im is_re is_im ichop_re ichop_im vchop_re vchop_im{columns}
+"""
+
+# the virtual grounds' differential voltage for the input impedance
+GROUND_SAVES = " v(vg_p) v(vg_n)"
+GROUND_LETS = """\
+let vg = v(vg_p) - v(vg_n)
+let vg_re = real(vg)
+let vg_im = imag(vg)
+"""
+GROUND_COLUMNS = " vg_re vg_im"
+
+SETTLE = 16e-6
+HARMONICS = 25
+STEPS = 30
+
+
+def label(temperature):
+    return f"m{-temperature}" if temperature < 0 else f"p{temperature}"
+
+
+def supplies(vdd):
+    return SUPPLIES.format(vdd=vdd, vdd_cmi=vdd * 275 / 900)
+
+
+def load(vdd):
+    return LOAD.format(vdd_cm2=vdd * 0.8 / 1.8)
+
+
+def low_ref_net(netlist):
+    """The replica follower's output: xcmfb.low_ref in the schematic and xcmfb_low_ref when extracted."""
+    return block_net(elements(pathlib.Path(netlist).read_text(), "integ1"), "low_ref", block="xcmfb")
+
+
+def impedance_deck(header, netlist, vdd, temperatures, steps=STEPS, grounds=False):
+    """The AC deck of bend: at each temperature the feedback is settled in a transient from its
+    charge balance, CM_IN is found for the settled common mode, and the loaded and shorted Cp
+    currents are written at the odd harmonics. grounds adds the virtual grounds' voltage."""
+    low_ref = low_ref_net(netlist)
+    texts = []
+    for temperature in temperatures:
+        texts.append(IMPEDANCE_STEP.format(
+            balance_search=BISECT.format(vdd=vdd, steps=steps, quantity=BALANCE.format(vdd=vdd, low_ref=low_ref),
+                                         level=0),
+            settled_search=BISECT.format(vdd=vdd, steps=steps, quantity="(v(int_p) + v(int_n)) / 2",
+                                         level="$settled"),
+            temperature=temperature, settle=f"{SETTLE:.4g}", window_start=f"{SETTLE - 2e-6:.4g}",
+            early_start=f"{SETTLE - 4e-6:.4g}", harmonics=HARMONICS,
+            top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=label(temperature),
+            extra=GROUND_LETS if grounds else "", columns=GROUND_COLUMNS if grounds else ""))
+    return IMPEDANCE_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
+                                 supplies=supplies(vdd), load=load(vdd), steps="\n".join(texts),
+                                 low_ref=low_ref, saves=GROUND_SAVES if grounds else "")
+
+
+def settled_points(log_text, temperatures):
+    """Settled and found common mode, and drift, for each temperature from the ngspice log."""
+    settled, found = {}, {}
+    for line in log_text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "settle":
+            settled[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
+        elif len(fields) == 3 and fields[0] == "search":
+            found[int(float(fields[1]))] = float(fields[2])
+    missing = [t for t in temperatures if t not in settled or t not in found]
+    if missing:
+        raise RuntimeError(f"no settled operating point at {missing} C")
+    return settled, found
+
+
+NOISE_CIRCUIT = """\
+input-referred noise of the first opamp in place
+.include {header}
+.include {netlist}
+
+{supplies}
+* bridge, both drives held at mid-supply through the drive resistance
+vdrv drv_source 0 {vdd_half}
+rdrv drv_source drv 200
+vdrv_b drv_b_source 0 {vdd_half}
+rdrv_b drv_b_source drv_b 200
+xbridge drv drv_b vcmi cp_p cp_n bridge
+
+* chopper held straight
+vref ref_source 0 {vdd}
+rref ref_source ref 200
+vref_b ref_b_source 0 0
+rref_b ref_b_source ref_b 200
+xchopper vdd 0 cp_p cp_n vg_p vg_n ref ref_b chopper
+
+{load}
+* clocks of the common-mode feedback, k = 3, 4 and k = 10, 11 of the 8 mhz count
+vp1 p1_source 0 pulse(0 {vdd} 375n 1n 1n 249n 2u)
+rp1 p1_source p1 200
+vp2 p2_source 0 pulse(0 {vdd} 1250n 1n 1n 249n 2u)
+rp2 p2_source p2 200
+vrst rst 0 0
+
+xdut vdd 0 ib vcmi vg_p vg_n ota_p ota_n ota_p ota_n cm_in cm_in buf_p buf_n p1 p2 rst integ1
+
+* the switched-capacitor feedback has no dc path, so the operating point takes CM_IN from
+* this source; the inductor is a short for dc
+vsearch search 0 0.7
+lsearch search cm_in 1meg
+
+* a unit differential current beside the input pair stands for a differential input of 1/gm,
+* so the gain from it refers each device's noise to the opamp input
+iprobe_p {tail} {first_n} dc 0 ac 0.5
+iprobe_n {tail} {first_p} dc 0 ac 0.5 180
+"""
+
+NOISE_CONTROL = """\
+.control
+set num_threads=1
+{temperature}save v(vdd) v(ota_p) v(ota_n) v(xdut.cm_ref)
+
+* settle the feedback with its clocks running
+op
+let start = v(xdut.cm_ref)
+alter vsearch = $&start
+tran 5n 40u 0 10n
+let cm = (v(ota_p) + v(ota_n)) / 2
+meas tran cm_settled avg cm from=36u to=40u
+set settled = "$&cm_settled"
+echo "settled $settled"
+
+* bisect CM_IN for the settled output common mode
+{search}echo "found $&quantity $guess"
+
+* gm of the fingers on VG_P
+let gm_pair = 0
+{gm_sum}
+set gm_pair = "$&gm_pair"
+
+* noise at the virtual grounds; each device's own spectrum is kept only at summary
+* points, so every point is one
+save all
+noise v(vg_p,vg_n) iprobe_p {sweep} 1
+
+* noise leaves its integrated plot current; the spectra are in the one before it
+setplot previous
+let referral = inoise_spectrum / (onoise_spectrum * $gm_pair)
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+
+NOISE_STEPS = 40
+
+
+def noise_deck(header, netlist, vdd, tail, far, fingers, sweep="dec 10 1 10k", temperature=None,
+               raw="spectra.raw"):
+    """The deck of noise1: ota1 at its settled operating point, its output noise at the virtual
+    grounds from every device and the referral to its input through the pair's gm."""
+    gm_sum = "\n".join(f"let gm_pair = gm_pair + {device.vector('gm')}" for device in fingers["VG_P"])
+    search = BISECT.format(vdd=vdd, steps=NOISE_STEPS, quantity="(v(ota_p) + v(ota_n)) / 2", level="$settled")
+    circuit = NOISE_CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
+                                   supplies=supplies(vdd), load=load(vdd), tail=tail,
+                                   first_n=far["VG_P"], first_p=far["VG_N"])
+    control = NOISE_CONTROL.format(temperature="" if temperature is None else f"option temp={temperature}\n",
+                                   search=search, gm_sum=gm_sum, sweep=sweep, raw=raw)
+    return circuit + "\n" + control
+
+
+def common_modes(log):
+    """Settled and found output common mode, and the CM_IN that found it, from the noise log."""
+    settled = found = None
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "settled":
+            settled = float(fields[1])
+        elif len(fields) == 3 and fields[0] == "found":
+            found = (float(fields[1]), float(fields[2]))
+    if settled is None or found is None:
+        raise ValueError("the log has no settled or found common mode")
+    return settled, *found
