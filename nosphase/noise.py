@@ -190,3 +190,16 @@ def shares(vectors, referral, pair_paths, member_paths, resistor_paths=(), white
     largest = sorted(parts, key=lambda path: -parts[path][low])
     ranking = [(path, 100 * parts[path][low] / total[low]) for path in largest]
     return figures, ranking
+
+
+def input_power(vectors, referral, member_paths):
+    """The block's input-referred noise power density at each frequency, V^2/Hz."""
+    if not member_paths:
+        raise ValueError("no devices to sum")
+    gain = np.asarray(referral) ** 2
+    total = 0
+    for path in member_paths:
+        total = total + device_power(vectors, path)[0] * gain
+    if not np.all(np.isfinite(total)) or not np.all(total > 0):
+        raise ValueError("the block's noise is not positive at every frequency")
+    return total

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+import dataclasses
+import pathlib
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nosphase import bridge, decode, inplace, model, params, resolution, trim  # noqa: E402
+from nosphase.bench import environment, run_ngspice  # noqa: E402
+from nosphase.headroom import elements  # noqa: E402
+from nosphase.noise import TAIL, block_net, input_power, members, pair  # noqa: E402
+from nosphase.waveform import read_raw  # noqa: E402
+
+# the trim points, the one-point trim, the resolution's temperature and both ends
+TEMPERATURES = (-40, -35, 0, 25, 27, 65, 105, 125)
+SUPPLY_ENDS = (1.62, 1.98)
+RESOLUTION_C = 27
+
+# a 10 ms record of the model costs about 7 CPU-s, so each point runs 1024 counted periods
+# and is decoded by the state-corrected average, which leaves no quantisation residual
+SETTLING = 32
+COUNTED = 1024
+
+# ota1's noise to 100 kHz; past it the last point stands for the white noise
+NOISE_SWEEP = "dec 10 0.1 100k"
+PARALLEL = 3
+
+
+def supplies(vdd):
+    return sorted({*SUPPLY_ENDS, vdd})
+
+
+def block_runs(header, netlist, directory, vdd):
+    """Parameters at every supply and temperature. The first integrator's input impedance is
+    simulated at the corner's supply only and used at the others; the drive, chopper, delays
+    and bridge are simulated at each supply."""
+    found, extras = {}, {}
+    for supply in supplies(vdd):
+        measured, extra = params.measure(header, netlist, directory / f"params_{supply:.2f}", supply,
+                                         TEMPERATURES, impedance=supply == vdd)
+        found[supply] = measured
+        extras[supply] = extra
+    for supply in supplies(vdd):
+        if supply != vdd:
+            found[supply] = {t: dataclasses.replace(p, input_impedance=found[vdd][t].input_impedance)
+                             for t, p in found[supply].items()}
+    return found, extras[vdd]
+
+
+def convert(item):
+    (supply, temperature), parameters, directory = item
+    directory.mkdir(parents=True, exist_ok=True)
+    bits, samples = model.run(parameters, directory, settling=SETTLING, counted=COUNTED)
+    return (supply, temperature), decode.corrected_phase(bits, samples)
+
+
+def model_phases(found, directory):
+    items = [((supply, t), p, directory / f"model_{supply:.2f}_{inplace.label(t)}")
+             for supply, points in found.items() for t, p in points.items()]
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return dict(pool.map(convert, items))
+
+
+def ota1_spectrum(header, netlist, directory, vdd, temperature):
+    """ota1's input-referred differential noise density from a .noise run in place."""
+    parts = elements(pathlib.Path(netlist).read_text(), "integ1")
+    tail = block_net(parts, TAIL)
+    fingers, far = pair(parts, tail)
+    counted = members(parts)
+    folder = directory / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "noise.sp").write_text(inplace.noise_deck(header, netlist, vdd, tail, far, fingers,
+                                                        sweep=NOISE_SWEEP, temperature=temperature))
+    log = run_ngspice(folder, "noise.sp")
+    settled, found, _ = inplace.common_modes(log)
+    if abs(found - settled) > 0.01:
+        raise RuntimeError("the noise run's operating point misses the settled common mode by more than 10 mV")
+    vectors = read_raw(folder / "spectra.raw")
+    power = input_power(vectors, vectors["referral"], counted)
+    return vectors["frequency"], np.sqrt(power)
+
+
+def trim_errors(phases, vdd):
+    """Worst error over every supply and temperature after the two-point trim and the one-point
+    trim, both found at the corner's supply."""
+    own = {t: phases[(vdd, t)] for t in TEMPERATURES}
+    two = trim.two_point_law(trim.TRIM_POINTS_C, [own[t] for t in trim.TRIM_POINTS_C])
+    one = trim.one_point_law(trim.ONE_POINT_C, own[trim.ONE_POINT_C])
+    errors = {}
+    for name, law in (("two", two), ("one", one)):
+        worst = 0.0
+        for (supply, temperature), phase in phases.items():
+            estimate = float(law.temperature(trim.x_from_phase([phase]))[0])
+            worst = max(worst, abs(estimate - temperature))
+        errors[name] = worst
+    return errors
+
+
+def main():
+    header, netlist, directory, vdd = environment()
+    found, extras = block_runs(header, netlist, directory, vdd)
+    phases = model_phases(found, directory)
+    errors = trim_errors(phases, vdd)
+
+    bridge_phase = {key: bridge.segmented_halves_phase_deg(found[key[0]][key[1]].halves) for key in phases}
+    decode_error = max(abs(phases[key] - bridge_phase[key]) for key in phases)
+
+    own = found[vdd]
+    frequency, density = ota1_spectrum(header, netlist, directory, vdd, RESOLUTION_C)
+    terms = resolution.estimate(own[RESOLUTION_C], extras[RESOLUTION_C]["rb"], RESOLUTION_C, frequency, density)
+    slope = resolution.slope_deg_per_k(TEMPERATURES, [bridge_phase[(vdd, t)] for t in TEMPERATURES], RESOLUTION_C)
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    self_cpu = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"input impedance simulated at {vdd:g} V only and used at every supply; drive, chopper, "
+          f"delays and bridge simulated at {', '.join(f'{s:g}' for s in supplies(vdd))} V")
+    print(f"model decoded by the state-corrected average of {COUNTED} periods after {SETTLING}")
+    print(f"resolution from .noise at {RESOLUTION_C} C and {vdd:g} V, sinc2 of {resolution.PERIODS} periods")
+    print(f"trim_error_c = {errors['two']:.5g}")
+    print(f"one_point_error_c = {errors['one']:.5g}")
+    print(f"resolution_mdeg = {terms['total']:.5g}")
+    print(f"resolution_mk = {terms['total'] / abs(slope):.5g}")
+    for name in ("ota1_baseband", "ota1_harmonics", "resistors"):
+        print(f"resolution_{name}_mdeg = {terms[name]:.5g}")
+    print(f"switched_conductance_us = {terms['conductance_us']:.5g}")
+    print(f"sinc2_bandwidth_hz = {terms['bandwidth_hz']:.5g}")
+    print(f"bridge_slope_mdeg_per_k = {slope * 1e3:.5g}")
+    print(f"model_decode_error_deg = {decode_error:.5g}")
+    for supply in supplies(vdd):
+        for temperature in (TEMPERATURES[0], TEMPERATURES[-1]):
+            p = found[supply][temperature]
+            tag = f"{supply:.2f}".replace(".", "v") + f"_{inplace.label(temperature)}"
+            print(f"drive_{tag}_ohm = {p.drive_ohm:.4g}")
+            print(f"chopper_{tag}_ohm = {p.chopper_ohm:.4g}")
+            print(f"skew_{tag}_ps = {(p.drive_delay - p.reference_delay) * 1e12:.4g}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + self_cpu.ru_utime + self_cpu.ru_stime:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"model: {error}")

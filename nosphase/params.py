@@ -1,0 +1,519 @@
+"""Parameters of the real-number model from small ngspice runs of the blocks at one corner."""
+
+import math
+import pathlib
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from nosphase import inplace
+from nosphase.bench import run_ngspice
+from nosphase.headroom import NetlistError, elements
+from nosphase.model import Parameters
+from nosphase.waveform import read_table
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+BRIDGE_RESISTOR = "sky130_fd_pr__res_generic_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PERIOD = 2e-6
+CLOCK_PERIOD = 125e-9
+EDGE = 0.2e-9
+LOGIC_OHM = 1e3
+DRIVE_RISE = 0.3e-6
+FIT_LEFT = 1e-3
+IMPEDANCE_STEPS = 20
+ROOM = 27
+
+
+def _lines(text):
+    """Logical lines of a netlist, lower case, comments and continuations resolved."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.lower().split() for line in lines]
+
+
+def subcircuit(text, name):
+    """Ports and statements (token lists) of one subcircuit."""
+    ports, body, inside = None, [], False
+    for tokens in _lines(text):
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == name:
+            ports, inside = [t for t in tokens[2:] if "=" not in t], True
+        elif inside and tokens[0] == ".ends":
+            return ports, body
+        elif inside:
+            body.append(tokens)
+    raise NetlistError(f"no subcircuit {name}" if ports is None else f"subcircuit {name} has no .ends")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    model: str
+    nets: tuple
+    values: tuple
+
+
+def instances(body):
+    """Kit devices (x lines) and plain capacitors (c lines) of a subcircuit body."""
+    found = []
+    for tokens in body:
+        head = [t for t in tokens if "=" not in t]
+        values = tuple(t for t in tokens if "=" in t)
+        if tokens[0].startswith("x"):
+            found.append(Instance(head[0], head[-1], tuple(head[1:-1]), values))
+        elif tokens[0].startswith("c"):
+            if len(head) < 4:
+                raise NetlistError(f"short capacitor line {' '.join(tokens)}")
+            found.append(Instance(head[0], "c", tuple(head[1:3]), (" ".join(head[3:]),)))
+    return found
+
+
+def _chain(resistors, start, stop):
+    """Resistors from net start along the chain until a net in stop; the nets in order."""
+    nets, path, used = [start], [], set()
+    while nets[-1] not in stop:
+        here = nets[-1]
+        step = [r for r in resistors if r.name not in used and here in r.nets[:2]]
+        if len(step) != 1:
+            raise NetlistError(f"{len(step)} resistors continue the chain at {here}")
+        resistor = step[0]
+        used.add(resistor.name)
+        path.append(resistor.name)
+        nets.append(resistor.nets[1] if resistor.nets[0] == here else resistor.nets[0])
+        if len(path) > 1000:
+            raise NetlistError(f"the chain from {start} does not end")
+    return path, nets
+
+
+def bridge_structure(text, name="bridge"):
+    """Each half's series and parallel resistor chains, their node capacitors, Cs and Cp units.
+
+    The drive ports are the first two of the subcircuit, VCMI the third and the outputs the
+    last two. A series chain runs from its drive port to the node that Cs units leave, and
+    the parallel chain from the node where Cs and Cp meet to VCMI. A capacitor to ground on
+    VCMI is shared, so each half takes half of it.
+    """
+    ports, body = subcircuit(text, name)
+    if len(ports) != 5:
+        raise NetlistError(f"{name} has {len(ports)} ports, expected drive, drive_b, vcmi, out_p, out_n")
+    parts = instances(body)
+    resistors = [p for p in parts if p.model == BRIDGE_RESISTOR]
+    mims = [p for p in parts if p.model == MIM]
+    grounded = [p for p in parts if p.model == "c" and "0" in p.nets]
+    vcmi = ports[2]
+
+    def node_caps(net):
+        names = [c.name for c in grounded if net in c.nets and set(c.nets) != {"0"}]
+        return [(c, 0.5 if net == vcmi else 1.0) for c in names]
+
+    halves = []
+    for drive, output in ((ports[0], ports[3]), (ports[1], ports[4])):
+        ends = {n for m in mims for n in m.nets}
+        series, series_nets = _chain(resistors, drive, ends)
+        node_s = series_nets[-1]
+        cs = [m for m in mims if node_s in m.nets]
+        if not cs:
+            raise NetlistError(f"no Cs unit at {node_s}")
+        node_x = {n for m in cs for n in m.nets} - {node_s}
+        if len(node_x) != 1:
+            raise NetlistError(f"the Cs units at {node_s} end on {sorted(node_x)}")
+        node_x = node_x.pop()
+        cp = [m for m in mims if set(m.nets) == {output, node_x}]
+        if not cp:
+            raise NetlistError(f"no Cp unit between {output} and {node_x}")
+        parallel, parallel_nets = _chain(resistors, node_x, {vcmi})
+        halves.append({
+            "series": series, "series_nodes": [node_caps(n) for n in series_nets],
+            "cs": [m.name for m in cs],
+            "parallel": parallel, "parallel_nodes": [node_caps(n) for n in parallel_nets],
+            "cp": [m.name for m in cp],
+            "nets": (series_nets, parallel_nets),
+        })
+    return halves
+
+
+def network_structure(text, name="integ2_network"):
+    """Names of R2, Rz and the C2 units on the p side of the second integrator's network."""
+    ports, body = subcircuit(text, name)
+    parts = instances(body)
+    in_p, vg_p, out_p = ports[2], ports[4], ports[6]
+    resistors = [p for p in parts if p.model.startswith("sky130_fd_pr__res_")]
+    r2 = [r for r in resistors if set(r.nets[:2]) == {in_p, vg_p}]
+    rz = [r for r in resistors if out_p in r.nets[:2]]
+    if len(r2) != 1 or len(rz) != 1:
+        raise NetlistError(f"{name}: {len(r2)} resistors from {in_p} to {vg_p} and {len(rz)} on {out_p}, expected one each")
+    zero = (set(rz[0].nets[:2]) - {out_p}).pop()
+    c2 = [m for m in parts if m.model == MIM and set(m.nets) == {zero, vg_p}]
+    if not c2:
+        raise NetlistError(f"{name}: no C2 unit between {zero} and {vg_p}")
+    return {"r2": r2[0], "rz": rz[0], "zero": zero, "c2": [m.name for m in c2], "ports": ports}
+
+
+def integrator_parts(text, name="integ1"):
+    """The Cint units from VG_P to INT_P and the resistor chains from each virtual ground to
+    VCMI, as kit device lines of the integrator's netlist (schematic or extracted)."""
+    ports, body = subcircuit(text, name)
+    parts = instances(body)
+    cint = [m for m in parts if m.model == MIM and set(m.nets) == {"vg_p", "int_p"}]
+    if not cint:
+        raise NetlistError(f"{name}: no MIM unit between VG_P and INT_P")
+    resistors = [p for p in parts if p.model.startswith("sky130_fd_pr__res_")]
+    chains = []
+    for side in ("vg_p", "vg_n"):
+        chain, _ = _chain(resistors, side, {"vcmi"})
+        chains.append([next(r for r in resistors if r.name == n) for n in chain])
+    return cint, chains
+
+
+def _segment_current(path, model):
+    inner = {BRIDGE_RESISTOR: f"r{BRIDGE_RESISTOR}"}.get(model, "rbody")
+    return f"@r.{path}.{inner}[i]"
+
+
+DECK = """\
+block parameters at one supply
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+vcmi vcmi 0 {vcmi}
+
+* logic flip-flops into the drive and reference chains, through 1 kohm with 0.2 ns edges
+vlogic_drv logic_drv 0 pulse(0 {vdd} {drive_rise} {edge} {edge} {width} {period})
+vlogic_drv_b logic_drv_b 0 pulse({vdd} 0 {drive_rise} {edge} {edge} {width} {period})
+vlogic_ref logic_ref 0 pulse(0 {vdd} {ref_rise} {edge} {edge} {width} {period})
+vlogic_ref_b logic_ref_b 0 pulse({vdd} 0 {ref_rise} {edge} {edge} {width} {period})
+rlogic_drv logic_drv drv {logic_ohm}
+rlogic_drv_b logic_drv_b drv_b {logic_ohm}
+rlogic_ref logic_ref ref {logic_ohm}
+rlogic_ref_b logic_ref_b ref_b {logic_ohm}
+xdrive_p vdd 0 drv drv_o drive
+xdrive_n vdd 0 drv_b drvb_o drive
+xref_p vdd 0 ref ref_o drive
+xref_n vdd 0 ref_b refb_o drive
+
+* bridge and chopper as their load, into virtual grounds held at VCMI
+xbridge drv_o drvb_o vcmi cp_p cp_n bridge
+xchopper vdd 0 cp_p cp_n vcmi vcmi ref_o refb_o chopper
+{wires}
+
+* second integrator's network between sine sources
+vnet_in_p net_in_p 0 sin({vcm2} 0.2 500k)
+vnet_in_n net_in_n 0 sin({vcm2} 0.2 500k 0 0 180)
+vnet_vg_p net_vg_p 0 {vcm2}
+vnet_vg_n net_vg_n 0 {vcm2}
+vnet_out_p net_out_p 0 sin({vcm2} 0.2 500k 0 0 90)
+vnet_out_n net_out_n 0 sin({vcm2} 0.2 500k 0 0 270)
+vnet_rst net_rst 0 0
+xnetwork vdd 0 net_in_p net_in_n net_vg_p net_vg_n net_out_p net_out_n net_rst {network}
+
+* first integrator's Cint units and input resistor chains as drawn
+{integrator}
+
+* static resistances at 1 and 2 mV from VCMI or the rail
+{statics}
+
+.control
+set wr_singlescale
+option numdgt=12
+save {saves}
+{steps}
+quit
+.endc
+.end
+"""
+
+STATIC = """\
+vin_s{step} in_s{step} 0 {in_level}
+xchopper_s{step} vdd 0 in_s{step} vcmi out_s{step} vcmi vdd 0 chopper
+vout_s{step} out_s{step} vcmi 0
+xdrive_up{step} vdd 0 vdd up_s{step} drive
+vup_s{step} up_s{step} 0 {up_level}
+xdrive_down{step} vdd 0 0 down_s{step} drive
+vdown_s{step} down_s{step} 0 {step}m
+"""
+
+STEP = """\
+option temp={temperature}
+op
+let chopper = 1e-3 / (i(vout_s2) - i(vout_s1))
+let up = 1e-3 / (i(vup_s2) - i(vup_s1))
+let down = 1e-3 / (i(vdown_s1) - i(vdown_s2))
+echo "value {label} chopper $&chopper" >> values.txt
+echo "value {label} drive_up $&up" >> values.txt
+echo "value {label} drive_down $&down" >> values.txt
+{rb}
+tran 0.05n {stop} 0 {max_step}
+{delays}
+{fits}
+{caps}
+"""
+
+RB = """\
+let rb = 10e-3 / -i(vrb_{side})
+echo "value {label} rb_{side} $&rb" >> values.txt
+"""
+
+DELAY = """\
+meas tran {name}_{label} trig v({source}) val={level} {edge}=1 targ v({target}) val={level} {edge}=1
+echo "value {label} {name} $&{name}_{label}" >> values.txt
+"""
+
+FIT = """\
+let fit_v = {plus} - {minus}
+let fit_i = {current}
+let fit_r = mean(fit_v * fit_i) / mean(fit_i * fit_i)
+let fit_rest = fit_v - fit_r * fit_i
+let fit_left = sqrt(mean(fit_rest * fit_rest) / mean(fit_v * fit_v))
+echo "value {label} r:{name} $&fit_r" >> values.txt
+echo "value {label} left:{name} $&fit_left" >> values.txt
+"""
+
+CAP = """\
+let cap = {vector}
+echo "value {label} c:{name} $&cap" >> values.txt
+"""
+
+DELAYS = {
+    "drive": [("drv_rise", "logic_drv", "drv_o", "rise"), ("drv_fall", "logic_drv", "drv_o", "fall"),
+              ("drvb_rise", "logic_drv_b", "drvb_o", "rise"), ("drvb_fall", "logic_drv_b", "drvb_o", "fall")],
+    "reference": [("ref_rise", "logic_ref", "ref_o", "rise"), ("ref_fall", "logic_ref", "ref_o", "fall"),
+                  ("refb_rise", "logic_ref_b", "refb_o", "rise"), ("refb_fall", "logic_ref_b", "refb_o", "fall")],
+}
+
+
+def wire_loads(text, nets=("drv_o", "drvb_o", "ref_o", "refb_o", "cp_p", "cp_n")):
+    """The modulator's estimated wire loads on the given nets, as capacitor lines."""
+    _, body = subcircuit(text, "modulator")
+    lines = []
+    for part in instances(body):
+        if part.model != "c":
+            continue
+        net = [n for n in part.nets if n in nets]
+        if net and {n for n in part.nets if n not in nets} <= {"vss", "0"}:
+            lines.append(f"{part.name} {net[0]} 0 {part.values[0]}")
+    missing = set(nets) - {line.split()[1] for line in lines}
+    if missing:
+        raise NetlistError(f"the modulator has no wire load on {sorted(missing)}")
+    return lines
+
+
+def label(temperature):
+    return inplace.label(temperature)
+
+
+def _vector(path):
+    return f"v({path})"
+
+
+def write_deck(directory, header, netlist, vdd, temperatures):
+    """The deck of the cheap parameters at every temperature, and what the log will hold."""
+    text = pathlib.Path(netlist).read_text()
+    halves = bridge_structure(text)
+    network = network_structure(text)
+    cint, chains = integrator_parts(text)
+
+    integrator = []
+    for index, unit in enumerate(cint):
+        integrator.append(f"xcint{index} cint_top 0 {MIM} {' '.join(unit.values)}")
+    integrator.append("vcint cint_top 0 0")
+    for side, chain in zip(("p", "n"), chains):
+        integrator.append(f"vrb_{side} rb_{side}0 vcmi 10m")
+        for index, segment in enumerate(chain):
+            nets = [f"rb_{side}{index}", f"rb_{side}{index + 1}" if index + 1 < len(chain) else "vcmi"]
+            rest = ["0"] * (len(segment.nets) - 2)
+            integrator.append(f"xrb_{side}{index} {' '.join(nets + rest)} {segment.model} {' '.join(segment.values)}")
+
+    fits, caps = [], []
+    for index, half in enumerate(halves):
+        series_nets, parallel_nets = half["nets"]
+        for kind, nets in (("series", series_nets), ("parallel", parallel_nets)):
+            for position, name in enumerate(half[kind]):
+                plus, minus = (_net(nets[position + offset]) for offset in (0, 1))
+                fits.append((name, plus, minus, _segment_current(f"xbridge.{name}", BRIDGE_RESISTOR)))
+            for node in half[f"{kind}_nodes"]:
+                for cap, _ in node:
+                    caps.append((cap, f"@c.xbridge.{cap}[capacitance]"))
+        for unit in half["cs"] + half["cp"]:
+            caps.append((unit, f"@c.xbridge.{unit}.c1[capacitance]"))
+    for kind, plus, minus in (("r2", "net_in_p", "net_vg_p"), ("rz", "net_out_p", f"xnetwork.{network['zero']}")):
+        name = network[kind].name
+        fits.append((f"{kind}", _vector(plus), _vector(minus), f"@r.xnetwork.{name}.rbody[i]"))
+    for unit in network["c2"]:
+        caps.append((f"c2:{unit}", f"@c.xnetwork.{unit}.c1[capacitance]"))
+    for index in range(len(cint)):
+        caps.append((f"cint:{index}", f"@c.xcint{index}.c1[capacitance]"))
+
+    saves = sorted({vector for _, plus, minus, current in fits for vector in (plus, minus, current)}
+                   | {f"v({net})" for _, source, target, _ in DELAYS["drive"] + DELAYS["reference"]
+                      for net in (source, target)}
+                   | {f"i({source})" for source in ("vout_s1", "vout_s2", "vup_s1", "vup_s2", "vdown_s1", "vdown_s2",
+                                                    "vrb_p", "vrb_n")})
+    statics = "".join(STATIC.format(step=step, in_level=f"{vdd * 0.55 / 1.8 + step * 1e-3:.6g}",
+                                    up_level=f"{vdd - step * 1e-3:.6g}") for step in (1, 2))
+    stop = DRIVE_RISE + PERIOD
+    steps = []
+    for temperature in temperatures:
+        name = label(temperature)
+        delays = "".join(DELAY.format(name=delay, label=name, source=source, target=target,
+                                      level=f"{vdd / 2:.6g}", edge=edge)
+                         for group in DELAYS.values() for delay, source, target, edge in group)
+        steps.append(STEP.format(
+            temperature=temperature, label=name, stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 25:.6g}",
+            rb="".join(RB.format(side=side, label=name) for side in ("p", "n")), delays=delays,
+            fits="".join(FIT.format(label=name, name=f, plus=p, minus=m, current=c) for f, p, m, c in fits),
+            caps="".join(CAP.format(label=name, name=c, vector=v) for c, v in caps)))
+    deck = DECK.format(
+        header=header, netlist=netlist, vdd=vdd, vcmi=f"{vdd * 0.55 / 1.8:.6g}", vcm2=f"{vdd * 0.8 / 1.8:.6g}",
+        drive_rise=f"{DRIVE_RISE:.6g}", ref_rise=f"{DRIVE_RISE + CLOCK_PERIOD:.6g}", edge=f"{EDGE:.3g}",
+        width=f"{PERIOD / 2 - EDGE:.6g}", period=f"{PERIOD:.6g}", logic_ohm=f"{LOGIC_OHM:g}",
+        wires="\n".join(wire_loads((ROOT / "cells" / "modulator.spice").read_text())),
+        network="integ2_network", integrator="\n".join(integrator),
+        statics=statics, saves=" ".join(saves), steps="\n".join(steps))
+    (pathlib.Path(directory) / "params.sp").write_text(deck)
+    return halves, network, len(cint)
+
+
+def _net(net):
+    """Vector of a bridge net: a port as the deck names it, an inner net under xbridge."""
+    mapping = {"drv": "drv_o", "drv_b": "drvb_o", "vcmi": "vcmi", "out_p": "cp_p", "out_n": "cp_n"}
+    return _vector(mapping[net]) if net in mapping else _vector(f"xbridge.{net}")
+
+
+VALUE = re.compile(r"^value (\S+) (\S+) (\S+)$")
+
+
+def logged_values(log_text):
+    """(label, name) -> number from the 'value' lines of the log; an unparsed value fails."""
+    values = {}
+    for line in log_text.splitlines():
+        if not line.startswith("value "):
+            continue
+        match = VALUE.match(line.strip())
+        if not match:
+            raise ValueError(f"garbled value line {line!r}")
+        key = (match.group(1), match.group(2))
+        try:
+            number = float(match.group(3))
+        except ValueError:
+            raise ValueError(f"{key[1]} at {key[0]} is not a number: {match.group(3)!r}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{key[1]} at {key[0]} is not finite")
+        values[key] = number
+    return values
+
+
+def _get(values, name, key):
+    if (name, key) not in values:
+        raise ValueError(f"{key} at {name} is missing from the ngspice log")
+    return values[(name, key)]
+
+
+def _resistance(values, name, key):
+    resistance, left = _get(values, name, f"r:{key}"), _get(values, name, f"left:{key}")
+    if resistance == 0 or left > FIT_LEFT:
+        raise ValueError(f"{key} at {name} is not a linear resistor in this run (fit leaves {left:.2g})")
+    return abs(resistance)
+
+
+def cheap_values(values, temperature, halves, network, cint_units):
+    """Everything but the input impedance at one temperature, from the logged values."""
+    name = label(temperature)
+    bridge_halves = []
+    for half in halves:
+        ladders = []
+        for kind in ("series", "parallel"):
+            resistances = [_resistance(values, name, segment) for segment in half[kind]]
+            nodes = [sum(share * _get(values, name, f"c:{cap}") for cap, share in node)
+                     for node in half[f"{kind}_nodes"]]
+            ladders.append((resistances, nodes))
+        cs, cp = (sum(_get(values, name, f"c:{unit}") for unit in half[kind]) for kind in ("cs", "cp"))
+        bridge_halves.append((ladders[0], cs, ladders[1], cp))
+
+    delays = {group: [_get(values, name, delay) for delay, _, _, _ in items] for group, items in DELAYS.items()}
+    for group, items in delays.items():
+        if any(not 0 < delay < 20e-9 for delay in items):
+            raise ValueError(f"a {group} delay at {name} is out of range: {items}")
+    rb = [_get(values, name, f"rb_{side}") for side in ("p", "n")]
+    return {
+        "halves": tuple(bridge_halves),
+        "drive_ohm": (_get(values, name, "drive_up") + _get(values, name, "drive_down")) / 2,
+        "chopper_ohm": _get(values, name, "chopper"),
+        "drive_delay": float(np.mean(delays["drive"])),
+        "reference_delay": float(np.mean(delays["reference"])),
+        "cint": sum(_get(values, name, f"c:cint:{index}") for index in range(cint_units)),
+        "r2": _resistance(values, name, "r2"),
+        "rz": _resistance(values, name, "rz"),
+        "c2": sum(_get(values, name, f"c:c2:{unit}") for unit in network["c2"]),
+        "rb": float(np.mean(rb)),
+    }
+
+
+def impedances(directory, temperatures):
+    """Input impedance of one virtual ground at the odd harmonics, from the AC tables."""
+    found = {}
+    for temperature in temperatures:
+        table = read_table(pathlib.Path(directory) / f"ac_{label(temperature)}.dat")
+        voltage = table["vg_re"] + 1j * table["vg_im"]
+        current = table["ip_re"] + 1j * table["ip_im"]
+        if np.any(current == 0) or not np.all(np.isfinite(voltage)):
+            raise ValueError(f"no current into the virtual grounds at {temperature} C")
+        found[temperature] = tuple(complex(z) for z in voltage / current)
+    return found
+
+
+def measure(header, netlist, directory, vdd, temperatures, impedance=True):
+    """Parameters at each temperature and the first integrator's input resistors to VCMI.
+
+    With impedance False the input impedance is left empty for the caller to fill.
+    Returns ({temperature: Parameters}, {temperature: {"rb": ohm}}).
+    """
+    directory = pathlib.Path(directory)
+    temperatures = list(temperatures)
+    if not temperatures or len(set(temperatures)) != len(temperatures):
+        raise ValueError(f"temperatures {temperatures} must be distinct and not empty")
+    cheap = directory / "cheap"
+    cheap.mkdir(parents=True, exist_ok=True)
+    halves, network, cint_units = write_deck(cheap, header, netlist, vdd, temperatures)
+    # ngspice's notes on stderr can split a line of its log, so the values go to a file of their own
+    written = cheap / "values.txt"
+    if written.exists():
+        written.unlink()
+    run_ngspice(cheap, "params.sp")
+    values = logged_values(written.read_text())
+
+    found_impedance = {t: () for t in temperatures}
+    if impedance:
+        folder = directory / "impedance"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "impedance.sp").write_text(
+            inplace.impedance_deck(header, netlist, vdd, temperatures, steps=IMPEDANCE_STEPS, grounds=True))
+        log_text = run_ngspice(folder, "impedance.sp")
+        settled, found = inplace.settled_points(log_text, temperatures)
+        miss = max(abs(found[t] - settled[t][0]) for t in temperatures)
+        if miss > 0.01:
+            raise RuntimeError(f"an operating point misses its settled common mode by {miss * 1e3:.1f} mV")
+        found_impedance = impedances(folder, temperatures)
+
+    parameters, extras = {}, {}
+    for temperature in temperatures:
+        fields = cheap_values(values, temperature, halves, network, cint_units)
+        extras[temperature] = {"rb": fields.pop("rb")}
+        parameters[temperature] = Parameters(vdd=vdd, input_impedance=found_impedance[temperature], **fields)
+    return parameters, extras
+
+
+def block_parameters(header, netlist, directory, vdd, temperatures, impedance=True):
+    """{temperature: nosphase.model.Parameters} from ngspice runs of the blocks at the header's corner."""
+    return measure(header, netlist, directory, vdd, temperatures, impedance)[0]
