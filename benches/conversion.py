@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import pathlib
 import resource
 import sys
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nosphase import bridge, decode  # noqa: E402
+from nosphase import bridge, decode, model, params  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
 from nosphase.waveform import crossings, read_table, sample_at  # noqa: E402
 
@@ -59,6 +60,8 @@ xmod vdd vss ibias drv drv_b ref ref_b cmp_clk cmfb_p1 cmfb_p2 int_rst cmp modul
 .save v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(xmod.int_p) v(xmod.int_n)
 .save v(xmod.drv_o) v(xmod.drvb_o) v(xmod.vcmi)
 {bridge_saves}
+* the transient only: KLU breaks .noise, which this deck does not run
+.options klu
 .tran 5n {stop} 0 10n
 
 .control
@@ -261,6 +264,21 @@ def analyse(directory, vdd, start, log_text):
     }
 
 
+def agreement(header, netlist, directory, vdd, corrected):
+    """The model at this run's corner and temperature, its parameters from block simulations
+    made here, against the transistors' state-corrected phase."""
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise RuntimeError("SIGNOFF_TEMP is not set to a number; run this bench through signoff") from None
+    parameters = params.block_parameters(header, netlist, directory / "blocks", vdd, [temperature])[temperature]
+    folder = directory / "model"
+    folder.mkdir(exist_ok=True)
+    bits, samples = model.run(parameters, folder, settling=SETTLING, counted=COUNTED)
+    phase = decode.corrected_phase(bits, samples)
+    return {"model_corrected_phase_deg": phase, "agreement_deg": decode.phase_error(phase, corrected)}
+
+
 def main():
     parser = argparse.ArgumentParser(description="one whole conversion of the transistor modulator")
     parser.add_argument("--restart", action="store_true", help="convert, drop EN for ten periods, convert again")
@@ -284,8 +302,9 @@ def main():
     hold = LONG_RESET if options.long_reset else 0.0
     wave = write_deck(directory, header, netlist, vdd, options.restart, hold)
     log_text = run_ngspice(directory, "conversion.sp")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = analyse(directory, vdd, wave[-1][0], log_text)
+    figures.update(agreement(header, netlist, directory, vdd, figures["corrected_phase_deg"]))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -28,7 +28,7 @@ COUNTED = 1024
 
 # ota1's noise to 100 kHz; past it the last point stands for the white noise
 NOISE_SWEEP = "dec 10 0.1 100k"
-PARALLEL = 3
+PARALLEL = 1
 
 
 def supplies(vdd):
