@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run plots layout layout-png extract
+.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run trim-check plots layout layout-png extract
 
 include rtl/rtl.mk
 
@@ -53,6 +53,10 @@ offset-run: rtl-vvp
 
 crossed-corners: rtl-vvp
 	$(PYTHON) scripts/crossed_corners.py
+
+# 15 transistor conversions and the model bench at three corners, about 150 CPU-minutes
+trim-check: rtl-vvp extract
+	$(PYTHON) scripts/trim_check.py
 
 # signoff sim exits non-zero on an unmet row; the record is kept either way
 mismatch-run: rtl-vvp
