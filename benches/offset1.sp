@@ -39,7 +39,17 @@ xdut vdd 0 ib vcmi vg_p vg_n ota_p ota_n ota_p ota_n cm_in cm_in buf_p buf_n p1 
 
 * the switched-capacitor feedback has no dc path, so the operating point takes CM_IN from
 * this source; the inductor is a short for dc and open in the transient
-vsearch search 0 0.7
+* with a gain in an operating point, CM_IN closes on an error that falls as CM_IN rises, and
+* with both gains at zero the source holds the base
+* the swing is kept within a quarter of the supply of the base, since an unlimited search
+* found states with CM_IN below ground
+vbase base 0 {vdd/2}
+vgain_balance gain_balance 0 0
+vgain_target gain_target 0 0
+vtarget target 0 0
+bsearch search 0 v = v(base) + {vdd/4} * tanh({4/vdd} * (
++ v(gain_balance) * ((v(buf_p) + v(buf_n)) / 2 - v(cm_in) + v(xdut.cm_ref) - (v(vdd) + v(xdut.xcmfb.low_ref)) / 2)
++ + v(gain_target) * ((v(ota_p) + v(ota_n)) / 2 - v(target))))
 lsearch search cm_in 1meg
 
 * a dc path across each Cint closes the differential loop with unit gain, so the virtual
@@ -53,41 +63,33 @@ lfeedback_n feedback_n vg_n 1k
 
 .control
 set num_threads=1
-save v(vdd) v(ota_p) v(ota_n) v(xdut.cm_ref) v(vg_p) v(vg_n)
+save v(vdd) v(ota_p) v(ota_n) v(vg_p) v(vg_n) v(search)
+
+* start the transient at the charge balance of the refresh capacitors
+* with CM_IN at CM_REF the output common mode started anywhere between the rails, and the
+* virtual grounds, held only by 1 mohm in the transient, followed it through Cint to below
+* ground, where the transient stopped at a clock edge in some samples
+alter vgain_balance = 100
+op
+let start = v(search)
+alter vbase = $&start
+alter vgain_balance = 0
 
 * settle the feedback with its clocks running
-op
-let start = v(xdut.cm_ref)
-set supply = "$&v(vdd)"
-alter vsearch = $&start
-tran 5n 40u 0 10n
+tran 5n 40u 0 50n
 let cm = (v(ota_p) + v(ota_n)) / 2
 meas tran cm_settled avg cm from=36u to=40u
 set settled = "$&cm_settled"
 echo "ota1_cm_settled_v = $settled"
 
-* bisect CM_IN for the settled output common mode; a higher CM_IN lowers it
-set low = 0
-set high = $supply
-set step = 0
-while $step < 40
-  let guess = ($low + $high) / 2
-  set guess = "$&guess"
-  alter vsearch = $guess
-  op
-  let cm_op = (v(ota_p) + v(ota_n)) / 2
-  if cm_op > $settled
-    set low = $guess
-  else
-    set high = $guess
-  end
-  let next = $step + 1
-  set step = "$&next"
-end
-set found = "$&cm_op"
-echo "ota1_cm_op_v = $found"
-echo "cm_in_search_v = $guess"
-let miss = abs($found - $settled)
+* close CM_IN on the settled output common mode
+alter vtarget = $settled
+alter vgain_target = 1000
+op
+let cm_op = (v(ota_p) + v(ota_n)) / 2
+echo "ota1_cm_op_v = $&cm_op"
+echo "cm_in_search_v = $&v(search)"
+let miss = abs(cm_op - $settled)
 if miss > 0.01
   echo "error: the operating point misses the settled common mode by more than 10 mV"
   quit 1
