@@ -25,11 +25,13 @@ def label(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"p{temperature:g}"
 
 
-def simulate(bench, corners, extra, out, cores):
+def simulate(bench, corners, extra, cores):
+    """Start signoff sim of bench, its output going to build/trim_check/BENCH.log."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
-               "--out", str(out), "-j", str(cores)] + extra
-    return command, subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True)
+               "--out", str(WORK / bench), "-j", str(cores)] + extra
+    WORK.mkdir(parents=True, exist_ok=True)
+    with open(WORK / f"{bench}.log", "w") as log:
+        return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True)
 
 
 def figures(out, bench, corner, temperature=None):
@@ -67,18 +69,18 @@ def corner_rows(out, model_out, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=6, help="conversions at once")
+    parser.add_argument("--reuse", action="store_true",
+                        help=f"take the conversions of an earlier run in {(WORK / 'conversion').relative_to(ROOT)}")
     options = parser.parse_args()
     if options.cores < 1:
         sys.exit("trim_check: --cores must be at least 1")
 
     # transistors and model at once; a failed row still leaves its figures, so the logs decide
     temperatures = ",".join(f"{temperature:g}" for temperature in TEMPERATURES)
-    conversions = simulate("conversion", CORNERS, ["--at", f"temp={temperatures}"],
-                           WORK / "conversion", options.cores)
-    models = simulate("model", CORNERS, [], WORK / "model", 1)
-    printed = {}
-    for name, (command, process) in (("conversion", conversions), ("model", models)):
-        printed[name] = (command, process.communicate()[0], process.returncode)
+    runs = {"model": simulate("model", CORNERS, [], 1)}
+    if not options.reuse:
+        runs["conversion"] = simulate("conversion", CORNERS, ["--at", f"temp={temperatures}"], options.cores)
+    codes = {name: process.wait() for name, process in runs.items()}
 
     lines = [f"Trim check, recorded by scripts/trim_check.py (make trim-check) on {datetime.date.today()}.",
              "Transistor conversions (integ1 extracted, every other block from its schematic) at each",
@@ -104,9 +106,11 @@ def main():
         lines.append(f"worst transistor error {worst:.3f} C")
         lines.append("")
 
-    for name, (command, output, code) in printed.items():
-        lines.append(f"== signoff sim for {name}: {' '.join(command)}, exit {code}")
-        lines += output.rstrip().splitlines()
+    for name in ("conversion", "model"):
+        status = f"exit {codes[name]}" if name in codes else "an earlier run, taken with --reuse"
+        lines.append(f"== what signoff sim printed for {name} ({status})")
+        log = WORK / f"{name}.log"
+        lines += log.read_text().rstrip().splitlines() if log.exists() else [f"no log {log}"]
         lines.append("")
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text("\n".join(lines))
