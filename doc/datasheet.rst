@@ -14,8 +14,10 @@ Figures on this page come from transistor-level simulation in ngspice under ``si
 with the kit's models and junction areas. The first integrator (integ1) is simulated
 from its extracted layout, with Magic's capacitances and its parallel fingers merged
 (``make extract``); every other block is simulated from its schematic with estimated
-wire loads. Each figure names its run. Nothing here is from the real-number model,
-which is not built yet.
+wire loads. The rows of the trim, the resolution and the one-point trim come from the
+real-number model, whose parameters are simulated from the same blocks at the same
+corner. Each figure names its run and whether it comes from the model, the schematic or
+the extracted layout.
 
 Pins
 ----
@@ -90,28 +92,67 @@ EN). In reset the first integrator's virtual grounds are switched to VCMI and ot
 outputs are shorted together, with each Cint left across them, so that the block cannot
 latch with its outputs at VDD.
 
-Decoding
---------
+Conversion and decoding
+-----------------------
 
-The bit average mu is turned into phase by inverting the bridge under square-wave drive
-and square-wave demodulation, summed over the odd harmonics up to the 199th
-(``nosphase.bridge``). The kit's resistor and MIM models carry no capacitance to the
-substrate, so each bridge resistor is simulated as eight segments with its estimated
-poly-over-field capacitance (0.27 pF a resistor at the nominal corner, from the kit's
-Magic coefficients and the models' capacitor corner factor) and each MIM unit with its
-bottom plate (12.6 fF). These move the bridge's phase by -1.8 to -2.7 deg. The decoder
-models the same fixed shares of capacitance (``nosphase.bridge.DESIGN``), which leaves at
-most 0.015 deg against the simulated bridge over x = 0.72 to 1.41 and both capacitor
-corners, where the ideal bridge erred by up to 0.16 deg. mu runs from about 0.33 at the
-cold, low-resistance end to about 0.74 at the hot, high-resistance end.
+A conversion starts when EN rises. The integrators leave reset at the first k = 0 after
+one whole period, and the first 32 bits are discarded while the loop settles. A 10 ms
+conversion is the next 5000 bits, weighted by sinc2 (two cascaded boxcars of 2500) into
+the bit average mu (``nosphase.decode.conversion_phase``). mu is turned into phase by
+inverting the bridge under square-wave drive and square-wave demodulation, summed over the
+odd harmonics up to the 199th (``nosphase.bridge``).
 
-``nosphase.decode`` weights the last 128 bits by sinc2 (two cascaded boxcars of 64). It
-also gives a state-corrected estimate, the bit count plus the change of the first
-integrator's output over the window divided by the step between the two selections,
-which removes the quantisation residual of a short record.
+The kit's resistor and MIM models carry no capacitance to the substrate, so each bridge
+resistor is simulated as eight segments with its estimated poly-over-field capacitance
+(0.27 pF a resistor at the nominal corner, from the kit's Magic coefficients and the
+models' capacitor corner factor) and each MIM unit with its bottom plate (12.6 fF). These
+move the bridge's phase by -1.8 to -2.7 deg. The decoder models the same fixed shares of
+capacitance (``nosphase.bridge.DESIGN``), which leaves at most 0.015 deg against the
+simulated bridge over x = 0.72 to 1.41 and both capacitor corners. mu runs from about 0.33
+at the cold, low-resistance end to about 0.74 at the hot, high-resistance end.
+
+The transistor benches count 128 bits, which is all that a transient can afford. They
+decode by sinc2 over those 128 bits and also by a state-corrected estimate, the bit count
+plus the change of the first integrator's output over the window divided by the step
+between the two selections. The corrected estimate carries no quantisation residual, so
+it stands in for the average of a long conversion wherever a transistor run is compared
+with the model or trimmed.
 
 The ideal bridge phase moves -0.034 deg/K with the kit's res_generic_po, less than the
 0.04 to 0.08 deg/K of the specification, so 0.5 mdeg of phase is about 15 mK.
+
+Trim
+----
+
+The decoded phase gives x = wRC by inverting the designed bridge (``nosphase.trim``), and x
+follows the resistor:
+
+   x = x0 (1 + tc1 (dT + c dT^2)), dT = T - 30 C
+
+The curvature constant c = tc2 / tc1 = 9.470e-4 /K is the kit's res_generic_po (tc1 =
+8.916e-4 /K, tc2 = 8.443e-7 /K^2 about 30 C) and is the same for every part. A plain
+quadratic in phase would leave 0.2 to 0.27 C on the ideal bridge, and this route leaves
+none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim
+     - At production
+     - Stored
+     - In use
+   * - Two-point
+     - decode a 10 ms conversion at -35 C and at 105 C
+     - x0 and tc1 solved from the two points with c fixed
+     - T from x by the root of the quadratic nearest dT = (x / x0 - 1) / tc1
+   * - One-point
+     - decode a 10 ms conversion at 25 C
+     - x0, with tc1 = 8.916e-4 /K
+     - the same
+
+``nosphase.trim.two_point`` and ``one_point`` implement both. The coefficients are found
+at one supply and hold over 1.62 to 1.98 V, because the drive and the chopper move the
+phase by at most 0.01 deg across that range (project row supply_shift).
 
 Performance
 -----------
@@ -308,6 +349,88 @@ with CLK stopped at ff, 125 C decodes within 0.146 deg. The whole conversions at
 crossings were stopped before they finished (exit 143 in the record), to leave the
 machine to CI; at the slow, hot crossing a conversion decodes within 0.186 deg
 (runs/offset_3sigma_ss_high_hot.txt, run without the offset).
+
+Logic
+-----
+
+rtl/conversion_control.sv goes through the stock OpenROAD flow for sky130hd at 8 MHz
+(flow/run.py, bench flow), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries in one session, a 5 % derate on every delay, a hold margin of 0.1 ns and a
+0.1 pF load on each output for the drive chain it feeds. RST_N and EN pass two-flop
+synchronisers and carry only a one-period bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells after synthesis
+     - LOGIC_CELLS
+   * - Die
+     - 80 by 80 um
+   * - Routing, DRC and antenna violations
+     - LOGIC_VIOLATIONS
+   * - Worst setup slack, slow and fast
+     - LOGIC_SETUP
+   * - Worst hold slack, slow and fast
+     - LOGIC_HOLD
+   * - Power at 8 MHz, the flow's power report
+     - LOGIC_POWER
+
+The logic's power is not in the power row, which holds the analog core while the logic
+runs in Icarus. It is the flow's estimate at its default switching activity, from the
+run named in the performance table.
+
+The testbench around the model (tests/logic/loop_tb.sv, bench logic) runs the RTL
+against the model at x = 1.2 through an idle time, a conversion, 171 clocks with EN low,
+and a conversion of 2048 periods. It checks that every reference edge lies exactly one
+clock from a drive edge on the side that the selection gives, that the selection changes
+only while phi0 and phi1 are equal, INT_RST and BS_VALID, and that the decoded phase lies
+within 0.005 deg of the model's bridge. A separate testbench checks that no output is
+unknown after reset.
+
+Model
+-----
+
+model/modulator.sv is a real-number model of the analog core in SystemVerilog, driven by
+rtl/conversion_control.sv unchanged in Icarus (model/model_tb.sv). It holds the bridge as
+segmented lines with their node capacitances, the drive resistance, the chopper's
+on-resistance and the first integrator's input impedance at each odd harmonic in series
+with Cp, the delays of the drive and reference paths, Cint, the second integrator's R2,
+C2 and Rz, ota1's input offset and the comparator's offset. The Cp current of each half is
+summed over the odd harmonics to the 199th, and the charge between two events of a
+period is its closed-form integral, signed by the chopper. ``nosphase.model`` writes the
+parameters, runs Icarus and returns the bits and the first integrator's output at each
+strobe, as the transistor bench does.
+
+Its parameters come from block simulations at the corner (``nosphase.params``): the bridge
+elements from the bridge instance, the drive and chopper resistances and the two path
+delays from the drive and chopper cells with their loads, driven through 1 kohm with
+0.2 ns edges as the logic's flip-flops are, the input impedance from integ1 in place
+(extracted) after its common-mode feedback is settled, R2, C2, Rz and Cint from the
+simulated instances, and ota1's noise from a .noise run in place. The conversion bench
+runs the model at its own corner and temperature with parameters simulated in the same
+run and prints the difference of the two state-corrected phases (row agreement).
+
+The model bench simulates the blocks at -40, -35, 0, 25, 27, 65, 105 and 125 C at 1.62 V,
+the corner's supply and 1.98 V. The input impedance is simulated at the corner's supply
+only and used at the other two. The model decodes each point by the state-corrected
+estimate of 1024 periods, which agrees with a 10 ms sinc2 conversion within 1e-5 deg. The
+two-point trim is found at the corner's supply and applied at both supply ends.
+
+Resolution
+----------
+
+ngspice has no periodic noise analysis, so the resolution is an estimate from .noise of
+ota1 in place (model bench, ``nosphase.resolution``). Three terms add in power. ota1's
+noise near DC, 1/f included, becomes current through the switched Cp admittance G, the
+sum over odd k of 8/(pi^2 k^2) Re Y(kw), plus the 1 Mohm input resistors, which sit after
+the chopper. ota1's white noise reaches DC only from the even harmonics of the drive,
+since the chopper acts on it twice, each even harmonic folded with its own weight. The
+thermal noise of the bridge, the chopper, the drive and both input resistors is 4kT Re Y
+at each harmonic. The rms is taken as the difference of one 10 ms conversion from the
+next over the root of two, through the sinc2 of 5000 periods (noise bandwidth 66.7 Hz),
+which stays finite for 1/f noise.
 
 Curves
 ------

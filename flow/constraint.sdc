@@ -20,7 +20,9 @@ set_output_delay -clock clk -max [expr {$period * $output_share}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
-set_load 0.01 [all_outputs]
+
+# each output drives a drive chain's 60 um input stage, about 0.1 pF
+set_load 0.1 [all_outputs]
 
 # on-chip variation
 set_timing_derate -early 0.95
