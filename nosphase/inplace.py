@@ -28,26 +28,113 @@ vrst2 rst2 0 0
 xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
 """
 
-# a higher CM_IN lowers both the quantity and ota1's output common mode
-BISECT = """\
-set low = 0
-set high = {vdd}
-set step = 0
-while $step < {steps}
-  let guess = ($low + $high) / 2
-  set guess = "$&guess"
-  alter vsearch = $guess
+# a higher CM_IN lowers both the quantity and ota1's output common mode, so the search steps
+# out from its start, four times further each time, until the miss changes sign, and then
+# closes the bracket by regula falsi with the Illinois halving
+#
+# the state lives in the const plot, since every op opens a plot of its own, and not in
+# shell variables, which keep only six digits; let reaches a const vector from another plot
+# only when it already exists, so search_state creates them first
+SEARCH = """\
+let const.search_x = {start}
+let const.search_width = {width}
+let const.search_count = 0
+let const.search_bracketed = 0
+let const.search_side = 0
+let const.search_done = 0
+while search_done = 0
+  alter vsearch = search_x
   op
   let quantity = {quantity}
-  if quantity > {level}
-    set low = $guess
+  let miss = quantity - ({level})
+  let const.search_f = miss
+  let const.search_count = search_count + 1
+  let points = search_count
+  let search_at = search_x
+  if abs(search_f) < {tolerance}
+    let const.search_done = 1
   else
-    set high = $guess
+    if search_count >= {limit}
+      echo "search failed at {where}: a miss of $&miss V after $&points operating points"
+      quit 1
+    end
+
+    * keep the end whose miss has the other sign
+    if search_bracketed = 1
+      if search_f * search_fb > 0
+        let const.search_xb = search_x
+        let const.search_fb = search_f
+        if search_side = -1
+          let const.search_fa = search_fa / 2
+        end
+        let const.search_side = -1
+      else
+        let const.search_xa = search_x
+        let const.search_fa = search_f
+        if search_side = 1
+          let const.search_fb = search_fb / 2
+        end
+        let const.search_side = 1
+      end
+    else
+      if search_count > 1
+        if search_f * search_fa < 0
+          let const.search_bracketed = 1
+          let const.search_xb = search_x
+          let const.search_fb = search_f
+        end
+      end
+    end
+
+    * step out, or the chord's zero
+    if search_bracketed = 0
+      let const.search_xa = search_x
+      let const.search_fa = search_f
+      if search_f > 0
+        let const.search_next = search_x + search_width
+      else
+        let const.search_next = search_x - search_width
+      end
+      if search_next > {vdd}
+        let const.search_next = {vdd}
+      end
+      if search_next < 0
+        let const.search_next = 0
+      end
+      if abs(search_next - search_x) < 1e-12
+        echo "search failed at {where}: the miss keeps its sign up to the rail, $&miss V at $&search_at V"
+        quit 1
+      end
+      let const.search_x = search_next
+      let const.search_width = search_width * 4
+    else
+      let const.search_x = (search_xa * search_fb - search_xb * search_fa) / (search_fb - search_fa)
+    end
   end
-  let next = $step + 1
-  set step = "$&next"
 end
+let guess = search_x
+echo "points {where} $&points"
 """
+
+SEARCH_VECTORS = ("search_x", "search_width", "search_count", "search_bracketed", "search_side", "search_done",
+                  "search_f", "search_fa", "search_fb", "search_xa", "search_xb", "search_next")
+# a 10 uV miss of ota1's common mode is a step of CM_IN well under 1 uV
+SEARCH_TOLERANCE = 10e-6
+SEARCH_WIDTH = 0.5e-3
+SEARCH_LIMIT = 40
+
+
+def search_state(*names):
+    """Control lines that create the search's vectors, and the given ones, in the const plot."""
+    return "setplot const\n" + "".join(f"let {name} = 0\n" for name in SEARCH_VECTORS + names)
+
+
+def search(vdd, quantity, level, start, where):
+    """Control lines that leave vsearch at the CM_IN where quantity is within SEARCH_TOLERANCE
+    of level, starting from start (a number or an expression), or quit ngspice with exit 1."""
+    return SEARCH.format(vdd=vdd, quantity=quantity, level=level, start=start, where=where,
+                         width=SEARCH_WIDTH, tolerance=SEARCH_TOLERANCE, limit=SEARCH_LIMIT)
+
 
 IMPEDANCE_DECK = """\
 input-impedance phase error of the first integrator over temperature
@@ -98,6 +185,7 @@ set wr_vecnames
 option numdgt=9
 save v(int_p) v(int_n) v(cm_in) v(xdut.cm_ref) v(buf_p) v(buf_n) v({low_ref}) v(cp_p) v(chop_p) v(cp_n) v(chop_n)
 + i(vmeter_p) i(vmeter_n) i(vshort_p) i(vshort_n){saves}
+{state}let const.balance_cm_in = {start}
 {steps}
 quit
 .endc
@@ -110,7 +198,8 @@ BALANCE = "(v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v({low_ref})) / 2 + v
 
 IMPEDANCE_STEP = """\
 option temp={temperature}
-{balance_search}
+{balance_search}let const.balance_before = balance_cm_in
+let const.balance_cm_in = search_x
 tran 10n {settle} 0 20n
 let cm = (v(int_p) + v(int_n)) / 2
 meas tran cm_settled avg cm from={window_start} to={settle}
@@ -147,7 +236,6 @@ GROUND_COLUMNS = " vg_re vg_im"
 
 SETTLE = 16e-6
 HARMONICS = 25
-STEPS = 30
 
 
 def label(temperature):
@@ -167,29 +255,44 @@ def low_ref_net(netlist):
     return block_net(elements(pathlib.Path(netlist).read_text(), "integ1"), "low_ref", block="xcmfb")
 
 
-def impedance_deck(header, netlist, vdd, temperatures, steps=STEPS, grounds=False):
+def impedance_deck(header, netlist, vdd, temperatures, grounds=False):
     """The AC deck of bend: at each temperature the feedback is settled in a transient from its
     charge balance, CM_IN is found for the settled common mode, and the loaded and shorted Cp
-    currents are written at the odd harmonics. grounds adds the virtual grounds' voltage."""
+    currents are written at the odd harmonics. grounds adds the virtual grounds' voltage.
+    The charge balance's search starts from the line through its CM_IN at the two temperatures
+    before, and the settled common mode's from the charge balance's CM_IN."""
     low_ref = low_ref_net(netlist)
     texts = []
-    for temperature in temperatures:
+    for index, temperature in enumerate(temperatures):
+        start = "balance_cm_in"
+        if index >= 2:
+            ratio = (temperature - temperatures[index - 1]) / (temperatures[index - 1] - temperatures[index - 2])
+            start = f"balance_cm_in + (balance_cm_in - balance_before) * {ratio:.6g}"
         texts.append(IMPEDANCE_STEP.format(
-            balance_search=BISECT.format(vdd=vdd, steps=steps, quantity=BALANCE.format(vdd=vdd, low_ref=low_ref),
-                                         level=0),
-            settled_search=BISECT.format(vdd=vdd, steps=steps, quantity="(v(int_p) + v(int_n)) / 2",
-                                         level="$settled"),
+            balance_search=search(vdd, BALANCE.format(vdd=vdd, low_ref=low_ref), 0, start,
+                                  f"balance {temperature} C"),
+            settled_search=search(vdd, "(v(int_p) + v(int_n)) / 2", "$settled", "balance_cm_in",
+                                  f"settled {temperature} C"),
             temperature=temperature, settle=f"{SETTLE:.4g}", window_start=f"{SETTLE - 2e-6:.4g}",
             early_start=f"{SETTLE - 4e-6:.4g}", harmonics=HARMONICS,
             top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=label(temperature),
             extra=GROUND_LETS if grounds else "", columns=GROUND_COLUMNS if grounds else ""))
     return IMPEDANCE_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
                                  supplies=supplies(vdd), load=load(vdd), steps="\n".join(texts),
+                                 state=search_state("balance_cm_in", "balance_before"), start=vdd / 2,
                                  low_ref=low_ref, saves=GROUND_SAVES if grounds else "")
+
+
+def search_failure(log_text):
+    """The first line in which a search reports that it failed, or None."""
+    return next((line.strip() for line in log_text.splitlines() if line.startswith("search failed")), None)
 
 
 def settled_points(log_text, temperatures):
     """Settled and found common mode, and drift, for each temperature from the ngspice log."""
+    failure = search_failure(log_text)
+    if failure:
+        raise RuntimeError(failure)
     settled, found = {}, {}
     for line in log_text.splitlines():
         fields = line.split()
@@ -247,11 +350,12 @@ iprobe_n {tail} {first_p} dc 0 ac 0.5 180
 NOISE_CONTROL = """\
 .control
 set num_threads=1
-{temperature}save v(vdd) v(ota_p) v(ota_n) v(xdut.cm_ref)
+{state}{temperature}save v(vdd) v(ota_p) v(ota_n) v(xdut.cm_ref)
 
 * settle the feedback with its clocks running
 op
 let start = v(xdut.cm_ref)
+let const.cm_ref = start
 alter vsearch = $&start
 tran 5n 40u 0 10n
 let cm = (v(ota_p) + v(ota_n)) / 2
@@ -259,8 +363,8 @@ meas tran cm_settled avg cm from=36u to=40u
 set settled = "$&cm_settled"
 echo "settled $settled"
 
-* bisect CM_IN for the settled output common mode
-{search}echo "found $&quantity $guess"
+* CM_IN for the settled output common mode
+{search}echo "found $&quantity $&guess"
 
 * gm of the fingers on VG_P
 let gm_pair = 0
@@ -281,25 +385,25 @@ write {raw}
 .end
 """
 
-NOISE_STEPS = 40
-
-
 def noise_deck(header, netlist, vdd, tail, far, fingers, sweep="dec 10 1 10k", temperature=None,
                raw="spectra.raw"):
     """The deck of noise1: ota1 at its settled operating point, its output noise at the virtual
     grounds from every device and the referral to its input through the pair's gm."""
     gm_sum = "\n".join(f"let gm_pair = gm_pair + {device.vector('gm')}" for device in fingers["VG_P"])
-    search = BISECT.format(vdd=vdd, steps=NOISE_STEPS, quantity="(v(ota_p) + v(ota_n)) / 2", level="$settled")
+    found = search(vdd, "(v(ota_p) + v(ota_n)) / 2", "$settled", "cm_ref", "the noise operating point")
     circuit = NOISE_CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
                                    supplies=supplies(vdd), load=load(vdd), tail=tail,
                                    first_n=far["VG_P"], first_p=far["VG_N"])
     control = NOISE_CONTROL.format(temperature="" if temperature is None else f"option temp={temperature}\n",
-                                   search=search, gm_sum=gm_sum, sweep=sweep, raw=raw)
+                                   state=search_state("cm_ref"), search=found, gm_sum=gm_sum, sweep=sweep, raw=raw)
     return circuit + "\n" + control
 
 
 def common_modes(log):
     """Settled and found output common mode, and the CM_IN that found it, from the noise log."""
+    failure = search_failure(log)
+    if failure:
+        raise ValueError(failure)
     settled = found = None
     for line in log.splitlines():
         fields = line.split()

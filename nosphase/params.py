@@ -23,7 +23,6 @@ EDGE = 0.2e-9
 LOGIC_OHM = 1e3
 DRIVE_RISE = 0.3e-6
 FIT_LEFT = 1e-3
-IMPEDANCE_STEPS = 20
 ROOM = 27
 
 
@@ -498,7 +497,7 @@ def measure(header, netlist, directory, vdd, temperatures, impedance=True):
         folder = directory / "impedance"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "impedance.sp").write_text(
-            inplace.impedance_deck(header, netlist, vdd, temperatures, steps=IMPEDANCE_STEPS, grounds=True))
+            inplace.impedance_deck(header, netlist, vdd, temperatures, grounds=True))
         log_text = run_ngspice(folder, "impedance.sp")
         settled, found = inplace.settled_points(log_text, temperatures)
         miss = max(abs(found[t] - settled[t][0]) for t in temperatures)
