@@ -190,6 +190,18 @@ Bend bench lost its balance search on the drawn block
    by 66 mV over the last 2 us of a settling run. The bench now finds the net under either
    name in the netlist, and the drift is 0.1 mV again.
 
+CM_IN searches took most of the bend bench's time
+   Each temperature of bend bisected CM_IN over the whole supply twice, 60 operating
+   points that took about 90 % of the run, against 8 % for the 16 us transient and 1.5 %
+   for the AC. The bisection kept CM_IN in a shell variable, which holds six digits, so
+   halvings past about the twentieth changed nothing, and noise1's operating point missed
+   the settled common mode by 68 uV. The search now keeps its state in vectors, steps out
+   from the previous temperature's CM_IN until the miss changes sign and closes on a
+   10 uV miss by regula falsi, in about eight operating points a temperature. It quits
+   ngspice with an error when it does not converge in 40. At tt (integ1 extracted) bend
+   fell from 454 to 131 CPU-s with no figure moved by more than 1e-6 deg, and noise1
+   from 35 to 27 CPU-s with its pair share unchanged at 60.926 %.
+
 Start-up band broken by the switching ripple
    On the extracted integ1 at ff, 125 C the common-mode feedback's ripple carries the
    outputs' common mode more than 20 mV from its mean at every P1 edge, so the start-up
