@@ -18,6 +18,11 @@ from nosphase.waveform import read_raw  # noqa: E402
 
 # the trim points, the one-point trim, the resolution's temperature and both ends
 TEMPERATURES = (-40, -35, 0, 25, 27, 65, 105, 125)
+
+# the input impedance is simulated at four temperatures and taken from the cubic through them
+# at the rest; at tt this moved trim_error_c by 0.0002 C, one_point_error_c by under 0.0001 C
+# and no temperature's trim error by more than 0.001 C against all eight simulated
+IMPEDANCE_TEMPERATURES = (-40, 27, 105, 125)
 SUPPLY_ENDS = (1.62, 1.98)
 RESOLUTION_C = 27
 
@@ -37,18 +42,16 @@ def supplies(vdd):
 
 def block_runs(header, netlist, directory, vdd):
     """Parameters at every supply and temperature. The first integrator's input impedance is
-    simulated at the corner's supply only and used at the others; the drive, chopper, delays
-    and bridge are simulated at each supply."""
+    simulated at the corner's supply and at IMPEDANCE_TEMPERATURES only, and used at every
+    supply; the drive, chopper, delays and bridge are simulated at each supply."""
     found, extras = {}, {}
     for supply in supplies(vdd):
-        measured, extra = params.measure(header, netlist, directory / f"params_{supply:.2f}", supply,
-                                         TEMPERATURES, impedance=supply == vdd)
-        found[supply] = measured
-        extras[supply] = extra
+        found[supply], extras[supply] = params.measure(header, netlist, directory / f"params_{supply:.2f}", supply,
+                                                       TEMPERATURES, impedance=False)
+    simulated = params.input_impedances(header, netlist, directory / f"params_{vdd:.2f}", vdd, IMPEDANCE_TEMPERATURES)
+    impedance = params.interpolated_impedances(simulated, TEMPERATURES)
     for supply in supplies(vdd):
-        if supply != vdd:
-            found[supply] = {t: dataclasses.replace(p, input_impedance=found[vdd][t].input_impedance)
-                             for t, p in found[supply].items()}
+        found[supply] = {t: dataclasses.replace(p, input_impedance=impedance[t]) for t, p in found[supply].items()}
     return found, extras[vdd]
 
 
@@ -86,17 +89,20 @@ def ota1_spectrum(header, netlist, directory, vdd, temperature):
 
 
 def trim_errors(phases, vdd):
-    """Worst error over every supply and temperature after the two-point trim and the one-point
-    trim, both found at the corner's supply."""
-    own = {t: phases[(vdd, t)] for t in TEMPERATURES}
+    """At each temperature, the worst error over the supplies after the two-point trim and after
+    the one-point trim, both found at the corner's supply."""
+    own = {t: phases[(vdd, t)] for (supply, t) in phases if supply == vdd}
+    missing = [t for t in (*trim.TRIM_POINTS_C, trim.ONE_POINT_C) if t not in own]
+    if missing:
+        raise ValueError(f"no phase at {vdd:g} V and the trim temperatures {missing} C")
     two = trim.two_point_law(trim.TRIM_POINTS_C, [own[t] for t in trim.TRIM_POINTS_C])
     one = trim.one_point_law(trim.ONE_POINT_C, own[trim.ONE_POINT_C])
     errors = {}
     for name, law in (("two", two), ("one", one)):
-        worst = 0.0
+        worst = {}
         for (supply, temperature), phase in phases.items():
             estimate = float(law.temperature(trim.x_from_phase([phase]))[0])
-            worst = max(worst, abs(estimate - temperature))
+            worst[temperature] = max(worst.get(temperature, 0.0), abs(estimate - temperature))
         errors[name] = worst
     return errors
 
@@ -117,12 +123,15 @@ def main():
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     self_cpu = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"input impedance simulated at {vdd:g} V only and used at every supply; drive, chopper, "
+    print(f"input impedance simulated at {vdd:g} V and {', '.join(f'{t:g}' for t in IMPEDANCE_TEMPERATURES)} C, "
+          f"interpolated between them and used at every supply; drive, chopper, "
           f"delays and bridge simulated at {', '.join(f'{s:g}' for s in supplies(vdd))} V")
     print(f"model decoded by the state-corrected average of {COUNTED} periods after {SETTLING}")
     print(f"resolution from .noise at {RESOLUTION_C} C and {vdd:g} V, sinc2 of {resolution.PERIODS} periods")
-    print(f"trim_error_c = {errors['two']:.5g}")
-    print(f"one_point_error_c = {errors['one']:.5g}")
+    print(f"trim_error_c = {max(errors['two'].values()):.5g}")
+    print(f"one_point_error_c = {max(errors['one'].values()):.5g}")
+    for temperature in TEMPERATURES:
+        print(f"trim_error_c_{inplace.label(temperature)} = {errors['two'][temperature]:.5g}")
     print(f"resolution_mdeg = {terms['total']:.5g}")
     print(f"resolution_mk = {terms['total'] / abs(slope):.5g}")
     for name in ("ota1_baseband", "ota1_harmonics", "resistors"):

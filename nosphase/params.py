@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 
 import numpy as np
+from numpy.polynomial import Polynomial
 
 from nosphase import inplace
 from nosphase.bench import run_ngspice
@@ -472,6 +473,44 @@ def impedances(directory, temperatures):
     return found
 
 
+def input_impedances(header, netlist, directory, vdd, temperatures):
+    """{temperature: input impedance at the odd harmonics} from the in-place circuit."""
+    folder = pathlib.Path(directory) / "impedance"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "impedance.sp").write_text(inplace.impedance_deck(header, netlist, vdd, temperatures, grounds=True))
+    log_text = run_ngspice(folder, "impedance.sp")
+    settled, found = inplace.settled_points(log_text, temperatures)
+    miss = max(abs(found[t] - settled[t][0]) for t in temperatures)
+    if miss > 0.01:
+        raise RuntimeError(f"an operating point misses its settled common mode by {miss * 1e3:.1f} mV")
+    return impedances(folder, temperatures)
+
+
+def interpolated_impedances(found, temperatures):
+    """Input impedances at the given temperatures from a polynomial in temperature through the
+    simulated ones, of one degree less than their count, fitted at each harmonic."""
+    simulated = sorted(found)
+    if len(simulated) < 2:
+        raise ValueError("interpolation needs the impedance at two temperatures at least")
+    lengths = {len(found[t]) for t in simulated}
+    if len(lengths) != 1 or 0 in lengths:
+        raise ValueError("the simulated impedances differ in their number of harmonics")
+    outside = [t for t in temperatures if not simulated[0] <= t <= simulated[-1]]
+    if outside:
+        raise ValueError(f"{outside} C lies outside the simulated {simulated[0]} to {simulated[-1]} C")
+    values = np.array([found[t] for t in simulated])
+    degree = len(simulated) - 1
+    fits = [(Polynomial.fit(simulated, column.real, degree), Polynomial.fit(simulated, column.imag, degree))
+            for column in values.T]
+    result = {}
+    for temperature in temperatures:
+        if temperature in found:
+            result[temperature] = tuple(found[temperature])
+        else:
+            result[temperature] = tuple(complex(real(temperature), imag(temperature)) for real, imag in fits)
+    return result
+
+
 def measure(header, netlist, directory, vdd, temperatures, impedance=True):
     """Parameters at each temperature and the first integrator's input resistors to VCMI.
 
@@ -494,16 +533,7 @@ def measure(header, netlist, directory, vdd, temperatures, impedance=True):
 
     found_impedance = {t: () for t in temperatures}
     if impedance:
-        folder = directory / "impedance"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "impedance.sp").write_text(
-            inplace.impedance_deck(header, netlist, vdd, temperatures, grounds=True))
-        log_text = run_ngspice(folder, "impedance.sp")
-        settled, found = inplace.settled_points(log_text, temperatures)
-        miss = max(abs(found[t] - settled[t][0]) for t in temperatures)
-        if miss > 0.01:
-            raise RuntimeError(f"an operating point misses its settled common mode by {miss * 1e3:.1f} mV")
-        found_impedance = impedances(folder, temperatures)
+        found_impedance = input_impedances(header, netlist, directory, vdd, temperatures)
 
     parameters, extras = {}, {}
     for temperature in temperatures:
