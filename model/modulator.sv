@@ -36,6 +36,7 @@ module modulator_model (
     real r2;
     real c2;
     real rz;
+    real input_resistance;
     real ota1_offset;
     real comparator_offset;
     integer impedance_count;
@@ -290,6 +291,9 @@ module modulator_model (
             // straight while REF is high, crossed while it is low
             differential = (chopper_straight ? 1.0 : -1.0) * (charge_p - charge_n + charge_offset);
 
+            // the input resistors to VCMI sit after the chopper and carry the offset straight in
+            differential = differential - ota1_offset / input_resistance * (now - last_ps) * 1e-12;
+
             // charge into vg_p pulls int_p down
             previous = integrator_output;
             integrator_output = previous - differential / cint;
@@ -317,6 +321,7 @@ module modulator_model (
         r2 = parameter_value("r2");
         c2 = parameter_value("c2");
         rz = parameter_value("rz");
+        input_resistance = parameter_value("input_resistance");
         ota1_offset = parameter_value("ota1_offset");
         comparator_offset = parameter_value("comparator_offset");
         impedance_count = parameter_count("input_impedance_harmonics");
@@ -326,8 +331,8 @@ module modulator_model (
             impedance_re[m] = parameter_value($sformatf("input_impedance_real_%0d", m));
             impedance_im[m] = parameter_value($sformatf("input_impedance_imag_%0d", m));
         end
-        if (vdd <= 0.0 || cint <= 0.0 || r2 <= 0.0 || c2 <= 0.0 || rz < 0.0)
-            $fatal(1, "modulator_model: vdd, cint, r2 and c2 must be positive and rz not negative");
+        if (vdd <= 0.0 || cint <= 0.0 || r2 <= 0.0 || c2 <= 0.0 || rz < 0.0 || input_resistance <= 0.0)
+            $fatal(1, "modulator_model: vdd, cint, r2, c2 and input_resistance must be positive and rz not negative");
         if (drive_delay < 0.0 || reference_delay < 0.0)
             $fatal(1, "modulator_model: delays must not be negative");
 

@@ -30,6 +30,7 @@ CINT = 50e-12
 R2 = 1e6
 C2 = 5e-12
 RZ = 1.2e6
+RB = 1e6
 
 
 @dataclass
@@ -45,6 +46,7 @@ class Parameters:
     r2: float
     c2: float
     rz: float
+    input_resistance: float
     ota1_offset: float = 0.0
     comparator_offset: float = 0.0
 
@@ -80,9 +82,9 @@ def parameter_lines(parameters):
     """The model's parameter file as "name value" lines, after checking every field."""
     values = {}
     for name in ("vdd", "drive_ohm", "chopper_ohm", "drive_delay", "reference_delay",
-                 "cint", "r2", "c2", "rz", "ota1_offset", "comparator_offset"):
+                 "cint", "r2", "c2", "rz", "input_resistance", "ota1_offset", "comparator_offset"):
         values[name] = _number(name, getattr(parameters, name))
-    for name in ("vdd", "cint", "r2", "c2"):
+    for name in ("vdd", "cint", "r2", "c2", "input_resistance"):
         if values[name] <= 0:
             raise ValueError(f"{name} must be positive, not {values[name]!r}")
     for name in ("drive_ohm", "chopper_ohm", "drive_delay", "reference_delay", "rz"):
@@ -136,7 +138,7 @@ def ideal_parameters(x, vdd=1.8, parasitics=bridge.DESIGN):
     chopper resistance, no input impedance, no delay and no offset."""
     return Parameters(vdd=vdd, halves=design_halves(x, parasitics=parasitics), drive_ohm=0.0,
                       chopper_ohm=0.0, input_impedance=(0j,), drive_delay=0.0, reference_delay=0.0,
-                      cint=CINT, r2=R2, c2=C2, rz=RZ)
+                      cint=CINT, r2=R2, c2=C2, rz=RZ, input_resistance=RB)
 
 
 def _tool(name):

@@ -456,7 +456,7 @@ def cheap_values(values, temperature, halves, network, cint_units):
         "r2": _resistance(values, name, "r2"),
         "rz": _resistance(values, name, "rz"),
         "c2": sum(_get(values, name, f"c:c2:{unit}") for unit in network["c2"]),
-        "rb": float(np.mean(rb)),
+        "input_resistance": float(np.mean(rb)),
     }
 
 
@@ -538,7 +538,7 @@ def measure(header, netlist, directory, vdd, temperatures, impedance=True):
     parameters, extras = {}, {}
     for temperature in temperatures:
         fields = cheap_values(values, temperature, halves, network, cint_units)
-        extras[temperature] = {"rb": fields.pop("rb")}
+        extras[temperature] = {"rb": fields["input_resistance"]}
         parameters[temperature] = Parameters(vdd=vdd, input_impedance=found_impedance[temperature], **fields)
     return parameters, extras
 

@@ -81,7 +81,8 @@ def test_two_start_states_agree(tmp_path):
 
 def offset_shift(parameters, offset):
     """Phase moved by ota1's offset in steady state: the chopped square wave of +-offset/2 on
-    each Cp arm draws a mean current out of the virtual grounds through each arm's admittance."""
+    each Cp arm draws a mean current out of the virtual grounds through each arm's admittance,
+    and each input resistor a steady one."""
     order = np.arange(1, bridge.HARMONICS + 1, 2)
     w = 2 * math.pi * bridge.DRIVE_HZ * order
     total = np.zeros(order.size, dtype=complex)
@@ -93,6 +94,7 @@ def offset_shift(parameters, offset):
         total += 1j * w * cp / (a + b * (1j * w * cp + parallel_d / parallel_b))
         admittance = 1 / (1 / (1j * w * cp) + 1 / (a / b + parallel_d / parallel_b))
         mean += np.sum(0.5 * (4 / (math.pi * order)) ** 2 * offset / 2 * admittance.real)
+    mean += offset / parameters.input_resistance
     q0 = bridge.demodulate(total, -bridge.REF_OFFSET_DEG) * parameters.vdd / 2
     q1 = bridge.demodulate(total, bridge.REF_OFFSET_DEG) * parameters.vdd / 2
     return bridge.phase_from_mu((q0 - mean) / (q0 - q1)) - bridge.phase_from_mu(q0 / (q0 - q1))
@@ -100,7 +102,7 @@ def offset_shift(parameters, offset):
 
 def test_ota1_offset_moves_the_phase_by_its_sign(tmp_path):
     # vg_p 2 mV below vg_n, as in the transistor run of runs/offset_2mv.txt, which moved it by
-    # -0.151 deg with the input common-mode resistors that the model leaves out
+    # -0.151 deg
     parameters = model.ideal_parameters(1.0)
     base = corrected(parameters, tmp_path)
     lower = corrected(dataclasses.replace(parameters, ota1_offset=-2e-3), tmp_path) - base

@@ -133,7 +133,7 @@ def test_cheap_values_of_known_logs():
     assert found["cint"] == pytest.approx(50e-12)
     assert found["rz"] == 1.2e6
     assert found["c2"] == pytest.approx(5e-12)
-    assert found["rb"] == pytest.approx(1.05e6)
+    assert found["input_resistance"] == pytest.approx(1.05e6)
 
 
 def test_cheap_values_fail_on_a_bad_fit_a_missing_value_or_a_wild_delay():
