@@ -60,8 +60,9 @@ xmod vdd vss ibias drv drv_b ref ref_b cmp_clk cmfb_p1 cmfb_p2 int_rst cmp modul
 .save v(vdd) i(vsupply) v(ibias) v(bs) v(bs_valid) v(cmp_clk) v(xmod.int_p) v(xmod.int_n)
 .save v(xmod.drv_o) v(xmod.drvb_o) v(xmod.vcmi)
 {bridge_saves}
-* the transient only: KLU breaks .noise, which this deck does not run
-.options klu
+* reltol of 2e-3 takes 10 % fewer time points and moved the corrected phase by 0.0001 deg
+* at tt; a 20 ns step limit moved it by 0.015 deg, so 10 ns stays
+.options klu reltol=2e-3
 .tran 5n {stop} 0 10n
 
 .control
