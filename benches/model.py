@@ -97,21 +97,33 @@ def trim_errors(phases, vdd):
         raise ValueError(f"no phase at {vdd:g} V and the trim temperatures {missing} C")
     two = trim.two_point_law(trim.TRIM_POINTS_C, [own[t] for t in trim.TRIM_POINTS_C])
     one = trim.one_point_law(trim.ONE_POINT_C, own[trim.ONE_POINT_C])
-    errors = {}
+    errors, signed = {}, {}
     for name, law in (("two", two), ("one", one)):
         worst = {}
         for (supply, temperature), phase in phases.items():
-            estimate = float(law.temperature(trim.x_from_phase([phase]))[0])
-            worst[temperature] = max(worst.get(temperature, 0.0), abs(estimate - temperature))
+            error = float(law.temperature(trim.x_from_phase([phase]))[0]) - temperature
+            signed.setdefault((supply, temperature), {})[name] = error
+            worst[temperature] = max(worst.get(temperature, 0.0), abs(error))
         errors[name] = worst
-    return errors
+    return errors, signed
+
+
+def write_tables(directory, phases, signed, frequency, density):
+    """The trim errors at every supply and temperature and ota1's spectrum, for the datasheet."""
+    lines = ["supply_v,temperature_c,phase_deg,two_point_error_c,one_point_error_c"]
+    for (supply, temperature), phase in sorted(phases.items()):
+        error = signed[(supply, temperature)]
+        lines.append(f"{supply:g},{temperature:g},{phase:.6f},{error['two']:.5f},{error['one']:.5f}")
+    (directory / "trim.csv").write_text("\n".join(lines) + "\n")
+    lines = ["frequency_hz,density_v_per_rthz"] + [f"{f:.6g},{d:.6g}" for f, d in zip(frequency, density)]
+    (directory / "ota1_noise.csv").write_text("\n".join(lines) + "\n")
 
 
 def main():
     header, netlist, directory, vdd = environment()
     found, extras = block_runs(header, netlist, directory, vdd)
     phases = model_phases(found, directory)
-    errors = trim_errors(phases, vdd)
+    errors, signed = trim_errors(phases, vdd)
 
     bridge_phase = {key: bridge.segmented_halves_phase_deg(found[key[0]][key[1]].halves) for key in phases}
     decode_error = max(abs(phases[key] - bridge_phase[key]) for key in phases)
@@ -119,6 +131,7 @@ def main():
     own = found[vdd]
     frequency, density = ota1_spectrum(header, netlist, directory, vdd, RESOLUTION_C)
     terms = resolution.estimate(own[RESOLUTION_C], extras[RESOLUTION_C]["rb"], RESOLUTION_C, frequency, density)
+    write_tables(directory, phases, signed, frequency, density)
     slope = resolution.slope_deg_per_k(TEMPERATURES, [bridge_phase[(vdd, t)] for t in TEMPERATURES], RESOLUTION_C)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -28,8 +28,10 @@ def records(shifts):
 # trim errors at each temperature
 
 def test_worst_supply_at_each_temperature_in_either_order():
-    errors = bench.trim_errors(records({(1.62, 0): 0.3, (1.98, 0): -0.5, (1.62, 65): -0.7, (1.98, 65): 0.2}), 1.8)
+    errors, signed = bench.trim_errors(records({(1.62, 0): 0.3, (1.98, 0): -0.5, (1.62, 65): -0.7, (1.98, 65): 0.2}), 1.8)
     two = errors["two"]
+    assert signed[(1.98, 0)]["two"] == pytest.approx(-0.5, abs=2e-3)
+    assert signed[(1.62, 65)]["two"] == pytest.approx(-0.7, abs=2e-3)
     assert two[0] == pytest.approx(0.5, abs=2e-3)
     assert two[65] == pytest.approx(0.7, abs=2e-3)
     for temperature in (-40, -35, 25, 105, 125):
@@ -37,7 +39,7 @@ def test_worst_supply_at_each_temperature_in_either_order():
 
 
 def test_one_point_error_grows_with_a_steeper_resistor():
-    one = bench.trim_errors(records({}), 1.8)["one"]
+    one = bench.trim_errors(records({}), 1.8)[0]["one"]
     assert one[25] < 1e-6
     # 5 % more tc1 than the kit's leaves some 5 C at 100 K from the trim point
     assert 4.5 < one[125] < 6.0
@@ -46,7 +48,7 @@ def test_one_point_error_grows_with_a_steeper_resistor():
 
 def test_the_corner_supply_sets_the_trim():
     shifted = records({(1.8, -35): 1.0})
-    two = bench.trim_errors(shifted, 1.8)["two"]
+    two = bench.trim_errors(shifted, 1.8)[0]["two"]
     # a part trimmed on a reading 1 C high at -35 C shows the other supplies 1 C low there
     assert two[-35] == pytest.approx(1.0, abs=0.02)
     assert two[105] < 1e-6
