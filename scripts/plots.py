@@ -78,6 +78,60 @@ def decode_plot(run, output):
     plt.close(fig)
 
 
+def check_points(record):
+    """Transistor errors after trim by corner, from the trim-check record's tables."""
+    points, corner = {}, None
+    for line in pathlib.Path(record).read_text().splitlines():
+        if line.startswith("== ") and line[3:] in CORNERS:
+            corner = line[3:]
+            points[corner] = []
+            continue
+        fields = [field.strip() for field in line.split("|")]
+        if corner is None or len(fields) != 5:
+            continue
+        try:
+            points[corner].append((float(fields[0]), float(fields[2])))
+        except ValueError:
+            continue
+    return points
+
+
+def trim_plot(run, record, output):
+    fig, axes = plt.subplots(1, len(CORNERS), figsize=(7.5, 3), dpi=100, sharey=True)
+    checks = check_points(record) if record.exists() else {}
+    for axis, corner in zip(axes, CORNERS):
+        table = np.genfromtxt(run / "spec" / "model" / corner / "trim.csv", delimiter=",", names=True)
+        for supply in sorted(set(table["supply_v"])):
+            rows = table[table["supply_v"] == supply]
+            axis.plot(rows["temperature_c"], rows["two_point_error_c"], marker=".", label=f"model, {supply:g} V")
+        if checks.get(corner):
+            temperature, error = zip(*checks[corner])
+            axis.plot(temperature, error, "kx", label="transistors")
+        axis.set_title(corner)
+        axis.set_xlabel("temperature (C)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("error after two-point trim (C)")
+    axes[0].legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+def noise_plot(run, output):
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        table = np.genfromtxt(run / "spec" / "model" / corner / "ota1_noise.csv", delimiter=",", names=True)
+        axis.loglog(table["frequency_hz"], table["density_v_per_rthz"] * 1e9, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("ota1 input noise (nV/rtHz)")
+    axis.set_title("ota1 in place, 27 C, integ1 extracted (.noise)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a signoff run")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "nosphase"))
@@ -91,6 +145,8 @@ def main():
     bend_plot(run, out / "bend.png")
     conversion_plot(run, out / "conversion.png")
     decode_plot(run, out / "decode.png")
+    trim_plot(run, ROOT / "runs" / "trim_check.txt", out / "trim.png")
+    noise_plot(run, out / "noise.png")
 
 
 if __name__ == "__main__":
