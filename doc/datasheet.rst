@@ -435,6 +435,18 @@ which stays finite for 1/f noise.
 Curves
 ------
 
+.. figure:: images/trim.png
+
+   Error after the two-point trim at -35 and 105 C, found at the corner's supply and
+   applied at 1.62 V, the corner's supply and 1.98 V (model bench, parameters from the
+   blocks at each corner, integ1 extracted). The crosses are transistor conversions
+   trimmed the same way (runs/trim_check.txt, ``make trim-check``).
+
+.. figure:: images/noise.png
+
+   ota1's input-referred noise in place at 27 C, from which the resolution is estimated
+   (model bench, .noise, integ1 extracted).
+
 .. figure:: images/conversion.png
 
    First integrator outputs and the bitstream during a conversion at tt, 1.8 V, 27 C
@@ -452,7 +464,7 @@ Curves
    from the line through -35 and 105 C.
 
 The plots are made by ``make plots`` (scripts/plots.py) from the sign-off run named in
-the performance table.
+the performance table, and from runs/trim_check.txt for the transistor points.
 
 Verification
 ------------
@@ -498,7 +510,8 @@ Verification
    * - conversion
      - the whole modulator from a supply ramp, the logic in Icarus through d_cosim, 32
        settling and 128 counted periods
-     - convert_typical, decode, convert_mismatch, power, modulator_swing
+     - convert_typical, decode, convert_mismatch, power, modulator_swing, and agreement
+       with the model run at the same point from block simulations made in the same run
    * - restart
      - the same, with EN dropped for ten periods before the counted conversion
      - restart
@@ -507,18 +520,34 @@ Verification
        the common mode against a 20 mV band held for five periods
      - startup
    * - logic
-     - the Icarus testbenches of the conversion control (timing, and unknown outputs
-       after reset)
-     - reset_unknowns
-   * - model (not built)
-     - block simulations at the corner, the real-number model in Icarus, sinc2 and
-       trim in Python. The trim coefficients are found at one supply and applied to
-       block parameters simulated at 1.62 and 1.98 V over temperature, and the worst
-       error is reported.
-     - trim_error, resolution, one_point, agreement
+     - the Icarus testbench of the conversion control around the model, the reset
+       test, and the logic's own timing testbench
+     - logic_failures, reset_unknowns
+   * - flow
+     - the stock OpenROAD flow on the conversion control, sky130hd at 8 MHz, slow and
+       fast libraries, 5 % derate
+     - route_violations, setup_slack, hold_slack
+   * - model
+     - block simulations at the corner and at 1.62 V and 1.98 V, the real-number model
+       in Icarus at eight temperatures, the trims in Python, and .noise of ota1 in place.
+       The trim coefficients are found at the corner's supply and applied at both ends.
+     - trim_error, resolution, one_point
 
-Two faults are planted: a second integrator with half its Miller capacitance, which
-pm2 catches, and a follower's n-well tied to VDD in the layout, which LVS catches.
+Four faults are planted, each a patch under tests/faults that signoff applies to a copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - second integrator with half its Miller capacitance
+     - pm2
+   * - input chopper switches of one finger instead of twenty
+     - trim_error (model, parameters from the faulty chopper)
+   * - selection register updated at k = 15, where phi0 and phi1 differ
+     - logic_failures
+   * - a follower's n-well tied to VDD in the layout
+     - LVS (signoff/integ1.toml)
 
 Open items
 ----------

@@ -301,6 +301,37 @@ Comparator idle current of 1.8 uA at ff, 125 C
 Bias mirror 7 % high
    At a 1.6 V drain with L = 2 um the mirrors ran 7 % high. L = 4 um gives 3.4 %.
 
+Model
+-----
+
+Offset charge lost at a change of reference
+   The model first took ota1's offset current from the steady-state square wave of the
+   chopper's present reference. Where the reference changed, a low phase longer than the
+   old wave was cut short, and a 2 mV offset moved the phase 16 % less than a hand
+   calculation of the same steady state. A low phase that outlasts its wave is now
+   counted at the next rising edge with the next wave, and the model meets the hand
+   calculation within 3 %.
+
+Offset carried through the switched admittance alone
+   With only the Cp arms, a 2 mV offset moved the model's phase by 0.122 deg at x = 1,
+   against 0.151 deg in the transistor record (runs/offset_2mv.txt). The 1 Mohm input
+   resistors sit after the chopper and carry the offset into the integrator as a steady
+   current. The model now has them too and gives 0.137 deg.
+
+Odd harmonics in the resolution estimate
+   The plan added ota1's white noise at the odd harmonics through Cp, weighted 1/k^2. The
+   chopper acts on ota1's noise twice, once at the virtual ground and once through Cp's
+   current, so noise at an odd harmonic never reaches DC, and the sum grew with the
+   number of harmonics taken because Re Y rises with k. The estimate takes the even
+   harmonics instead, each folded with its own weight.
+
+Time step of the conversion
+   A 20 ns limit on the conversion's time step, against 10 ns, moved the state-corrected
+   phase by 0.015 deg at tt, a third of the agreement row. The limit stays at 10 ns. A
+   relative tolerance of 2e-3 instead of 1e-3 moved it by 0.0001 deg and saves a tenth of
+   the time points. KLU took 13 % less CPU than the default solver in two runs made side
+by side at tt. The conversion uses both.
+
 Logic and co-simulation
 -----------------------
 
