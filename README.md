@@ -6,7 +6,8 @@ temperature into phase, and a second-order phase-domain delta-sigma modulator tu
 phase into a bitstream of one bit per 2 us drive period. Its first integrator is a Miller
 opamp buffered by PMOS source followers, which keeps the switched-capacitor common-mode
 feedback and the second stage off the opamp's output. Conversion control is synthesisable
-SystemVerilog, and decimation and decoding are in Python.
+SystemVerilog, a real-number model of the modulator runs in Icarus, and decimation,
+decoding and trim are in Python.
 
 ## Block diagram
 
@@ -31,6 +32,7 @@ SystemVerilog, and decimation and decoding are in Python.
 | bias | cells/bias.spice | mirrors from the 5 uA IBIAS, VCMI and VCM2 dividers |
 | modulator | cells/modulator.spice | the analog core; joins the blocks and integ1's break pins |
 | control | rtl/conversion_control.sv | drive, references, strobes and the bitstream from the 8 MHz clock |
+| model | model/modulator.sv | real-number model of the analog core, parameters from block simulations (nosphase.params) |
 
 The datasheet is doc/datasheet.rst, the plan's review doc/design_review.rst and the
 design failures met so far doc/design_notes.rst.
@@ -115,7 +117,8 @@ integ1 first, and takes about ten minutes. `make signoff` runs the whole sign-of
 ## Tools
 
 The project needs ngspice 45 (with d_cosim and the Icarus bridge ivlng), Icarus Verilog
-13, Magic, netgen and KLayout, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and
+13, Magic, netgen and KLayout, OpenROAD, Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command that judges the project against its locked
 specification. The last line of a
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -128,10 +131,12 @@ that everything that failed is on the pending list, `signoff/pending`, which CI 
 | cells/ | one block a file, hand-written SPICE |
 | layout/ | Magic Tcl scripts that draw integ1 from the kit's device generators (`make layout`) |
 | rtl/ | conversion control in SystemVerilog, and its make fragment |
+| model/ | the real-number model of the analog core and its Icarus testbench |
+| flow/ | the stock OpenROAD flow's settings and constraints for the conversion control, and the script that runs it |
 | benches/ | ngspice decks and the command benches that write them |
-| nosphase/ | bridge model, decoding, waveform and headroom measurements |
+| nosphase/ | bridge model, decoding and trim, the model's runner and its block simulations, resolution, waveform, headroom and noise measurements |
 | signoff/ | the sign-off configurations (nosphase.toml of kind models, integ1.toml of kind analog), the locked limits and the pending list |
-| scripts/ | recorded runs too long for CI (crossed corners, mismatch at ss, offset runs), plots, the layout picture |
+| scripts/ | recorded runs too long for CI (trim check, crossed corners, mismatch at ss, offset runs), plots, the layout picture |
 | runs/ | the records those scripts write, each naming its generator |
 | tests/ | pytest tests, Icarus testbenches (tests/logic), inputs written for them (tests/cases), planted faults (tests/faults) |
 | doc/ | datasheet, design review, design notes |
