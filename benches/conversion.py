@@ -99,14 +99,8 @@ def bridge_nodes(half):
     return segments("rs", half) + segments("rp", half)
 
 
-# each segment's resistance by least squares over the run, and the share of its voltage that
-# the fit leaves; ngspice does the sums, since the vectors of 32 segments would fill a large table
-SEGMENT_FIT = """\
-let fit_v = {plus} - {minus}
-let fit_i = {current}
-let fit_r = mean(fit_v * fit_i) / mean(fit_i * fit_i)
-let fit_rest = fit_v - fit_r * fit_i
-let fit_left = sqrt(mean(fit_rest * fit_rest) / mean(fit_v * fit_v))
+# ngspice does the sums, since the vectors of 32 segments would fill a large table
+SEGMENT_FIT = params.RESISTOR_FIT + """\
 echo "segment {name} $&fit_r $&fit_left"
 """
 

@@ -18,6 +18,7 @@ MODEL_SOURCES = [ROOT / "model" / name for name in ("complex_math.sv", "file_par
 CONTROL = ROOT / "rtl" / "conversion_control.sv"
 TESTBENCH = ROOT / "model" / "model_tb.sv"
 
+# icarus 13 first, the release whose libvvp ngspice loads for co-simulation
 ICARUS = pathlib.Path(os.environ.get("ICARUS_BIN", "/usr/local/bin"))
 
 # the harmonics that the model sums, as the decoder does
@@ -141,7 +142,7 @@ def ideal_parameters(x, vdd=1.8, parasitics=bridge.DESIGN):
                       cint=CINT, r2=R2, c2=C2, rz=RZ, input_resistance=RB)
 
 
-def _tool(name):
+def icarus_tool(name):
     path = ICARUS / name
     if path.exists():
         return str(path)
@@ -154,7 +155,7 @@ def _tool(name):
 def compile_model(directory):
     """The model, the conversion control and the testbench compiled into directory."""
     image = pathlib.Path(directory) / "model_tb.vvp"
-    command = [_tool("iverilog"), "-g2012", "-Wall", "-o", str(image),
+    command = [icarus_tool("iverilog"), "-g2012", "-Wall", "-o", str(image),
                *map(str, MODEL_SOURCES), str(CONTROL), str(TESTBENCH)]
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
@@ -218,7 +219,7 @@ def run(parameters, directory, settling=32, counted=128, start=None):
     (directory / "model.parameters").write_text("\n".join(parameter_lines(parameters)) + "\n")
     image = compile_model(directory)
 
-    command = [_tool("vvp"), "-n", str(image), "+parameters=model.parameters", f"+periods={settling + counted}"]
+    command = [icarus_tool("vvp"), "-n", str(image), "+parameters=model.parameters", f"+periods={settling + counted}"]
     if start is not None:
         first, second = (_number("start", value) for value in start)
         command += [f"+integrator_start={first!r}", f"+integrator2_start={second!r}"]

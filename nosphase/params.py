@@ -10,7 +10,7 @@ from numpy.polynomial import Polynomial
 
 from nosphase import inplace
 from nosphase.bench import run_ngspice
-from nosphase.headroom import NetlistError, elements
+from nosphase.headroom import NetlistError, _logical_lines, elements
 from nosphase.model import Parameters
 from nosphase.waveform import read_table
 
@@ -28,19 +28,8 @@ ROOM = 27
 
 
 def _lines(text):
-    """Logical lines of a netlist, lower case, comments and continuations resolved."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any statement")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [line.lower().split() for line in lines]
+    """Logical lines of a netlist, lower case and split."""
+    return [line.lower().split() for line in _logical_lines(text)]
 
 
 def subcircuit(text, name):
@@ -270,12 +259,17 @@ meas tran {name}_{label} trig v({source}) val={level} {edge}=1 targ v({target}) 
 echo "value {label} {name} $&{name}_{label}" >> values.txt
 """
 
-FIT = """\
+# a resistor's value by least squares of its voltage on its current over the run, and the
+# share of its voltage that the fit leaves
+RESISTOR_FIT = """\
 let fit_v = {plus} - {minus}
 let fit_i = {current}
 let fit_r = mean(fit_v * fit_i) / mean(fit_i * fit_i)
 let fit_rest = fit_v - fit_r * fit_i
 let fit_left = sqrt(mean(fit_rest * fit_rest) / mean(fit_v * fit_v))
+"""
+
+FIT = RESISTOR_FIT + """\
 echo "value {label} r:{name} $&fit_r" >> values.txt
 echo "value {label} left:{name} $&fit_left" >> values.txt
 """

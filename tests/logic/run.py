@@ -31,9 +31,6 @@ RECORD = 2048
 # flipped in the middle of the record moves the phase by about 0.06 deg
 PHASE_TOLERANCE_DEG = 0.005
 
-# icarus 13 first, the release whose libvvp ngspice loads for co-simulation
-ICARUS = pathlib.Path(os.environ.get("ICARUS_BIN", "/usr/local/bin"))
-
 RESULT = re.compile(r"^RESULT (\w+) checks (\d+) (failures|unknowns) (\d+)$", re.MULTILINE)
 
 
@@ -72,13 +69,7 @@ def phase_check(bits, expected_deg, record=RECORD, tolerance=PHASE_TOLERANCE_DEG
 
 
 def tool(name):
-    path = ICARUS / name
-    if path.exists():
-        return str(path)
-    found = shutil.which(name)
-    if found is None:
-        raise RuntimeError(f"{name} is not installed")
-    return found
+    return model.icarus_tool(name)
 
 
 def run_bench(name, build):
