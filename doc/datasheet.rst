@@ -396,8 +396,8 @@ model/modulator.sv is a real-number model of the analog core in SystemVerilog, d
 rtl/conversion_control.sv unchanged in Icarus (model/model_tb.sv). It holds the bridge as
 segmented lines with their node capacitances, the drive resistance, the chopper's
 on-resistance and the first integrator's input impedance at each odd harmonic in series
-with Cp, the delays of the drive and reference paths, Cint, the second integrator's R2,
-C2 and Rz, ota1's input offset and the comparator's offset. The Cp current of each half is
+with Cp, the delays of the drive and reference paths, Cint and the 1 Mohm input resistors,
+the second integrator's R2, C2 and Rz, ota1's input offset and the comparator's offset. The Cp current of each half is
 summed over the odd harmonics to the 199th, and the charge between two events of a
 period is its closed-form integral, signed by the chopper. ``nosphase.model`` writes the
 parameters, runs Icarus and returns the bits and the first integrator's output at each
@@ -414,9 +414,11 @@ run and prints the difference of the two state-corrected phases (row agreement).
 
 The model bench simulates the blocks at -40, -35, 0, 25, 27, 65, 105 and 125 C at 1.62 V,
 the corner's supply and 1.98 V. The input impedance is simulated at the corner's supply
-only and used at the other two. The model decodes each point by the state-corrected
-estimate of 1024 periods, which agrees with a 10 ms sinc2 conversion within 1e-5 deg. The
-two-point trim is found at the corner's supply and applied at both supply ends.
+only, at -40, 27, 105 and 125 C, and a cubic through those points gives the other
+temperatures, which moved trim_error by 0.0002 C at tt against all eight simulated. The
+model decodes each point by the state-corrected estimate of 1024 periods, which agrees
+with a 10 ms sinc2 conversion within 1e-5 deg. The two-point trim is found at the
+corner's supply and applied at all three supplies.
 
 Resolution
 ----------
