@@ -249,6 +249,26 @@ low resistors and capacitors) and ff (1.98 V, 125 C, high resistors and capacito
 The logic's own power is not included, since it runs in Icarus during the conversion;
 the flow that would report it is not built yet.
 
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - integ1
+     - 334.4 by 552.9 um (184,900 um2)
+     - drawn in Magic (layout/integ1.tcl)
+   * - conversion control
+     - 80 by 80 um die, LOGIC_AREA um2 of cells
+     - stock OpenROAD flow (flow bench)
+   * - bridge, drive, chopper, integ2, comparator, bias
+     - not drawn
+     - the bridge's four 5 pF MIM capacitors and four 1 by 1253.5 um resistors alone
+       take about 15,000 um2 before spacing
+
 First integrator layout
 -----------------------
 
