@@ -467,7 +467,8 @@ Curves
 .. figure:: images/noise.png
 
    ota1's input-referred noise in place at 27 C, from which the resolution is estimated
-   (model bench, .noise, integ1 extracted).
+   (model bench, .noise, integ1 extracted). The three corners lie within 1 % of each
+   other, since the bias current is the same at each.
 
 .. figure:: images/conversion.png
 

@@ -17,6 +17,7 @@ from nosphase.bench import read_figures  # noqa: E402
 from nosphase.waveform import crossings, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+SUPPLY_COLOURS = {1.62: "tab:blue", 1.8: "tab:orange", 1.98: "tab:green"}
 
 
 def bend_plot(run, output):
@@ -103,7 +104,8 @@ def trim_plot(run, record, output):
         table = np.genfromtxt(run / "spec" / "model" / corner / "trim.csv", delimiter=",", names=True)
         for supply in sorted(set(table["supply_v"])):
             rows = table[table["supply_v"] == supply]
-            axis.plot(rows["temperature_c"], rows["two_point_error_c"], marker=".", label=f"model, {supply:g} V")
+            axis.plot(rows["temperature_c"], rows["two_point_error_c"], marker=".", color=SUPPLY_COLOURS[supply],
+                      label=f"model, {supply:g} V")
         if checks.get(corner):
             temperature, error = zip(*checks[corner])
             axis.plot(temperature, error, "kx", label="transistors")
@@ -111,7 +113,8 @@ def trim_plot(run, record, output):
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("error after two-point trim (C)")
-    axes[0].legend(fontsize=6)
+    handles = {label: handle for axis in axes for handle, label in zip(*axis.get_legend_handles_labels())}
+    axes[0].legend(handles.values(), handles.keys(), fontsize=6)
     fig.tight_layout()
     fig.savefig(output)
     plt.close(fig)
