@@ -87,8 +87,11 @@ def main():
              "corner and temperature, decoded by the state-corrected estimate over 128 periods, then",
              "trimmed by nosphase.trim at -35 and 105 C with the kit's fixed curvature, as a part",
              "would be. Beside each, the model bench's error after its own trim at the same corner",
-             "(10 ms conversions, coefficients found at the corner's supply) and the conversion's",
-             "agreement_deg, the model against the transistors at that point.", ""]
+             "(worst over 1.62 V, the corner's supply and 1.98 V, coefficients found at the corner's",
+             "supply) and the conversion's agreement_deg, the model against the transistors there.",
+             "signoff sim holds every row of a bench at every point that it runs, so its output below",
+             "also judges rows outside their own corners (power and convert_typical hold at tt only),",
+             "and its exit status counts those.", ""]
     failed = []
     for corner in CORNERS:
         lines.append(f"== {corner}")
