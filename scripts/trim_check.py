@@ -56,14 +56,35 @@ def corner_rows(out, model_out, corner):
         agreement.append(values["agreement_deg"])
     estimates = trim.two_point(TEMPERATURES, phases)
 
-    model = figures(model_out, "model", corner)
+    model = model_errors(model_out, corner)
     rows = []
     for temperature, phase, estimate, agree in zip(TEMPERATURES, phases, estimates, agreement):
-        name = f"trim_error_c_{label(temperature)}"
-        if name not in model:
-            raise RuntimeError(f"the model bench at {corner} printed no {name}")
-        rows.append((temperature, phase, estimate - temperature, model[name], agree))
+        if temperature not in model:
+            raise RuntimeError(f"the model bench at {corner} gives no error at {temperature} C and its own supply")
+        rows.append((temperature, phase, estimate - temperature, model[temperature], agree))
     return rows
+
+
+def model_errors(out, corner):
+    """The model's error after its two-point trim at each temperature, at the corner's supply."""
+    tables = sorted((out / "spec" / "model").glob(f"{corner}*/trim.csv"))
+    logs = sorted((out / "spec" / "model").glob(f"{corner}*/command.log"))
+    if len(tables) != 1 or len(logs) != 1:
+        raise RuntimeError(f"no single model run at {corner} in {out}")
+    supply = None
+    for line in logs[0].read_text().splitlines():
+        if line.startswith("input impedance simulated at "):
+            supply = float(line.split()[4])
+    if supply is None:
+        raise RuntimeError(f"{logs[0]} does not name the corner's supply")
+    errors = {}
+    for line in tables[0].read_text().splitlines()[1:]:
+        fields = line.split(",")
+        if len(fields) != 5:
+            raise RuntimeError(f"{tables[0]}: unparsed line {line!r}")
+        if abs(float(fields[0]) - supply) < 1e-6:
+            errors[float(fields[1])] = float(fields[3])
+    return errors
 
 
 def main():
@@ -87,8 +108,8 @@ def main():
              "corner and temperature, decoded by the state-corrected estimate over 128 periods, then",
              "trimmed by nosphase.trim at -35 and 105 C with the kit's fixed curvature, as a part",
              "would be. Beside each, the model bench's error after its own trim at the same corner",
-             "(worst over 1.62 V, the corner's supply and 1.98 V, coefficients found at the corner's",
-             "supply) and the conversion's agreement_deg, the model against the transistors there.",
+             "and supply (its trim.csv) and the conversion's agreement_deg, the model against the",
+             "transistors there.",
              "signoff sim holds every row of a bench at every point that it runs, so its output below",
              "also judges rows outside their own corners (power and convert_typical hold at tt only),",
              "and its exit status counts those.", ""]
