@@ -41,8 +41,9 @@ First review
        budget. The resolution estimate adds ota1's noise near DC and at even harmonics.
      - The mismatch row (5 samples). A recorded conversion with a 2 mV offset of ota1,
        applied by a patch to a copy, must move the decoded phase by 0.13 deg +-10 %
-       (``make offset-run``). The run in runs/offset_2mv.txt moved it by 0.146 deg,
-       outside that band, and stands in signoff/pending.
+       (``make offset-run``). The run in runs/offset_2mv.txt moved it by 0.151 deg,
+       outside that band, and stands in signoff/pending. The model bench prints the
+       baseband term of the resolution (resolution_ota1_baseband_mdeg).
    * - 3
      - serious
      - The follower's source-gate voltage is near 0.70 V at ss and -40 C, not 0.62 V,
@@ -69,7 +70,8 @@ First review
        the change of integrator state over the window divided by the step per period.
        Both start from reset.
      - nosphase.decode.state_corrected_average with its tests (tests/test_decode.py);
-       the conversion bench prints corrected_phase_deg.
+       the model run from two start states agrees within 0.01 deg (tests/test_model.py);
+       the agreement row, on the state-corrected phases of both.
    * - 6
      - serious
      - The switched-capacitor CMFB has no DC path in an operating point, so ngspice
@@ -102,7 +104,7 @@ First review
      - minor
      - The logic runs in Icarus, so the power row holds only the transistors.
      - The datasheet adds the logic's power from the flow's report, named as such.
-     - Datasheet, once the flow runs.
+     - Datasheet, from the flow bench.
 
 Second review
 -------------
@@ -127,7 +129,8 @@ reviewers.
      - The model bench keeps the trim coefficients from one supply and applies them to
        block parameters simulated at 1.62 and 1.98 V over temperature, reporting the
        worst as trim_error.
-     - Open: the model bench is not built yet, and the case stands in signoff/pending.
+     - The model bench's row trim_error at every corner; the planted chopper fault with
+       one finger a switch, which trim_error catches at ss and ff.
    * - 12
      - serious
      - Powered up with EN low, reset switches that short each Cint tie ota1's inputs to
