@@ -157,10 +157,12 @@ phase by at most 0.01 deg across that range (project row supply_shift).
 Performance
 -----------
 
-From the sign-off run of signoff/nosphase.toml in CI on 2026-12-20 (``bash .ci/run`` on a
-clean clone), integ1 extracted. Worst values over tt (1.8 V, 27 C), ss (1.62 V, -40 C,
-low resistors and capacitors) and ff (1.98 V, 125 C, high resistors and capacitors), at
--40 and 125 C where the row names them.
+From the sign-off run in CI on 2026-12-20 (``bash .ci/run`` on a clean clone, SIGNOFF PASS
+for signoff/nosphase.toml and signoff/integ1.toml). Worst values over tt (1.8 V, 27 C), ss
+(1.62 V, -40 C, low resistors and capacitors) and ff (1.98 V, 125 C, high resistors and
+capacitors), at -40 and 125 C where the row names them. The source column says whether a
+figure comes from the model, from transistors with integ1 extracted (every other block
+from its schematic), from transistors on schematics alone, or from the logic's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -169,85 +171,146 @@ low resistors and capacitors) and ff (1.98 V, 125 C, high resistors and capacito
      - Condition
      - Value
      - Limit
+     - Source
+   * - Error after two-point trim at -35 and 105 C, -40 to 125 C
+     - trim at the corner's supply, used at 1.62, 1.8 and 1.98 V, every corner
+     - 0.151 C (ff)
+     - 1.0 C
+     - model
+   * - Error after one-point trim at 25 C (stretch)
+     - every corner
+     - 0.926 C (ff)
+     - 2.0 C
+     - model
+   * - Resolution, 10 ms conversion, rms
+     - 27 C, every corner, estimated from .noise
+     - 0.104 mdeg, 2.96 mK (ss)
+     - 0.5 mdeg
+     - model
+   * - Model against transistors, state-corrected phase
+     - every corner, -40 and 125 C
+     - 0.0084 deg (ss, -40 C)
+     - 0.04 deg
+     - model and extracted
    * - Decoded phase against the bridge's own phase
      - 128 periods, sinc2, every corner, -40 and 125 C
-     - 0.134 deg (ff, 125 C)
+     - 0.159 deg (ff, 125 C)
      - 1.0 deg
+     - extracted
    * - The same at the typical corner
      - tt, 27 C
      - 0.101 deg
      - 1.0 deg
+     - extracted
    * - The same under mismatch
      - tt, 5 samples
      - 0.158 deg (sample 1)
      - 1.0 deg
-   * - Power of the analog core
+     - extracted
+   * - Power of the analog core, logic excluded
      - tt, 1.8 V, 27 C
-     - 301.8 uW
+     - 301.9 uW
      - 350 uW
+     - extracted
    * - Buffered opamp loop unity-gain frequency
      - every corner, -40 and 125 C
      - 17.06 MHz (ss, 125 C)
      - 5 MHz
+     - extracted
    * - Its phase margin
      - every corner, -40 and 125 C
      - 57.7 deg (ss, 125 C)
      - 55 deg
+     - extracted
    * - First integrator common-mode loop phase margin
      - every corner, -40 and 125 C
      - 52.74 deg (ss, 125 C)
      - 45 deg
+     - extracted
    * - Departure of the input-impedance phase error from its line through -35 and 105 C
      - each corner, -40 to 125 C in 10 K steps
      - 0.0029 deg (ff)
      - 0.015 deg
+     - extracted
    * - Least saturation margin of ota1's outputs and the followers
      - ss, 1.62 V, -40 C, 40 samples
-     - 163.3 mV (ss sample 4)
+     - 163.3 mV (sample 4)
      - 100 mV
+     - extracted
    * - Headroom swing over the modulator's swing
      - ss, -40 C
-     - 1.36 (409.9 / 300.6 mV)
+     - 1.30 (409.9 / 314.6 mV)
      - 1.1
-   * - Second integrator phase margin, common-mode phase margin
+     - extracted
+   * - Second integrator phase margin
      - every corner, -40 and 125 C
-     - 63.35 deg (ss, -40 C), 75.83 deg (ss, 125 C)
-     - 55 deg, 45 deg
+     - 63.35 deg (ss, -40 C)
+     - 55 deg
+     - schematic
+   * - Second integrator common-mode phase margin
+     - every corner, -40 and 125 C
+     - 75.83 deg (ss, 125 C)
+     - 45 deg
+     - schematic
+   * - Failed checks of the testbench around the model
+     - Icarus
+     - 0
+     - 0
+     - logic
+   * - Outputs unknown after reset
+     - Icarus
+     - 0
+     - 0
+     - logic
+   * - Routing, DRC and antenna violations
+     - stock OpenROAD flow, sky130hd
+     - 0
+     - 0
+     - flow
+   * - Setup slack, hold slack
+     - slow and fast libraries, 5 % derate, 8 MHz
+     - 72.28 ns, 0.13 ns
+     - 0 ns
+     - flow
    * - Second integrator output common mode against its reference
      - every corner, -40 and 125 C
      - 5.0 mV (ss, -40 C)
      - 10 mV (project row)
+     - schematic
    * - Phase moved by the chopper and drive between 1.62 and 1.98 V
      - every corner, -40 and 125 C
      - 0.0041 deg (ss, 125 C)
      - 0.01 deg (project row)
+     - schematic
    * - Input pair's share of ota1's noise power, lesser of 1 and 10 Hz
      - every corner
      - 58.1 % (ff)
      - 50 % (project row)
-   * - ota1 input offset, sigma
+     - extracted
+   * - ota1 input offset, sigma (stretch)
      - tt, 40 samples
-     - not measured in CI (2 of 40 samples stop on a time step too small); 0.86 mV over 10 samples under signoff sim
-     - 0.5 mV (plan's target, stretch)
+     - 0.611 mV
+     - 0.5 mV (plan's target)
+     - extracted
    * - Conversion after EN drops for ten periods
      - tt
      - 0.132 deg
      - 1.0 deg (project row)
+     - extracted
    * - First integrator start-up from outputs at VDD
      - every corner
      - 48 us (ss)
      - 64 us (project row)
-   * - Resolution in 10 ms
-     - model, from .noise
-     - not estimated yet
-     - 0.5 mdeg
-   * - Error after a two-point trim
-     - model
-     - not measured yet
-     - 1.0 C
+     - extracted
+   * - First integrator alone, phase margin (signoff/integ1.toml)
+     - every corner
+     - 57.33 deg (ss)
+     - 55 deg
+     - extracted
 
-The logic's own power is not included, since it runs in Icarus during the conversion;
-the flow that would report it is not built yet.
+The logic's power is 12.2 uW at the fast corner and 8.84 uW at the slow one, from the
+flow's power report in the same run, and is not in the power row. A part therefore draws
+about 314 uW at 1.8 V with its logic.
 
 Area
 ----
@@ -262,7 +325,7 @@ Area
      - 334.4 by 552.9 um (184,900 um2)
      - drawn in Magic (layout/integ1.tcl)
    * - conversion control
-     - 80 by 80 um die, LOGIC_AREA um2 of cells
+     - 80 by 80 um die, 873 um2 of placed cells (679 um2 after synthesis)
      - stock OpenROAD flow (flow bench)
    * - bridge, drive, chopper, integ2, comparator, bias
      - not drawn
@@ -365,10 +428,10 @@ skewed sf and fs corners at 1.62 V for the comparator, chopper and drive. Every 
 met there except start-up: at slow transistors with high resistors and capacitors,
 1.62 V and -40 C, the first integrator's common mode takes 72 us to settle from VDD
 against the 64 us of its row (listed in signoff/pending). A conversion after a 1 ms reset
-with CLK stopped at ff, 125 C decodes within 0.146 deg. The whole conversions at the
-crossings were stopped before they finished (exit 143 in the record), to leave the
-machine to CI; at the slow, hot crossing a conversion decodes within 0.186 deg
-(runs/offset_3sigma_ss_high_hot.txt, run without the offset).
+with CLK stopped at ff, 125 C decodes within 0.146 deg. Whole conversions at the two
+crossings of transistors against passives at 1.62 V, at -40 and 125 C, decode within
+0.186 deg (slow transistors with high resistors and capacitors, 125 C), and the model
+agrees with them within 0.0095 deg.
 
 Logic
 -----
@@ -385,17 +448,19 @@ synchronisers and carry only a one-period bound.
    * - Figure
      - Value
    * - Cells after synthesis
-     - LOGIC_CELLS
+     - 48 (679 um2)
+   * - Design area after routing
+     - 873 um2, 26 % of the core
    * - Die
      - 80 by 80 um
    * - Routing, DRC and antenna violations
-     - LOGIC_VIOLATIONS
+     - 0
    * - Worst setup slack, slow and fast
-     - LOGIC_SETUP
+     - 72.28 ns (slow, CMP to REF)
    * - Worst hold slack, slow and fast
-     - LOGIC_HOLD
+     - 0.13 ns (fast, a reset synchroniser's removal check)
    * - Power at 8 MHz, the flow's power report
-     - LOGIC_POWER
+     - 12.2 uW (fast library), 8.84 uW (slow library)
 
 The logic's power is not in the power row, which holds the analog core while the logic
 runs in Icarus. It is the flow's estimate at its default switching activity, from the
@@ -461,8 +526,11 @@ Curves
 
    Error after the two-point trim at -35 and 105 C, found at the corner's supply and
    applied at 1.62 V, the corner's supply and 1.98 V (model bench, parameters from the
-   blocks at each corner, integ1 extracted). The crosses are transistor conversions
-   trimmed the same way (runs/trim_check.txt, ``make trim-check``).
+   blocks at each corner, integ1 extracted). The crosses are transistor conversions at
+   the corner's own supply, trimmed the same way (runs/trim_check.txt, ``make
+   trim-check``). They lie within 0.13 C of the model at that supply, about 0.0046 deg of
+   phase. A trimmed error carries the model's disagreement at both trim points as well as
+   at the point itself, each at most 0.0084 deg in that record.
 
 .. figure:: images/noise.png
 
@@ -575,6 +643,20 @@ Four faults are planted, each a patch under tests/faults that signoff applies to
 Open items
 ----------
 
-The real-number model, the model's rows, the bench around the model for the logic, the
-OpenROAD flow of the logic and the faults in the model and the logic are not built yet.
-signoff/pending lists each of them with every figure that is not met.
+Every row of the specification is met in CI. signoff/pending lists what is still open,
+and each item is repeated here.
+
+- ota1's input offset is 0.611 mV sigma over 40 samples, against the plan's 0.5 mV
+  (stretch row). A larger pair lowers it only as fast as the pair's own 1/f noise, which
+  would then lose its share of ota1's noise.
+- A 2 mV offset of ota1 moved the phase by 0.151 deg, against the design review's
+  0.13 deg +-10 %, because the input resistors to VCMI add to the switched Cp
+  admittance. The model, which carries both paths, gives 0.137 deg.
+- integ2's output common mode lies up to 24 mV (3 sigma, 40 samples at ss) from its
+  reference, against the 10 mV held at the nominal corners. The comparator's input range
+  covers it.
+- At slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
+  integrator's common mode takes 72 us to settle from VDD, against 64 us.
+- Magic's extraction of integ1 appears to add a metal4-over-metal3 capacitance across
+  each MIM unit, about 2.24 pF on each 50 pF Cint, which looks counted twice. Every bench
+  simulates it, and the schematic's figures stand beside the extracted ones above.

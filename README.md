@@ -39,13 +39,14 @@ design failures met so far doc/design_notes.rst.
 
 ## Results
 
-All figures are from the sign-off run of signoff/nosphase.toml in CI on 2026-12-20
-(`bash .ci/run` on a clean clone, verdict SIGNOFF OPEN, and SIGNOFF PASS for signoff/integ1.toml), on transistor-level netlists with
-junction areas. integ1 is simulated from its extracted layout (Magic's capacitances,
-parallel fingers merged), every other block from its schematic with estimated wire
-loads. None is from the real-number model, which is not built yet. The worst value is
-over the row's corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C), the
-temperature ends it names and its mismatch samples.
+All figures are from the sign-off run in CI on 2026-12-20 (`bash .ci/run` on a clean
+clone, SIGNOFF PASS for signoff/nosphase.toml and for signoff/integ1.toml), on
+transistor-level netlists with junction areas, or on the real-number model where the row
+says so. integ1 is simulated from its extracted layout (Magic's capacitances, parallel
+fingers merged), every other block from its schematic with estimated wire loads. The model
+takes its parameters from block simulations of the same blocks at the same corner. The
+worst value is over the row's corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C),
+the temperature ends it names and its mismatch samples.
 
 | Row | Limit | Worst | Bench | Status |
 |---|---|---|---|---|
@@ -54,53 +55,66 @@ temperature ends it names and its mismatch samples.
 | cm1_pm, first integrator common-mode loop | >= 45 deg | 52.74 deg (ss, 125 C) | loop1 | met, extracted |
 | bend, input-impedance error off its line | <= 0.015 deg | 0.0029 deg (ff) | bend | met, extracted |
 | headroom, 40 samples at ss, -40 C | >= 100 mV | 163.3 mV (ss sample 4) | headroom | met, extracted |
-| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.36 (409.9 / 300.6 mV) | headroom, conversion | met, extracted |
+| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.30 (409.9 / 314.6 mV) | headroom, conversion | met, extracted |
 | pm2, second integrator phase margin | >= 55 deg | 63.35 deg (ss, -40 C) | loop2 | met, schematic |
 | cm2_pm, second integrator common-mode loop | >= 45 deg | 75.83 deg (ss, 125 C) | loop2 | met, schematic |
 | convert_typical, decoded against bridge phase | <= 1.0 deg | 0.101 deg | conversion | met, extracted |
-| decode, every corner, both temperature ends | <= 1.0 deg | 0.134 deg (ff, 125 C) | conversion | met, extracted |
+| decode, every corner, -40 and 125 C | <= 1.0 deg | 0.159 deg (ff, 125 C) | conversion | met, extracted |
 | convert_mismatch, 5 samples | <= 1.0 deg | 0.158 deg (sample 1) | conversion | met, extracted |
-| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 301.8 uW | conversion | met, extracted |
+| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 301.9 uW | conversion | met, extracted |
+| agreement, model against transistors | <= 0.04 deg | 0.0084 deg (ss, -40 C) | conversion | met, model and extracted |
+| trim_error, two-point trim, 1.62 to 1.98 V | <= 1.0 C | 0.151 C (ff) | model | met, model |
+| resolution, 10 ms, estimated from .noise | <= 0.5 mdeg | 0.104 mdeg, 2.96 mK (ss) | model | met, model |
+| one_point, one-point trim (stretch) | <= 2.0 C | 0.926 C (ff) | model | met, model |
+| logic_failures, testbench around the model | 0 | 0 | logic | met |
+| reset_unknowns | 0 | 0 | logic | met |
+| route_violations | 0 | 0 | flow | met |
+| setup_slack, slow and fast, 5 % derate | >= 0 ns | 72.28 ns | flow | met |
+| hold_slack, slow and fast, 5 % derate | >= 0 ns | 0.13 ns | flow | met |
 | restart, conversion after EN drops (project row) | <= 1.0 deg | 0.132 deg | restart | met, extracted |
 | startup, integ1 from outputs at VDD (project row) | <= 64 us | 48 us (ss) | startup_integ1 | met, extracted; 72 us at a crossed corner (pending) |
 | supply_shift, chopper and drive, 1.62 to 1.98 V (project row) | <= 0.01 deg | 0.0041 deg (ss, 125 C) | supply_shift | met, schematic |
 | cm2_error, integ2 output common mode (project row) | <= 10 mV | 5.0 mV (ss, -40 C) | loop2 | met, schematic |
 | ota1_pair_share, input pair's noise power (project row) | >= 50 % | 58.1 % (ff) | noise1 | met, extracted |
-| ota1_sigma_vos, 40 samples (stretch) | <= 0.5 mV | not measured in CI: 2 of 40 samples stop on a time step too small; 0.86 mV over 10 samples (signoff sim) | offset1 | missed, extracted (pending) |
+| ota1_sigma_vos, 40 samples (stretch) | <= 0.5 mV | 0.611 mV | offset1 | missed, extracted (pending) |
 | integ1_pm, integ1 alone (signoff/integ1.toml) | >= 55 deg | 57.33 deg (ss) | integ1_loop | met, extracted |
 | DRC (Magic and KLayout), LVS of integ1 | 0 errors, match | 0, match | signoff/integ1.toml | met |
-| reset_unknowns | 0 | 0 | logic | met |
-| agreement, model against transistors | <= 0.04 deg | not measured | conversion | open, no model |
-| trim_error, resolution, one_point (stretch) | | not measured | model | open, not built |
-| logic_failures | 0 | not measured | logic | open, no bench around the model |
-| route_violations, setup_slack, hold_slack | | not measured | flow | open, not built |
 
-integ1 measures 334.4 by 552.9 um (184,900 um2). Runs too long for CI are make targets
-with recorded results: `make crossed-corners` (runs/crossed_corners.txt), `make
-mismatch-run` (runs/mismatch_ss.txt) and `make offset-run` (runs/offset_2mv.txt,
+Four planted faults are caught: integ2 with half its Miller capacitance (pm2), the input
+chopper with one finger a switch (trim_error), the selection updated at k = 15
+(logic_failures) and a follower's n-well on VDD in the layout (LVS). The logic's power
+from the flow's report is 12.2 uW at the fast corner and 8.84 uW at the slow one, and is
+not in the power row. integ1 measures 334.4 by 552.9 um (184,900 um2). Runs too long for
+CI are make targets with recorded results: `make trim-check` (runs/trim_check.txt),
+`make crossed-corners` (runs/crossed_corners.txt, whole conversions at the crossings
+within 0.186 deg), `make mismatch-run`
+(runs/mismatch_ss.txt) and `make offset-run` (runs/offset_2mv.txt,
 runs/offset_3sigma_ss_high_hot.txt).
 
 ### CPU
 
-The whole CI took 211 CPU-minutes (user plus sys of `time bash .ci/run`) and
-34 minutes on 8 cores, over the 180 CPU-minute aim, so a 2-core machine would need
-about 105 minutes. The conversion figures are the bench's own cpu_s; the others
-are the sum of each run's wall time while CI ran eight simulations at once, which bounds
-their CPU from above.
+The whole CI took 146 CPU-minutes (8585 s user and 182 s sys of `time bash .ci/run`)
+and 36 minutes on 8 cores, with at most six simulations at once. A 2-core machine would
+need about 75 minutes. The figures below are each bench's own cpu_s where it prints one,
+and otherwise the sum of its runs' wall times, which bounds their CPU from above.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| conversion (12 runs) and restart (1) | 13 | 145.8 (cpu_s, 11.2 each) |
-| headroom | 40 | 17.5 |
-| bend | 3 | 26.6 |
-| offset1 | 40 | 12.2 |
-| loop1 | 6 | 2.5 |
+| conversion | 12 | 89.3 (cpu_s, 7.4 each, with the model and its block simulations) |
+| restart | 1 | 8.7 (cpu_s) |
+| headroom | 40 | 15.0 |
+| bend | 3 | 7.1 |
+| offset1 | 40 | 4.8 |
+| model | 3 | 4.4 (cpu_s) |
+| faults: the model at three corners for the chopper, loop2 at six points, logic | 3 | about 5 (2.7 minutes of wall, run side by side) |
+| flow | 1 | 3.3 (cpu_s) |
+| loop1 | 6 | 2.4 |
 | integ1_loop (signoff/integ1.toml), with DRC, LVS and extraction | 3 | about 4 for the configuration |
-| noise1 | 3 | 1.0 |
-| supply_shift | 6 | 1.0 (cpu_s) |
-| startup_integ1 | 3 | 0.8 |
+| supply_shift | 6 | 0.9 (cpu_s) |
+| noise1 | 3 | 0.7 |
+| startup_integ1 | 3 | 0.7 |
 | loop2 | 6 | 0.2 |
-| logic | 1 | 0.1 |
+| logic | 1 | 0.2 |
 
 ## Getting started
 
