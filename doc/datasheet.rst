@@ -114,7 +114,7 @@ at the cold, low-resistance end to about 0.74 at the hot, high-resistance end.
 The transistor benches count 128 bits, which is all that a transient can afford. They
 decode by sinc2 over those 128 bits and also by a state-corrected estimate, the bit count
 plus the change of the first integrator's output over the window divided by the step
-between the two selections. The corrected estimate carries no quantisation residual, so
+between the two selections. The corrected estimate leaves almost no quantisation residual, so
 it stands in for the average of a long conversion wherever a transistor run is compared
 with the model or trimmed.
 
