@@ -44,15 +44,15 @@ def block_runs(header, netlist, directory, vdd):
     """Parameters at every supply and temperature. The first integrator's input impedance is
     simulated at the corner's supply and at IMPEDANCE_TEMPERATURES only, and used at every
     supply; the drive, chopper, delays and bridge are simulated at each supply."""
-    found, extras = {}, {}
+    found = {}
     for supply in supplies(vdd):
-        found[supply], extras[supply] = params.measure(header, netlist, directory / f"params_{supply:.2f}", supply,
-                                                       TEMPERATURES, impedance=False)
+        found[supply] = params.block_parameters(header, netlist, directory / f"params_{supply:.2f}", supply,
+                                                TEMPERATURES, impedance=False)
     simulated = params.input_impedances(header, netlist, directory / f"params_{vdd:.2f}", vdd, IMPEDANCE_TEMPERATURES)
     impedance = params.interpolated_impedances(simulated, TEMPERATURES)
     for supply in supplies(vdd):
         found[supply] = {t: dataclasses.replace(p, input_impedance=impedance[t]) for t, p in found[supply].items()}
-    return found, extras[vdd]
+    return found
 
 
 def convert(item):
@@ -121,7 +121,7 @@ def write_tables(directory, phases, signed, frequency, density):
 
 def main():
     header, netlist, directory, vdd = environment()
-    found, extras = block_runs(header, netlist, directory, vdd)
+    found = block_runs(header, netlist, directory, vdd)
     phases = model_phases(found, directory)
     errors, signed = trim_errors(phases, vdd)
 
@@ -130,7 +130,7 @@ def main():
 
     own = found[vdd]
     frequency, density = ota1_spectrum(header, netlist, directory, vdd, RESOLUTION_C)
-    terms = resolution.estimate(own[RESOLUTION_C], extras[RESOLUTION_C]["rb"], RESOLUTION_C, frequency, density)
+    terms = resolution.estimate(own[RESOLUTION_C], RESOLUTION_C, frequency, density)
     write_tables(directory, phases, signed, frequency, density)
     slope = resolution.slope_deg_per_k(TEMPERATURES, [bridge_phase[(vdd, t)] for t in TEMPERATURES], RESOLUTION_C)
 

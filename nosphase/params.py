@@ -505,12 +505,9 @@ def interpolated_impedances(found, temperatures):
     return result
 
 
-def measure(header, netlist, directory, vdd, temperatures, impedance=True):
-    """Parameters at each temperature and the first integrator's input resistors to VCMI.
-
-    With impedance False the input impedance is left empty for the caller to fill.
-    Returns ({temperature: Parameters}, {temperature: {"rb": ohm}}).
-    """
+def block_parameters(header, netlist, directory, vdd, temperatures, impedance=True):
+    """{temperature: nosphase.model.Parameters} from ngspice runs of the blocks at the header's
+    corner. With impedance False the input impedance is left empty for the caller to fill."""
     directory = pathlib.Path(directory)
     temperatures = list(temperatures)
     if not temperatures or len(set(temperatures)) != len(temperatures):
@@ -529,14 +526,8 @@ def measure(header, netlist, directory, vdd, temperatures, impedance=True):
     if impedance:
         found_impedance = input_impedances(header, netlist, directory, vdd, temperatures)
 
-    parameters, extras = {}, {}
+    parameters = {}
     for temperature in temperatures:
         fields = cheap_values(values, temperature, halves, network, cint_units)
-        extras[temperature] = {"rb": fields["input_resistance"]}
         parameters[temperature] = Parameters(vdd=vdd, input_impedance=found_impedance[temperature], **fields)
-    return parameters, extras
-
-
-def block_parameters(header, netlist, directory, vdd, temperatures, impedance=True):
-    """{temperature: nosphase.model.Parameters} from ngspice runs of the blocks at the header's corner."""
-    return measure(header, netlist, directory, vdd, temperatures, impedance)[0]
+    return parameters

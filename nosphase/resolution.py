@@ -147,14 +147,15 @@ def phase_per_current(parameters):
     return abs(slope / (m0 - m1))
 
 
-def estimate(parameters, rb, temperature, frequency, density, periods=PERIODS, period=PERIOD,
+def estimate(parameters, temperature, frequency, density, periods=PERIODS, period=PERIOD,
              harmonics=HARMONICS):
     """Each term's rms phase in mdeg and their sum in power.
 
     frequency and density are ota1's input-referred differential noise (V/rtHz); its last
-    point stands for the white noise at the harmonics. rb is one input resistor to VCMI.
+    point stands for the white noise at the harmonics.
     """
     frequency, density = _spectrum(frequency, density)
+    rb = parameters.input_resistance
     if not (math.isfinite(rb) and rb > 0):
         raise ValueError(f"Rb of {rb!r} ohm is not a resistance")
     k = np.arange(1, harmonics + 1, 2)

@@ -154,6 +154,6 @@ def test_cheap_values_fail_on_a_bad_fit_a_missing_value_or_a_wild_delay():
 
 def test_temperatures_must_be_distinct(tmp_path):
     with pytest.raises(ValueError, match="distinct"):
-        params.measure("header", "netlist", tmp_path, 1.8, [27, 27])
+        params.block_parameters("header", "netlist", tmp_path, 1.8, [27, 27])
     with pytest.raises(ValueError, match="distinct"):
-        params.measure("header", "netlist", tmp_path, 1.8, [])
+        params.block_parameters("header", "netlist", tmp_path, 1.8, [])

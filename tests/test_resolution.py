@@ -97,8 +97,8 @@ def test_phase_per_current_halves_with_twice_the_supply():
 
 def test_estimate_terms_scale_as_their_sources():
     frequency, density = FLAT
-    first = resolution.estimate(parameters(), 1e6, 27, frequency, density)
-    second = resolution.estimate(parameters(), 1e6, 27, frequency, 2 * density)
+    first = resolution.estimate(parameters(), 27, frequency, density)
+    second = resolution.estimate(parameters(), 27, frequency, 2 * density)
     assert second["ota1_baseband"] == pytest.approx(2 * first["ota1_baseband"], rel=1e-9)
     assert second["ota1_harmonics"] == pytest.approx(2 * first["ota1_harmonics"], rel=1e-9)
     assert second["resistors"] == pytest.approx(first["resistors"], rel=1e-12)
@@ -108,18 +108,18 @@ def test_estimate_terms_scale_as_their_sources():
 
 def test_resistor_term_is_nyquist_noise_through_the_switched_conductance():
     frequency, density = FLAT
-    found = resolution.estimate(parameters(), 1e6, 27, frequency, density)
+    found = resolution.estimate(parameters(), 27, frequency, density)
     conductance = found["conductance_us"] * 1e-6
     current = math.sqrt(8 * 1.380649e-23 * 300.15 * conductance * 66.6667)
     expected = current * resolution.phase_per_current(parameters()) * 1e3
     assert found["resistors"] == pytest.approx(expected, rel=1e-4)
-    hot = resolution.estimate(parameters(), 1e6, 327, frequency, density)
+    hot = resolution.estimate(parameters(), 327, frequency, density)
     assert hot["resistors"] == pytest.approx(found["resistors"] * math.sqrt(600.15 / 300.15), rel=1e-9)
 
 
 def test_ota1_term_follows_a_known_density():
     frequency, density = FLAT
-    found = resolution.estimate(parameters(), 1e6, 27, frequency, density)
+    found = resolution.estimate(parameters(), 27, frequency, density)
     current = found["conductance_us"] * 1e-6 * 10e-9 * math.sqrt(66.6667)
     expected = current * resolution.phase_per_current(parameters()) * 1e3
     assert found["ota1_baseband"] == pytest.approx(expected, rel=2e-3)
@@ -128,11 +128,11 @@ def test_ota1_term_follows_a_known_density():
 def test_estimate_fails_on_missing_input():
     frequency, density = FLAT
     with pytest.raises(ValueError):
-        resolution.estimate(parameters(), 0.0, 27, frequency, density)
+        resolution.estimate(dataclasses.replace(parameters(), input_resistance=0.0), 27, frequency, density)
     with pytest.raises(ValueError):
-        resolution.estimate(parameters(), 1e6, 27, frequency[:1], density[:1])
+        resolution.estimate(parameters(), 27, frequency[:1], density[:1])
     with pytest.raises(ValueError):
-        resolution.estimate(parameters(), 1e6, -300, frequency, density)
+        resolution.estimate(parameters(), -300, frequency, density)
 
 
 def test_slope_at_a_temperature():
