@@ -3,7 +3,6 @@ import dataclasses
 import pathlib
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,13 +26,12 @@ SUPPLY_ENDS = (1.62, 1.98)
 RESOLUTION_C = 27
 
 # a 10 ms record of the model costs about 7 CPU-s, so each point runs 1024 counted periods
-# and is decoded by the state-corrected average, which leaves no quantisation residual
+# and is decoded by the state-corrected average, within 1e-5 deg of a 10 ms sinc2 record
 SETTLING = 32
 COUNTED = 1024
 
 # ota1's noise to 100 kHz; past it the last point stands for the white noise
 NOISE_SWEEP = "dec 10 0.1 100k"
-PARALLEL = 1
 
 
 def supplies(vdd):
@@ -55,18 +53,16 @@ def block_runs(header, netlist, directory, vdd):
     return found
 
 
-def convert(item):
-    (supply, temperature), parameters, directory = item
-    directory.mkdir(parents=True, exist_ok=True)
-    bits, samples = model.run(parameters, directory, settling=SETTLING, counted=COUNTED)
-    return (supply, temperature), decode.corrected_phase(bits, samples)
-
-
 def model_phases(found, directory):
-    items = [((supply, t), p, directory / f"model_{supply:.2f}_{inplace.label(t)}")
-             for supply, points in found.items() for t, p in points.items()]
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        return dict(pool.map(convert, items))
+    """The model's state-corrected phase at every supply and temperature, one run after another."""
+    phases = {}
+    for supply, points in found.items():
+        for temperature, parameters in points.items():
+            folder = directory / f"model_{supply:.2f}_{inplace.label(temperature)}"
+            folder.mkdir(parents=True, exist_ok=True)
+            bits, samples = model.run(parameters, folder, settling=SETTLING, counted=COUNTED)
+            phases[(supply, temperature)] = decode.corrected_phase(bits, samples)
+    return phases
 
 
 def ota1_spectrum(header, netlist, directory, vdd, temperature):
