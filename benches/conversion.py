@@ -214,17 +214,7 @@ def conversion_window(table, vdd, start):
     counted = valid[SETTLING:SETTLING + COUNTED]
     bits = (sample_at(time, table["v(bs)"], counted + CLOCK_PERIOD / 2) > vdd / 2).astype(int)
     strobes = crossings(time, table["v(cmp_clk)"], vdd / 2, rising=True)
-    chosen = []
-    for edge in counted:
-        before = strobes[strobes < edge]
-        if before.size == 0:
-            raise RuntimeError("a bit came before any comparator strobe")
-        chosen.append(before[-1])
-    after = strobes[strobes > counted[-1]]
-    if after.size == 0:
-        raise RuntimeError("the run stops before the strobe that closes the window")
-    chosen.append(after[0])
-    chosen = np.array(chosen)
+    chosen = strobes[decode.bracketing_strobes(counted, strobes)]
     differential = table["v(xmod.int_p)"] - table["v(xmod.int_n)"]
     samples = sample_at(time, differential, chosen)
     return bits, samples, (chosen[0], chosen[-1])

@@ -38,6 +38,26 @@ def sinc2_average(bits, periods=PERIODS):
     return float(np.dot(weights, array[-periods:]) / weights.sum())
 
 
+def bracketing_strobes(bit_times, strobe_times):
+    """Index of the last comparator strobe before each counted bit, and of the first strobe
+    after the last bit, so that the integrator samples bracket every bit's step."""
+    bit_times = np.asarray(bit_times, dtype=float)
+    strobe_times = np.asarray(strobe_times, dtype=float)
+    if bit_times.ndim != 1 or bit_times.size == 0:
+        raise ValueError("no counted bits")
+    chosen = []
+    for time in bit_times:
+        before = np.nonzero(strobe_times < time)[0]
+        if before.size == 0:
+            raise ValueError("a bit came before any comparator strobe")
+        chosen.append(before[-1])
+    after = np.nonzero(strobe_times > bit_times[-1])[0]
+    if after.size == 0:
+        raise ValueError("the run stops before the strobe that closes the window")
+    chosen.append(after[0])
+    return np.array(chosen)
+
+
 def step_fit(bits, samples):
     """Integrator step for each selection, fitted from one sample a period.
 

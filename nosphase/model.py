@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from nosphase import bridge
+from nosphase import bridge, decode
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -192,17 +192,7 @@ def window(strobes, bits, settling, counted):
     if bits.shape[0] < settling + counted:
         raise ValueError(f"only {bits.shape[0]} bits, need {settling + counted}")
     chosen = bits[settling:settling + counted]
-    samples = []
-    for time, _ in chosen:
-        before = strobes[strobes[:, 0] < time]
-        if before.shape[0] == 0:
-            raise ValueError("a bit came before any comparator strobe")
-        samples.append(before[-1, 1])
-    after = strobes[strobes[:, 0] > chosen[-1, 0]]
-    if after.shape[0] == 0:
-        raise ValueError("the run stops before the strobe that closes the window")
-    samples.append(after[0, 1])
-    values = np.array(samples)
+    values = strobes[decode.bracketing_strobes(chosen[:, 0], strobes[:, 0]), 1]
     if not np.all(np.isfinite(values)):
         raise ValueError("an integrator sample is not a number")
     return chosen[:, 1].astype(int), values

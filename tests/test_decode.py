@@ -111,3 +111,18 @@ def test_bad_input_fails():
 def test_phase_error_is_a_magnitude():
     assert decode.phase_error(-0.3, 0.2) == pytest.approx(0.5)
     assert decode.phase_error(0.2, -0.3) == pytest.approx(0.5)
+
+
+def test_bracketing_strobes_pick_the_strobe_before_each_bit_and_one_after():
+    strobes = [0.5, 1.5, 2.5, 3.5]
+    assert list(decode.bracketing_strobes([1.0, 2.0, 3.0], strobes)) == [0, 1, 2, 3]
+    assert list(decode.bracketing_strobes([2.0], strobes)) == [1, 2]
+
+
+def test_bracketing_strobes_fail_without_a_strobe_on_either_side():
+    with pytest.raises(ValueError, match="before any"):
+        decode.bracketing_strobes([0.2, 1.0], [0.5, 1.5])
+    with pytest.raises(ValueError, match="closes the window"):
+        decode.bracketing_strobes([1.0, 2.0], [0.5, 1.5])
+    with pytest.raises(ValueError, match="no counted"):
+        decode.bracketing_strobes([], [0.5])
