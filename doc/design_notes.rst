@@ -84,6 +84,17 @@ Noise bench blind to the drawn block
    signoff gives it. Counting every device of integ1 as ota1's would have let the 1 Mohm
    input resistors in (8 % each at 1 Hz), so ota1's devices are those on ota1's own nets.
 
+Offset bench stopped on a time step too small
+   The offset bench held CM_IN at CM_REF for its operating point, which put ota1's output
+   common mode anywhere from 0.13 to 1.8 V depending on the sample. In the transient the
+   virtual grounds followed the common mode through Cint down to about -0.1 V, and two of
+   40 samples stopped with a time step too small at a P1 edge, so sigma Vos was not
+   measured in CI. A first operating point now closes CM_IN on the refresh capacitors'
+   charge balance (limited to VDD/4 either side), the final CM_IN comes from one
+   operating point that closes it on the settled common mode, and the step limit is
+   50 ns. All 40 samples run, in 5.2 CPU-minutes instead of 12.8, and 21 samples that ran
+   both ways moved by at most 0.45 uV.
+
 Offset bench settled in a false state
    With the bench's DC feedback referred to VCMI, which sits behind 191 kohm, one mismatch
    sample settled with the virtual grounds at -0.83 V. The feedback is now referred to the
