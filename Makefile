@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run trim-check plots layout layout-png extract
+.PHONY: setup test pytest convert signoff ci clean offset-run crossed-corners mismatch-run trim-check clock-figures plots layout layout-png extract
 
 include rtl/rtl.mk
 
@@ -66,6 +66,13 @@ mismatch-run: rtl-vvp
 	  signoff sim scripts/mismatch.toml loop2 comparator_offset --corner ss --samples 40 \
 	    --out build/mismatch -j 4 2>&1; } > runs/mismatch_ss.txt; \
 	status=$$?; cat runs/mismatch_ss.txt; exit $$status
+
+# the clock's requirements in the datasheet, from the decoder's bridge
+clock-figures:
+	mkdir -p runs
+	{ echo "Written by make clock-figures (python3 -m nosphase.clock) on $$(date +%F)."; \
+	  $(PYTHON) -m nosphase.clock; } > runs/clock_figures.txt
+	cat runs/clock_figures.txt
 
 plots:
 	$(PYTHON) -m pip install --quiet -r requirements-doc.txt
