@@ -25,9 +25,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
 	test -s build/layout/integ1.gds
 
-# the netlist that the benches of signoff/nosphase.toml simulate
+# the netlists that signoff simulates, without the overlap that Magic counts through each MIM;
+# signoff/nosphase.toml takes the one with parallel fingers merged
 extract: layout
 	signoff extract signoff/integ1.toml integ1
+	$(PYTHON) -m nosphase.extraction integ1 build/extracted/integ1.spice build/extracted/integ1_corrected.spice --keep-fingers
 	$(PYTHON) -m nosphase.extraction integ1 build/extracted/integ1.spice build/extracted/integ1_merged.spice
 
 layout-png: layout
