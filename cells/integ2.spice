@@ -85,10 +85,12 @@ xc2_n3 zero_n VG_N sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 * common mode, which starves the nmos input pair and lets the outputs latch at VSS.
 xrst_inv_p rst_b INT_RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
 xrst_inv_n rst_b INT_RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
-xrst_sw_np VG_P INT_RST zero_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
-xrst_sw_pp VG_P rst_b zero_p VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
-xrst_sw_nn VG_N INT_RST zero_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
-xrst_sw_pn VG_N rst_b zero_n VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for low leakage
+* lvt, since near 1 V at 1.62 V neither plain device conducts (10 Mohm at ss, -40 C); off,
+* each sees about -1 V from gate to channel
+xrst_sw_np VG_P INT_RST zero_p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6.3 kohm at most with its pmos, ss, -40 C
+xrst_sw_pp VG_P rst_b zero_p VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shortest lvt pmos
+xrst_sw_nn VG_N INT_RST zero_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrst_sw_pn VG_N rst_b zero_n VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cw_zero_p zero_p VSS 10f
