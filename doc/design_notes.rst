@@ -232,8 +232,9 @@ Conversion CPU on the extracted block
    parallel fingers (nosphase.extraction, make extract) gives 65 devices and halved the
    time of a 60 us trial, with loop1 within 0.15 deg of the unmerged netlist. A whole
    conversion still takes about 12 minutes of CPU when CI runs eight at once, against
-   about 6.5 minutes for the schematic under the same load, and the whole CI is over its
-   180 CPU-minute aim (signoff/pending).
+   about 6.5 minutes for the schematic under the same load. KLU, a looser reltol and at
+   most six simulations at once brought the whole CI back under 180 CPU-minutes; the
+   README keeps the one record of CI's CPU, bench by bench.
 
 Modulator
 ---------
