@@ -1,10 +1,11 @@
 conversion control through the drive buffers into the bridge and the chopper
 .include benches/control.inc
 
-* supplies and common mode
+* supply, bias diode and rail
 vdd vdd 0 {vdd}
-vcmi vcmi_s 0 {0.55*vdd/1.8}
-rcmi vcmi_s vcmi 1k
+ibias vdd ibias 5u
+xbias vdd 0 ibias vdd vdd vcm2 bias
+xrail vdd 0 ibias vdrv vcmi rail
 
 * ip pins
 vclk clk_s 0 pulse(0 {vdd} 20n 1n 1n 61.5n 125n)
@@ -22,10 +23,10 @@ rcmp cmp_s cmp 1k
 xlogic vdd 0 clk rst_n en cmp drv_l drv_b_l ref_l ref_b_l cmp_clk cmfb_p1 cmfb_p2 int_rst bs bs_valid control
 
 * drive buffers
-xdrive vdd 0 drv_l drv drive
-xdrive_b vdd 0 drv_b_l drv_b drive
-xref vdd 0 ref_l ref drive
-xref_b vdd 0 ref_b_l ref_b drive
+xdrive vdd 0 vdrv drv_l drv drive
+xdrive_b vdd 0 vdrv drv_b_l drv_b drive
+xref vdd 0 vdrv ref_l ref drive
+xref_b vdd 0 vdrv ref_b_l ref_b drive
 
 * loads: bridge, chopper, ideal virtual grounds
 xbridge drv drv_b vcmi cp_p cp_n bridge

@@ -24,17 +24,20 @@ phase moved by the drive and the chopper between the supply ends
 .include {header}
 .include {netlist}
 
-* drive and reference chains, bridge and chopper into held virtual grounds; the logic's
-* flip-flops drive each chain through 1 kohm with 0.2 ns edges
+* bias diode and rail, drive and reference chains, bridge and chopper into held virtual grounds;
+* the logic's flip-flops drive each chain through 1 kohm with 0.2 ns edges
 .subckt path VDD VCMI DRV_S DRV_B_S REF_S REF_B_S VG_P VG_N
+ibias VDD ibias 5u
+xbias VDD 0 ibias VDD VDD vcm2 bias
+xrail VDD 0 ibias vdrv VCMI rail
 rdrv DRV_S drv 1k
 rdrv_b DRV_B_S drv_b 1k
 rref REF_S ref 1k
 rref_b REF_B_S ref_b 1k
-xdrive_p VDD 0 drv drv_o drive
-xdrive_n VDD 0 drv_b drvb_o drive
-xref_p VDD 0 ref ref_o drive
-xref_n VDD 0 ref_b refb_o drive
+xdrive_p VDD 0 vdrv drv drv_o drive
+xdrive_n VDD 0 vdrv drv_b drvb_o drive
+xref_p VDD 0 vdrv ref ref_o drive
+xref_n VDD 0 vdrv ref_b refb_o drive
 xbridge drv_o drvb_o VCMI cp_p cp_n bridge
 xchopper VDD 0 cp_p cp_n VG_P VG_N ref_o refb_o chopper
 
@@ -45,6 +48,8 @@ cw_ref_o ref_o 0 60f
 cw_refb_o refb_o 0 60f
 cw_cp_p cp_p 0 20f
 cw_cp_n cp_n 0 20f
+cw_vcmi VCMI 0 50f
+cw_vdrv vdrv 0 200f
 .ends path
 
 {copies}
@@ -66,7 +71,6 @@ quit
 COPY = """\
 * {label}
 vdd_{label} vdd_{label} 0 {supply}
-vcmi_{label} vcmi_{label} 0 {vcmi}
 vdrv_{label} drv_{label} 0 pulse(0 {supply} {drive_rise} {edge} {edge} {width} {period})
 vdrv_b_{label} drv_b_{label} 0 pulse({supply} 0 {drive_rise} {edge} {edge} {width} {period})
 vref_{label} ref_{label} 0 pulse(0 {supply} {ref_rise} {edge} {edge} {width} {period})
@@ -76,28 +80,33 @@ vmeter_p_{label} vg_p_{label} vcmi_{label} 0
 vmeter_n_{label} vg_n_{label} vcmi_{label} 0
 """
 
-# the chopper's straight path and both drive output devices, each at 1 and 2 mV from VCMI or its
-# rail; the difference of the two currents leaves out the leakage of the devices that are off
+# the chopper's straight path and both drive output devices, each at 1 and 2 mV from VCMI or the
+# rail, whose levels an unloaded rail sets through ideal buffers; the difference of the two currents
+# leaves out the leakage of the devices that are off
 STATIC = """\
 * {label} static resistances
 vdd_s{label} vdd_s{label} 0 {supply}
-vcmi_s{label} vcmi_s{label} 0 {vcmi}
+ibias_s{label} vdd_s{label} ibias_s{label} 5u
+xbias_s{label} vdd_s{label} 0 ibias_s{label} vdd_s{label} vdd_s{label} vcm2_s{label} bias
+xrail_s{label} vdd_s{label} 0 ibias_s{label} rail_s{label} vcmi_rail_s{label} rail
+evdrv_s{label} vdrv_s{label} 0 rail_s{label} 0 1
+evcmi_s{label} vcmi_s{label} 0 vcmi_rail_s{label} 0 1
 {points}
 """
 
 STATIC_POINT = """\
-vin_s{label}_{step} in_s{label}_{step} 0 {in_level}
-xchopper_s{label}_{step} vdd_s{label} 0 in_s{label}_{step} vcmi_s{label} out_s{label}_{step} vcmi_s{label} vdd_s{label} 0 chopper
+vin_s{label}_{step} in_s{label}_{step} vcmi_s{label} {step}m
+xchopper_s{label}_{step} vdd_s{label} 0 in_s{label}_{step} vcmi_s{label} out_s{label}_{step} vcmi_s{label} vdrv_s{label} 0 chopper
 vout_s{label}_{step} out_s{label}_{step} vcmi_s{label} 0
-xdrive_up{label}_{step} vdd_s{label} 0 vdd_s{label} up_s{label}_{step} drive
-vup_s{label}_{step} up_s{label}_{step} 0 {up_level}
-xdrive_down{label}_{step} vdd_s{label} 0 0 down_s{label}_{step} drive
+xdrive_up{label}_{step} vdd_s{label} 0 vdrv_s{label} vdd_s{label} up_s{label}_{step} drive
+vup_s{label}_{step} vdrv_s{label} up_s{label}_{step} {step}m
+xdrive_down{label}_{step} vdd_s{label} 0 vdrv_s{label} 0 down_s{label}_{step} drive
 vdown_s{label}_{step} down_s{label}_{step} 0 {step}m
 """
 
 STATIC_PRINT = """\
 let chopper_{label} = 1e-3 / (i(vout_s{label}_2) - i(vout_s{label}_1))
-let up_{label} = 1e-3 / (i(vup_s{label}_2) - i(vup_s{label}_1))
+let up_{label} = 1e-3 / (i(vup_s{label}_1) - i(vup_s{label}_2))
 let down_{label} = 1e-3 / (i(vdown_s{label}_1) - i(vdown_s{label}_2))
 let drive_{label} = (up_{label} + down_{label}) / 2
 echo "static {label} $&chopper_{label} $&drive_{label}"
@@ -117,18 +126,15 @@ def reference_rise(phase):
 def write_deck(directory, header, netlist):
     copies, statics, prints, saves = [], [], [], []
     for supply in SUPPLIES:
-        vcmi = 0.55 * supply / 1.8
         for phase in PHASES:
             name = label(supply, phase)
             copies.append(COPY.format(
-                label=name, supply=supply, vcmi=f"{vcmi:.6g}", drive_rise=f"{DRIVE_RISE:.6g}",
-                ref_rise=f"{reference_rise(phase):.6g}", edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}",
-                period=f"{PERIOD:.6g}"))
+                label=name, supply=supply, drive_rise=f"{DRIVE_RISE:.6g}", ref_rise=f"{reference_rise(phase):.6g}",
+                edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}", period=f"{PERIOD:.6g}"))
             saves += [f"i(vmeter_p_{name})", f"i(vmeter_n_{name})"]
         name = label(supply)
-        points = "".join(STATIC_POINT.format(label=name, step=step, in_level=f"{vcmi + step * 1e-3:.6g}",
-                                             up_level=f"{supply - step * 1e-3:.6g}") for step in (1, 2))
-        statics.append(STATIC.format(label=name, supply=supply, vcmi=f"{vcmi:.6g}", points=points))
+        points = "".join(STATIC_POINT.format(label=name, step=step) for step in (1, 2))
+        statics.append(STATIC.format(label=name, supply=supply, points=points))
         prints.append(STATIC_PRINT.format(label=name))
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
     deck = DECK.format(header=header, netlist=netlist, copies="\n".join(copies + statics),

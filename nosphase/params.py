@@ -176,7 +176,13 @@ block parameters at one supply
 .include {netlist}
 
 vdd vdd 0 {vdd}
-vcmi vcmi 0 {vcmi}
+
+* bias diode and rail; the rail's VCMI reaches the bridge and the network through an ideal buffer
+ibias vdd ibias 5u
+xbias vdd 0 ibias vdd vdd vcm2_bias bias
+xrail vdd 0 ibias vdrv vcmi_rail rail
+evcmi vcmi 0 vcmi_rail 0 1
+evdrv_s vdrv_s 0 vdrv 0 1
 
 * logic flip-flops into the drive and reference chains, through 1 kohm with 0.2 ns edges
 vlogic_drv logic_drv 0 pulse(0 {vdd} {drive_rise} {edge} {edge} {width} {period})
@@ -187,10 +193,10 @@ rlogic_drv logic_drv drv {logic_ohm}
 rlogic_drv_b logic_drv_b drv_b {logic_ohm}
 rlogic_ref logic_ref ref {logic_ohm}
 rlogic_ref_b logic_ref_b ref_b {logic_ohm}
-xdrive_p vdd 0 drv drv_o drive
-xdrive_n vdd 0 drv_b drvb_o drive
-xref_p vdd 0 ref ref_o drive
-xref_n vdd 0 ref_b refb_o drive
+xdrive_p vdd 0 vdrv drv drv_o drive
+xdrive_n vdd 0 vdrv drv_b drvb_o drive
+xref_p vdd 0 vdrv ref ref_o drive
+xref_n vdd 0 vdrv ref_b refb_o drive
 
 * bridge and chopper as their load, into virtual grounds held at VCMI
 xbridge drv_o drvb_o vcmi cp_p cp_n bridge
@@ -224,12 +230,12 @@ quit
 """
 
 STATIC = """\
-vin_s{step} in_s{step} 0 {in_level}
-xchopper_s{step} vdd 0 in_s{step} vcmi out_s{step} vcmi vdd 0 chopper
+vin_s{step} in_s{step} vcmi {step}m
+xchopper_s{step} vdd 0 in_s{step} vcmi out_s{step} vcmi vdrv_s 0 chopper
 vout_s{step} out_s{step} vcmi 0
-xdrive_up{step} vdd 0 vdd up_s{step} drive
-vup_s{step} up_s{step} 0 {up_level}
-xdrive_down{step} vdd 0 0 down_s{step} drive
+xdrive_up{step} vdd 0 vdrv_s vdd up_s{step} drive
+vup_s{step} vdrv_s up_s{step} {step}m
+xdrive_down{step} vdd 0 vdrv_s 0 down_s{step} drive
 vdown_s{step} down_s{step} 0 {step}m
 """
 
@@ -237,7 +243,7 @@ STEP = """\
 option temp={temperature}
 op
 let chopper = 1e-3 / (i(vout_s2) - i(vout_s1))
-let up = 1e-3 / (i(vup_s2) - i(vup_s1))
+let up = 1e-3 / (i(vup_s1) - i(vup_s2))
 let down = 1e-3 / (i(vdown_s1) - i(vdown_s2))
 echo "value {label} chopper $&chopper" >> values.txt
 echo "value {label} drive_up $&up" >> values.txt
