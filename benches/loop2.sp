@@ -3,7 +3,7 @@ second integrator loop gain
 * supply and bias
 vsupply vdd 0 {vdd}
 ibias vdd ibias 5u
-xbias vdd 0 ibias ib1 ib2 vcmi vcm2 bias
+xbias vdd 0 ibias ib1 ib2 vcm2 bias
 xib1_load ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ first integrator's bias diode
 
 * inputs at the follower common mode, through the follower output resistance
