@@ -24,7 +24,7 @@ xmp_sense d g VDRV VDRV sky130_fd_pr__pfet_01v8_lvt w=20 l=2 m=3 ad=5.8 as=5.8 p
 xmn_sink d IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA: the sense current and the shift
 * a fixed 0.27 V between the pass gate and d keeps m1 saturated from 1.62 to 1.98 V
 xr_shift a d VSS sky130_fd_pr__res_high_po w=0.35 l=216
-xmp_pass VDRV a VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 60 um: 0.9 v of gate drive at 1.62 V, ss
+xmp_pass VDRV a VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 um: a small gate at a keeps the follower fast
 
 * decoupling
 * the follower's output is inductive above 1 MHz; 150 ohm in series with the bulk capacitance
