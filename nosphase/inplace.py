@@ -6,24 +6,34 @@ the switched-capacitor feedback has no DC path.
 """
 
 import pathlib
+from typing import NamedTuple
 
 from nosphase.headroom import elements
 from nosphase.noise import block_net
 
+IBIAS = 5e-6
+# the drives' DC level, halfway up the rail; only the bridge's series resistors see it
+RAIL = 1.4
+
+# the IP from its IBIAS pin: the bias block's mirrors and VCM2, the rail's VDRV and VCMI
 SUPPLIES = """\
 * supplies, bias and references
 vdd vdd 0 {vdd}
-ib ib 0 5u
-vcmi_source vcmi_drive 0 {vdd_cmi}
-rcmi vcmi_drive vcmi 191k
-ccmi vcmi 0 10p
+ibias vdd ibias {ibias:.6g}
+xbias vdd 0 ibias ib ib2 vcm2 bias
+xrail vdd 0 ibias drive_rail vcmi rail
+cw_vcmi vcmi 0 50f
+cw_drive_rail drive_rail 0 200f
+"""
+
+# the chopper straight, its gate on the rail as the REF chain leaves it
+GATE = """\
+vref ref drive_rail 0
+vref_b ref_b 0 0
 """
 
 LOAD = """\
 * second integrator as the load of the buffers
-vcm2_source vcm2_drive 0 {vdd_cm2}
-rcm2 vcm2_drive vcm2 10k
-ib2 ib2 0 5u
 vrst2 rst2 0 0
 xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
 """
@@ -143,22 +153,19 @@ input-impedance phase error of the first integrator over temperature
 
 {supplies}
 * both bridges driven in antiphase through the drive resistance
-vdrv drv_source 0 dc {vdd_half} ac 1
+vdrv drv_source 0 dc {drive_level} ac 1
 rdrv drv_source drv 200
-vdrv_b drv_b_source 0 dc {vdd_half} ac 1 180
+vdrv_b drv_b_source 0 dc {drive_level} ac 1 180
 rdrv_b drv_b_source drv_b 200
 
 * bridge into the chopper and the integrator
 xbridge drv drv_b vcmi cp_p cp_n bridge
 xchopper vdd 0 cp_p cp_n chop_p chop_n ref ref_b chopper
-vref ref 0 {vdd}
-vref_b ref_b 0 0
-vmeter_p chop_p vg_p 0
+{gate}vmeter_p chop_p vg_p 0
 vmeter_n chop_n vg_n 0
 
 * the same bridge into a short
-xbridge_short drv drv_b vcmi short_p short_n bridge
-vshort_p short_p vcmi 0
+{short}vshort_p short_p vcmi 0
 vshort_n short_n vcmi 0
 
 {load}
@@ -198,7 +205,7 @@ BALANCE = "(v(buf_p) + v(buf_n)) / 2 - v(cm_in) - ({vdd} + v({low_ref})) / 2 + v
 
 IMPEDANCE_STEP = """\
 option temp={temperature}
-{balance_search}let const.balance_before = balance_cm_in
+{before}{balance_search}let const.balance_before = balance_cm_in
 let const.balance_cm_in = search_x
 tran 10n {settle} 0 20n
 let cm = (v(int_p) + v(int_n)) / 2
@@ -206,9 +213,9 @@ meas tran cm_settled avg cm from={window_start} to={settle}
 meas tran cm_early avg cm from={early_start} to={window_start}
 set settled = "$&cm_settled"
 let drift = abs(cm_settled - cm_early) * 1000
-echo "settle {temperature} $settled $&drift"
+echo "settle {name} $settled $&drift"
 {settled_search}
-echo "search {temperature} $&quantity"
+echo "search {name} $&quantity"
 ac lin {harmonics} 500k {top}
 let ip = i(vmeter_p) - i(vmeter_n)
 let is = i(vshort_p) - i(vshort_n)
@@ -242,12 +249,12 @@ def label(temperature):
     return f"m{-temperature}" if temperature < 0 else f"p{temperature}"
 
 
-def supplies(vdd):
-    return SUPPLIES.format(vdd=vdd, vdd_cmi=vdd * 275 / 900)
+def supplies(vdd, ibias=IBIAS):
+    return SUPPLIES.format(vdd=vdd, ibias=ibias)
 
 
 def load(vdd):
-    return LOAD.format(vdd_cm2=vdd * 0.8 / 1.8)
+    return LOAD
 
 
 def low_ref_net(netlist):
@@ -255,32 +262,61 @@ def low_ref_net(netlist):
     return block_net(elements(pathlib.Path(netlist).read_text(), "integ1"), "low_ref", block="xcmfb")
 
 
+class Step(NamedTuple):
+    """One settled operating point of the impedance deck: name marks its log lines, label its
+    AC table, and before holds control lines that run ahead of it."""
+    temperature: float
+    name: str
+    label: str
+    before: str = ""
+
+
+SHORT = "xbridge_short drv drv_b vcmi short_p short_n bridge\n"
+
+# the shorted bridge through a chopper of its own, which leaves integ1's input impedance alone
+# in the phase error
+CHOPPED_SHORT = """\
+xbridge_short drv drv_b vcmi bridge_short_p bridge_short_n bridge
+xchopper_short vdd 0 bridge_short_p bridge_short_n short_p short_n ref ref_b chopper
+"""
+
+
 def impedance_deck(header, netlist, vdd, temperatures, grounds=False):
     """The AC deck of bend: at each temperature the feedback is settled in a transient from its
     charge balance, CM_IN is found for the settled common mode, and the loaded and shorted Cp
-    currents are written at the odd harmonics. grounds adds the virtual grounds' voltage.
-    The charge balance's search starts from the line through its CM_IN at the two temperatures
-    before, and the settled common mode's from the charge balance's CM_IN."""
+    currents are written at the odd harmonics. grounds adds the virtual grounds' voltage."""
+    steps = [Step(temperature, str(temperature), label(temperature)) for temperature in temperatures]
+    return impedance_steps_deck(header, netlist, vdd, steps, grounds=grounds)
+
+
+def impedance_steps_deck(header, netlist, vdd, steps, grounds=False, short=SHORT):
+    """The impedance deck over the given steps, with the reference bridge's short given. The
+    charge balance's search starts from the line through its CM_IN at the two steps before
+    where their temperatures differ, and the settled common mode's from the charge balance's
+    CM_IN."""
     low_ref = low_ref_net(netlist)
     texts = []
-    for index, temperature in enumerate(temperatures):
+    for index, step in enumerate(steps):
         start = "balance_cm_in"
-        if index >= 2:
-            ratio = (temperature - temperatures[index - 1]) / (temperatures[index - 1] - temperatures[index - 2])
+        if index >= 2 and steps[index - 1].temperature != steps[index - 2].temperature:
+            ratio = ((step.temperature - steps[index - 1].temperature)
+                     / (steps[index - 1].temperature - steps[index - 2].temperature))
             start = f"balance_cm_in + (balance_cm_in - balance_before) * {ratio:.6g}"
         texts.append(IMPEDANCE_STEP.format(
+            before=step.before,
             balance_search=search(vdd, BALANCE.format(vdd=vdd, low_ref=low_ref), 0, start,
-                                  f"balance {temperature} C"),
+                                  f"balance {step.name}"),
             settled_search=search(vdd, "(v(int_p) + v(int_n)) / 2", "$settled", "balance_cm_in",
-                                  f"settled {temperature} C"),
-            temperature=temperature, settle=f"{SETTLE:.4g}", window_start=f"{SETTLE - 2e-6:.4g}",
-            early_start=f"{SETTLE - 4e-6:.4g}", harmonics=HARMONICS,
-            top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=label(temperature),
+                                  f"settled {step.name}"),
+            temperature=step.temperature, name=step.name, settle=f"{SETTLE:.4g}",
+            window_start=f"{SETTLE - 2e-6:.4g}", early_start=f"{SETTLE - 4e-6:.4g}", harmonics=HARMONICS,
+            top=f"{(2 * HARMONICS - 1) * 0.5:.4g}meg", label=step.label,
             extra=GROUND_LETS if grounds else "", columns=GROUND_COLUMNS if grounds else ""))
-    return IMPEDANCE_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
-                                 supplies=supplies(vdd), load=load(vdd), steps="\n".join(texts),
-                                 state=search_state("balance_cm_in", "balance_before"), start=vdd / 2,
-                                 low_ref=low_ref, saves=GROUND_SAVES if grounds else "")
+    return IMPEDANCE_DECK.format(
+        header=header, netlist=netlist, vdd=vdd, drive_level=RAIL / 2, supplies=supplies(vdd),
+        load=load(vdd), gate=GATE, short=short, steps="\n".join(texts),
+        state=search_state("balance_cm_in", "balance_before"), start=vdd / 2, low_ref=low_ref,
+        saves=GROUND_SAVES if grounds else "")
 
 
 def search_failure(log_text):
@@ -288,21 +324,23 @@ def search_failure(log_text):
     return next((line.strip() for line in log_text.splitlines() if line.startswith("search failed")), None)
 
 
-def settled_points(log_text, temperatures):
-    """Settled and found common mode, and drift, for each temperature from the ngspice log."""
+def settled_points(log_text, names):
+    """Settled and found common mode, and drift, for each step from the ngspice log, keyed by
+    the given names (the temperatures in bend), which the log prints as text."""
     failure = search_failure(log_text)
     if failure:
         raise RuntimeError(failure)
+    wanted = {str(name): name for name in names}
     settled, found = {}, {}
     for line in log_text.splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0] == "settle":
-            settled[int(float(fields[1]))] = (float(fields[2]), float(fields[3]))
-        elif len(fields) == 3 and fields[0] == "search":
-            found[int(float(fields[1]))] = float(fields[2])
-    missing = [t for t in temperatures if t not in settled or t not in found]
+        if len(fields) == 4 and fields[0] == "settle" and fields[1] in wanted:
+            settled[wanted[fields[1]]] = (float(fields[2]), float(fields[3]))
+        elif len(fields) == 3 and fields[0] == "search" and fields[1] in wanted:
+            found[wanted[fields[1]]] = float(fields[2])
+    missing = [name for name in names if name not in settled or name not in found]
     if missing:
-        raise RuntimeError(f"no settled operating point at {missing} C")
+        raise RuntimeError(f"no settled operating point at {', '.join(str(name) for name in missing)}")
     return settled, found
 
 
@@ -312,15 +350,15 @@ input-referred noise of the first opamp in place
 .include {netlist}
 
 {supplies}
-* bridge, both drives held at mid-supply through the drive resistance
-vdrv drv_source 0 {vdd_half}
+* bridge, both drives held halfway up their rail through the drive resistance
+vdrv drv_source 0 {drive_level}
 rdrv drv_source drv 200
-vdrv_b drv_b_source 0 {vdd_half}
+vdrv_b drv_b_source 0 {drive_level}
 rdrv_b drv_b_source drv_b 200
 xbridge drv drv_b vcmi cp_p cp_n bridge
 
 * chopper held straight
-vref ref_source 0 {vdd}
+vref ref_source drive_rail 0
 rref ref_source ref 200
 vref_b ref_b_source 0 0
 rref_b ref_b_source ref_b 200
@@ -391,7 +429,7 @@ def noise_deck(header, netlist, vdd, tail, far, fingers, sweep="dec 10 1 10k", t
     grounds from every device and the referral to its input through the pair's gm."""
     gm_sum = "\n".join(f"let gm_pair = gm_pair + {device.vector('gm')}" for device in fingers["VG_P"])
     found = search(vdd, "(v(ota_p) + v(ota_n)) / 2", "$settled", "cm_ref", "the noise operating point")
-    circuit = NOISE_CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, vdd_half=vdd / 2,
+    circuit = NOISE_CIRCUIT.format(header=header, netlist=netlist, vdd=vdd, drive_level=RAIL / 2,
                                    supplies=supplies(vdd), load=load(vdd), tail=tail,
                                    first_n=far["VG_P"], first_p=far["VG_N"])
     control = NOISE_CONTROL.format(temperature="" if temperature is None else f"option temp={temperature}\n",

@@ -1,9 +1,12 @@
 import math
+import pathlib
 
 import pytest
 
 from nosphase import inplace
 from nosphase.bench import BenchError, run_ngspice
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 # a steep, saturating common mode that falls with CM_IN, as ota1's does
 CIRCUIT = """\
@@ -89,3 +92,29 @@ def test_parsers_refuse_a_failed_search():
         inplace.settled_points(settle + failed, [27])
     with pytest.raises(ValueError, match="search failed"):
         inplace.common_modes("settled 0.76\n" + failed + "found 0.76 0.73\n")
+
+
+def test_settled_points_by_step_name():
+    log = "settle 1v62_i0v90 0.61 0.1\nsearch 1v62_i0v90 0.612\nsettle -40 0.70 0.2\nsearch -40 0.701\n"
+    settled, found = inplace.settled_points(log, ["1v62_i0v90", -40])
+    assert settled == {"1v62_i0v90": (0.61, 0.1), -40: (0.70, 0.2)}
+    assert found == {"1v62_i0v90": 0.612, -40: 0.701}
+    with pytest.raises(RuntimeError, match="no settled operating point at 1v98_i1v00"):
+        inplace.settled_points(log, ["1v62_i0v90", "1v98_i1v00"])
+
+
+# the front end no longer follows VDD
+
+def test_references_come_from_the_rail():
+    for vdd in (1.62, 1.98):
+        text = inplace.supplies(vdd)
+        assert f"vdd vdd 0 {vdd}\n" in text
+        assert "xrail vdd 0 ibias drive_rail vcmi rail" in text
+        assert "vcmi_source" not in text
+    assert "ibias vdd ibias 4.5e-06" in inplace.supplies(1.8, 4.5e-6)
+    deck = inplace.impedance_steps_deck("header.spice", CASES / "inplace_integ1.spice", 1.98,
+                                        [inplace.Step(27, "27", "p27")])
+    assert "vref ref drive_rail 0" in deck
+    assert f"vdrv drv_source 0 dc {inplace.RAIL / 2} ac 1" in deck
+    assert "xchopper_short" not in deck
+    assert "xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2" in deck
