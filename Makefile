@@ -27,8 +27,9 @@ layout:
 
 # the netlists that signoff simulates, without the overlap that Magic counts through each MIM;
 # signoff/nosphase.toml takes the one with parallel fingers merged
+# layout/extract.toml names no netlist of its own, since signoff extract checks the one named
 extract: layout
-	signoff extract signoff/integ1.toml integ1
+	signoff extract layout/extract.toml integ1
 	$(PYTHON) -m nosphase.extraction integ1 build/extracted/integ1.spice build/extracted/integ1_corrected.spice --keep-fingers
 	$(PYTHON) -m nosphase.extraction integ1 build/extracted/integ1.spice build/extracted/integ1_merged.spice
 

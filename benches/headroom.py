@@ -42,7 +42,7 @@ def deck(header, netlist, devices):
         f".include {netlist}",
         "vdd vdd 0 {vdd}",
         "ib ib 0 5u",
-        "vcmi_source vcmi_drive 0 {vdd*275/900}",
+        "vcmi_source vcmi_drive 0 0.5",
         "rcmi vcmi_drive vcmi 191k",
         "ccmi vcmi 0 10p",
         "",

@@ -3,7 +3,7 @@ loop gain of the buffered first integrator alone, with the bridge arm and load i
 * supplies, bias and references
 vdd vdd 0 {vdd}
 ib ib 0 5u
-vcmi_source vcmi_drive 0 {vdd*275/900}
+vcmi_source vcmi_drive 0 0.5
 rcmi vcmi_drive vcmi 191k
 ccmi vcmi 0 10p
 

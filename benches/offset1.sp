@@ -3,7 +3,7 @@ input offset of the first opamp in place
 * supplies, bias and references
 vdd vdd 0 {vdd}
 ib ib 0 5u
-vcmi_source vcmi_drive 0 {vdd*275/900}
+vcmi_source vcmi_drive 0 0.5
 rcmi vcmi_drive vcmi 191k
 ccmi vcmi 0 10p
 
@@ -14,8 +14,8 @@ vdrv_b drv_b_source 0 {vdd/2}
 rdrv_b drv_b_source drv_b 200
 xbridge drv drv_b vcmi cp_p cp_n bridge
 
-* chopper held straight
-vref ref_source 0 {vdd}
+* chopper held straight, its gate on the drive rail
+vref ref_source 0 1.4
 rref ref_source ref 200
 vref_b ref_b_source 0 0
 rref_b ref_b_source ref_b 200

@@ -3,7 +3,7 @@ start-up of the first integrator from outputs and virtual grounds at VDD
 * supply ramp, bias and references
 vdd vdd 0 pwl(0 0 5u {vdd})
 ib ib 0 5u
-vcmi_source vcmi_drive 0 pwl(0 0 5u {vdd*275/900})
+vcmi_source vcmi_drive 0 pwl(0 0 5u 0.5)
 rcmi vcmi_drive vcmi 191k
 ccmi vcmi 0 10p
 

@@ -38,9 +38,9 @@ xsource_p OUT_P IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8
 xpush_p OUT_P push_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 ua, 10:1
 xpush_diode_p push_p push_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpush_sense_p push_p first_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ sets the push current to half the sink
-xzero_p first_p comp_p VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.5 kohm
-xcomp_p0 comp_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcomp_p1 comp_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xzero_p first_p comp_p VSS sky130_fd_pr__res_high_po w=1.41 l=13 $ 3.2 kohm, zero near the output pole; longer overcompensates at ff, -40 c
+xcomp_p0 comp_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pf, 3.4 pf a side for 62 deg at ss, 125 c
+xcomp_p1 comp_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pf, 3.4 pf a side for 62 deg at ss, 125 c
 
 * output n
 xsink_n OUT_N first_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 30 ua
@@ -48,7 +48,7 @@ xsource_n OUT_N IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8
 xpush_n OUT_N push_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 ua, 10:1
 xpush_diode_n push_n push_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpush_sense_n push_n first_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ sets the push current to half the sink
-xzero_n first_n comp_n VSS sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.5 kohm
-xcomp_n0 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcomp_n1 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xzero_n first_n comp_n VSS sky130_fd_pr__res_high_po w=1.41 l=13 $ 3.2 kohm, zero near the output pole; longer overcompensates at ff, -40 c
+xcomp_n0 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pf, 3.4 pf a side for 62 deg at ss, 125 c
+xcomp_n1 comp_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pf, 3.4 pf a side for 62 deg at ss, 125 c
 .ends ota1

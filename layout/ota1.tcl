@@ -98,7 +98,7 @@ proc draw_ota1 {} {
     # resistors over the third channel, rings on VSS, between the miller capacitors
     set res_bottom [expr {$ch3_top + 200 + 4 * 400}]
     set x [expr {max($nmos_right, $pmos_right) / 2 - 8600}]
-    foreach {name width total segments} {mean_p 0.35 1002 40 zero_p 1.41 10 2 zero_n 1.41 10 2 mean_n 0.35 1002 40} {
+    foreach {name width total segments} {mean_p 0.35 1002 40 zero_p 1.41 13 2 zero_n 1.41 13 2 mean_n 0.35 1002 40} {
         lassign [resistor_ring $width $total $segments] rx1 ry1
         resistor $name $width $total $segments [expr {$x - $rx1}] [expr {$res_bottom - $ry1}]
         set x [expr {[lindex [pin $name ring] 2] + 600}]
@@ -158,7 +158,7 @@ proc draw_ota1 {} {
         set out [string toupper OUT_$side]
         foreach k {0 1} {
             set name comp_${side}$k
-            place $name sky130_fd_pr__cap_mim_m3_1 0 0 w 25 l 25
+            place $name sky130_fd_pr__cap_mim_m3_1 0 0 w 29 l 29
             lassign [bounds [shapes_of $name metal3]] x1 y1 x2 y2
             set dx [expr {$sign < 0 ? $edge - $x2 : $edge - $x1}]
             shift $name $dx [expr {$res_bottom - $y1}]
