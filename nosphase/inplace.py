@@ -1,6 +1,7 @@
-"""The first integrator in place: bridge, chopper and integ2 around the drawn integ1.
+"""The first integrator in place: bridge, chopper and integ2 around the drawn integ1, fed
+from the bias and rail blocks.
 
-bend, noise1 and the block parameters simulate this circuit. Each finds CM_IN for the
+bend, noise1, front_end_supply and the block parameters simulate this circuit. Each finds CM_IN for the
 operating point that the common-mode feedback settles to with its clocks running, since
 the switched-capacitor feedback has no DC path.
 """
