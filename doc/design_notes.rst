@@ -101,6 +101,31 @@ Offset bench settled in a false state
    ideal source, and 1 kH inductors replace 1 MH ones, which stopped the transient of
    three of 40 samples at its start.
 
+Phase margin on the corrected extraction
+   With the MIM overlap removed and at the rail's operating point (VCMI 0.50 V, chopper gate
+   1.4 V), loop1 had 55.8 deg at ss, 125 C and integ1_loop 55.5 deg at ss, -40 C with a
+   common-mode margin of 50.0 deg, against 62 and 50 deg. Larger Miller capacitors and a
+   longer zero resistor won the margin back without current. Each trial ran on the
+   extracted netlist with the changed devices (signoff sim):
+
+   =====================  ================  ====================  ================
+   Miller unit, zero      loop1 ss, 125 C   integ1_loop ss, 125 C loop1 ff, -40 C
+   =====================  ================  ====================  ================
+   25 um, 2.5 kohm        55.8 deg          not run               82.3 deg
+   25 um, 4.0 kohm        62.3 deg          not run               not run
+   29 um, 2.5 kohm        69.0 deg          61.5 deg              96.6 deg
+   29 um, 3.0 kohm        not run           64.8 deg              80.2 deg
+   29 um, 3.5 kohm        75.6 deg          67.6 deg              65.3 deg
+   29 um, 3.2 kohm        74.2 deg          66.4 deg              72.2 deg
+   =====================  ================  ====================  ================
+
+   The zero gains phase at the slow corner, but past about 3.2 kohm it lifts the loop gain
+   round the crossover at ff, -40 C, where the crossover moved from 28 to 47 MHz. The last
+   row is drawn: two 29 um units (3.4 pF) and 3.2 kohm a side. On its extraction every
+   corner at both temperature ends gives loop1 at least 72.2 deg, integ1_loop at least
+   66.4 deg, both common-mode loops at least 60.1 deg and a unity-gain frequency of at least 14.0 MHz.
+   Start-up takes 46 us at ss, and headroom over 40 samples at ss is 155 mV.
+
 Front end
 ---------
 
@@ -229,6 +254,24 @@ Phase margin lost to the drawn block
    125 C against 73.6 deg). About half is Cint's bottom plates on INT, 0.55 pF to the
    substrate a side, and the rest the first-stage nodes' wiring. The row is met; more
    compensation in ota1 or Cint's bottom plates on the virtual grounds would win it back.
+
+MIM overlap counted by the extraction
+   The kit's Magic tech file orders the MIM plane after every metal, so Magic counts the
+   top plate's fourth metal over the third-metal bottom plate of each cap_mim_m3_1, where
+   the MIM lies between the two in silicon. One 29.73 um unit extracted alone had 77.6 fF
+   between its plates beside the device, and 3.6 fF with a copy of the tech file that puts
+   the MIM plane between the two metals. In integ1 this put 2.07 pF across each Cint and
+   105 fF across each side's Miller capacitors, about 4 % of every MIM, and hid about 2 deg
+   of phase margin. make extract now removes it (nosphase.extraction) by the tech file's own
+   rules: 84.03 aF/um2 over the top plate's fourth metal, which the generator draws 0.195 um
+   inside the MIM on every side, and 14.22 aF/um of that metal's edge, the share of the
+   70.52 aF/um fringe rule that Magic's arctangent fringe model gives the 0.195 um band out
+   to the MIM's edge. The unit's coupling then falls to 3.6 fF, as with the corrected plane
+   order, and a 10 um unit agrees with that extraction within 1 aF. Both configurations
+   simulate the corrected netlist, which keeps 52 % of Magic's capacitance.
+   signoff extract checks the netlist that a configuration names for a cell, which does not
+   exist before the extraction, so make extract extracts through layout/extract.toml, which
+   names none.
 
 Bend bench lost its balance search on the drawn block
    The bend bench started each temperature from a charge-balance search that read the
