@@ -178,6 +178,11 @@ First integrator followed the supply
    with VDD as well. A repeat at tt, -40 C with a 24 us settling run, six drive periods and
    half the time step moved the figure by 0.00008 deg.
 
+   A trial with an nfet_01v8 cascode of 8/1 um on IB1, its gate on VDRV, took the impedance
+   part at tt from 0.0058 to 0.0045 deg at -40 C and from 0.0056 to 0.0047 deg at 125 C
+   (bias.spice unchanged). What is left needs ota1's output common mode and tail current
+   referred to the rail rather than to VDD.
+
 Input pair's noise share at a low VCMI
    With VCMI held at 0.50 V the input pair carried 46.4 % of ota1's noise power at 1 Hz at
    ff, 1.98 V, 125 C (noise1), against 54.4 % at 0.55 V and 58.1 % at 0.605 V. The push
