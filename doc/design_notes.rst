@@ -172,16 +172,20 @@ First integrator followed the supply
    which integ1's input impedance carried 0.0056 and 0.0111 deg. VCMI held at 0.50 V took
    the impedance part at 125 C to 0.0044 deg and left it at 0.0056 deg at -40 C. An ideal
    5 uA in place of the bias block's mirror took it further to 0.0041 and 0.0033 deg, since
-   the mirror's drain on IB1 sits a gate-source voltage below VDD. The rest follows VDD
-   inside integ1: cmfb1 refers ota1's output common mode to VDD, so it moves from 0.62 to
-   0.80 V between the supply ends at tt, -40 C, and the tail's drain-source voltage moves
-   with VDD as well. A repeat at tt, -40 C with a 24 us settling run, six drive periods and
+   the mirror's drain on IB1 sits a gate-source voltage below VDD. The rest is ota1's tail.
+   Between the supply ends at tt, -40 C, IB1 rises by 1.7 % and the tail's fixed part by
+   5.6 %, since its drain sits at VCMI and a gate-source voltage of the pair while its
+   source is on VDD, and the pair's gm rises by 5.4 %. The phase error falls by 0.0009 deg
+   for each percent of bias, which accounts for the move. cmfb1 refers ota1's output
+   common mode to VDD, so it moves from 0.62 to 0.80 V, but holding it at its 1.62 V level
+   raised the impedance part to 0.0079 deg, so the common mode's move partly cancels the
+   tail's. A repeat at tt, -40 C with a 24 us settling run, six drive periods and
    half the time step moved the figure by 0.00008 deg.
 
    A trial with an nfet_01v8 cascode of 8/1 um on IB1, its gate on VDRV, took the impedance
    part at tt from 0.0058 to 0.0045 deg at -40 C and from 0.0056 to 0.0047 deg at 125 C
-   (bias.spice unchanged). What is left needs ota1's output common mode and tail current
-   referred to the rail rather than to VDD.
+   (bias.spice unchanged). What is left needs a tail current that does not follow its
+   drain-source voltage, a cascoded tail for example.
 
 Input pair's noise share at a low VCMI
    With VCMI held at 0.50 V the input pair carried 46.4 % of ota1's noise power at 1 Hz at
