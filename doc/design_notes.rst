@@ -184,8 +184,9 @@ First integrator followed the supply
 
    A trial with an nfet_01v8 cascode of 8/1 um on IB1, its gate on VDRV, took the impedance
    part at tt from 0.0058 to 0.0045 deg at -40 C and from 0.0056 to 0.0047 deg at 125 C
-   (bias.spice unchanged). What is left needs a tail current that does not follow its
-   drain-source voltage, a cascoded tail for example.
+   (bias.spice unchanged). A pfet_01v8 cascode of 216/0.5 um on the tail's fixed part, its
+   gate on VCMI, added nothing (0.0045 deg): the common-mode loop sets the tail's total,
+   which still rose by 4.3 % between the supply ends, now through its common-mode part.
 
 Input pair's noise share at a low VCMI
    With VCMI held at 0.50 V the input pair carried 46.4 % of ota1's noise power at 1 Hz at
