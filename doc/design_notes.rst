@@ -174,8 +174,7 @@ First integrator followed the supply
    5 uA in place of the bias block's mirror took it further to 0.0041 and 0.0033 deg, since
    the mirror's drain on IB1 sits a gate-source voltage below VDD. The rest is ota1's tail.
    Between the supply ends at tt, -40 C, IB1 rises by 1.7 % and the tail's fixed part by
-   5.6 %, since its drain sits at VCMI and a gate-source voltage of the pair while its
-   source is on VDD, and the pair's gm rises by 5.4 %. The phase error falls by 0.0009 deg
+   5.6 %, and the pair's gm rises by 5.4 %. The phase error falls by 0.0009 deg
    for each percent of bias, which accounts for the move. cmfb1 refers ota1's output
    common mode to VDD, so it moves from 0.62 to 0.80 V, but holding it at its 1.62 V level
    raised the impedance part to 0.0079 deg, so the common mode's move partly cancels the
