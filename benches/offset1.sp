@@ -61,6 +61,10 @@ lfeedback_p feedback_p vg_p 1k
 efeedback_n feedback_n vcmi_drive ota_n ota_p 0.5
 lfeedback_n feedback_n vg_n 1k
 
+* trapezoidal integration stopped three to four of 40 samples on a time step too small at
+* IB at a CMFB_P1 edge; gear moved the offset of samples that ran both ways by under 0.1 uV
+.options method=gear
+
 .control
 set num_threads=1
 save v(vdd) v(ota_p) v(ota_n) v(vg_p) v(vg_n) v(search)

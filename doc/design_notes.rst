@@ -126,6 +126,14 @@ Phase margin on the corrected extraction
    66.4 deg, both common-mode loops at least 60.1 deg and a unity-gain frequency of at least 14.0 MHz.
    Start-up takes 46 us at ss, and headroom over 40 samples at ss is 155 mV.
 
+Offset bench stopped on IB at a clock edge
+   After the Miller capacitors, the MIM correction and the new VCMI, three to four of 40
+   samples of offset1 stopped on a time step too small at IB at a CMFB_P1 edge, under the
+   ngspice settings that signoff uses (ngbehavior hsa). Other samples failed with the old
+   ota1 and with the uncorrected netlist, so the bench, not the block, was at fault. offset1
+   now integrates by gear. Two samples that ran both ways moved by under 0.1 uV, and all 40
+   run: sigma Vos is 0.567 mV at tt (offset1, integ1 extracted).
+
 Front end
 ---------
 
