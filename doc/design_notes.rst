@@ -102,29 +102,30 @@ Offset bench settled in a false state
    three of 40 samples at its start.
 
 Phase margin on the corrected extraction
-   With the MIM overlap removed and at the rail's operating point (VCMI 0.50 V, chopper gate
+   With the MIM overlap removed and at the new operating point (VCMI 0.50 V, chopper gate
    1.4 V), loop1 had 55.8 deg at ss, 125 C and integ1_loop 55.5 deg at ss, -40 C with a
    common-mode margin of 50.0 deg, against 62 and 50 deg. Larger Miller capacitors and a
    longer zero resistor won the margin back without current. Each trial ran on the
    extracted netlist with the changed devices (signoff sim):
 
-   =====================  ================  ====================  ================
-   Miller unit, zero      loop1 ss, 125 C   integ1_loop ss, 125 C loop1 ff, -40 C
-   =====================  ================  ====================  ================
-   25 um, 2.5 kohm        55.8 deg          not run               82.3 deg
-   25 um, 4.0 kohm        62.3 deg          not run               not run
-   29 um, 2.5 kohm        69.0 deg          61.5 deg              96.6 deg
-   29 um, 3.0 kohm        not run           64.8 deg              80.2 deg
-   29 um, 3.5 kohm        75.6 deg          67.6 deg              65.3 deg
-   29 um, 3.2 kohm        74.2 deg          66.4 deg              72.2 deg
-   =====================  ================  ====================  ================
+   ===================  =================  =======================  =================
+   Miller unit, zero    loop1 ss, 125 C    integ1_loop ss, 125 C    loop1 ff, -40 C
+   ===================  =================  =======================  =================
+   25 um, 2.5 kohm      55.8 deg           not run                  82.3 deg
+   25 um, 4.0 kohm      62.3 deg           not run                  not run
+   29 um, 2.5 kohm      69.0 deg           61.5 deg                 96.6 deg
+   29 um, 3.0 kohm      not run            64.8 deg                 80.2 deg
+   29 um, 3.5 kohm      75.6 deg           67.6 deg                 65.3 deg
+   29 um, 3.2 kohm      74.2 deg           66.4 deg                 72.2 deg
+   ===================  =================  =======================  =================
 
    The zero gains phase at the slow corner, but past about 3.2 kohm it lifts the loop gain
    round the crossover at ff, -40 C, where the crossover moved from 28 to 47 MHz. The last
    row is drawn: two 29 um units (3.4 pF) and 3.2 kohm a side. On its extraction every
    corner at both temperature ends gives loop1 at least 72.2 deg, integ1_loop at least
-   66.4 deg, both common-mode loops at least 60.1 deg and a unity-gain frequency of at least 14.0 MHz.
-   Start-up takes 46 us at ss, and headroom over 40 samples at ss is 155 mV.
+   66.4 deg, both common-mode loops at least 60.1 deg and a unity-gain frequency of at
+   least 14.0 MHz. Start-up takes 46 us at ss, and headroom over 40 samples at ss is
+   155 mV.
 
 Offset bench stopped on IB at a clock edge
    After the Miller capacitors, the MIM correction and the new VCMI, three to four of 40
@@ -321,6 +322,30 @@ Start-up too slow at the slow, high-capacitance crossing
    corners' row (48 us at ss). The larger Cint and cmfb1's refresh capacitors, an eighth
    of its sense capacitors, slow the common-mode loop. It is listed in signoff/pending and
    not mended yet.
+
+Start-up at the slow crossing held by the virtual grounds
+   A waveform of startup_integ1 at the slow crossing (ss, high resistors and capacitors,
+   1.62 V, -40 C, integ1 extracted with the 29 um Miller units) shows the cause. Reset ends
+   with the virtual grounds still at 1.44 V, since VCMI pulls them through its 191 kohm
+   while the outputs hold Cint's other plate at VDD. ota1's PMOS pair is off there, so the
+   outputs stay at VDD until the 1 Mohm input resistors bring the virtual grounds to about
+   0.96 V, 64 us after release, and the common mode then settles within 6 us. That time
+   constant is Rb times Cint, which the high resistors and capacitors both lengthen, whereas
+   the refresh and sense capacitors of cmfb1 scale together. Three trials, each on the
+   extracted netlist with the changed devices:
+
+   =======================================================  =====================  =======
+   Trial                                                    slow crossing          ss
+   =======================================================  =====================  =======
+   as drawn                                                 70 us                  46 us
+   cmfb1 refresh capacitors of 11 um (0.25 pF)              68 us                  not run
+   NMOS of 0.42/1 um pulling each output to VSS in reset    at VDD after 90 us     62 us
+   PMOS of 4/0.35 um cutting each output source in reset    0.86 V after 90 us     52 us
+   =======================================================  =====================  =======
+
+   None reaches 64 us, and none was kept. A reset long enough for VCMI to bring the virtual
+   grounds down, such as the wake-up count that the power-down mode adds, or a VCMI of
+   lower impedance during reset, removes the cause.
 
 Conversion CPU on the extracted block
    Magic writes each finger as a device, 166 transistors in integ1 against 73 in its
