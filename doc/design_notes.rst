@@ -196,6 +196,13 @@ First integrator followed the supply
    gate on VCMI, added nothing (0.0045 deg): the common-mode loop sets the tail's total,
    which still rose by 4.3 % between the supply ends, now through its common-mode part.
 
+   With the rail and ota1's 29 um Miller units (integ1 extracted), the row is not met at
+   any of its six points: 0.0077 and 0.0041 deg at tt, 0.0054 and 0.0176 deg at ss, 0.0167
+   and 0.0043 deg at ff, at -40 and 125 C. The impedance part is 0.0037 to 0.0144 deg, and
+   the drive part reaches -0.021 deg at ss, 125 C and -0.019 deg at ff, 125 C, where the
+   rail's VCMI and VDRV move with VDD. The phase per percent of IBIAS is 0.0009 to 0.0021
+   deg over the same points, more at 125 C, where VCMI follows IBIAS as well.
+
 Input pair's noise share at a low VCMI
    With VCMI held at 0.50 V the input pair carried 46.4 % of ota1's noise power at 1 Hz at
    ff, 1.98 V, 125 C (noise1), against 54.4 % at 0.55 V and 58.1 % at 0.605 V. The push
@@ -217,6 +224,58 @@ Bias of ota1 from a constant-gm cell, a trial
    because the cell's current moves by 12 % between 1.62 and 1.98 V at -40 C, against
    1.7 % for the mirror. Cascoded nmos mirrors left 9.5 %, since the drain voltage of the
    degenerated pmos still follows VDD. The cell is not used.
+
+Drive rail from IBIAS and one resistor overran the supply
+   A first reference of 1.4 V as IBIAS times a res_high_po string would reach 1.67 V with
+   slow transistors, high resistors and 125 C, above a 1.62 V supply: the resistor spreads by
+   +14 and -15 % over its corners and by +4.9 and -3.6 % over temperature. VDRV is now VCMI,
+   plus 0.25 V across the top of the string, plus the vsg of the follower's lvt sense device.
+   The rail alone sits at 1.08 to 1.43 V over the locked corners and crossings at 1.62 V,
+   and the sense device's threshold falls with temperature as the chopper's does.
+
+Reference mirror on VDD moved the rail
+   With the string's PMOS mirror on VDD, channel-length modulation moved VDRV by 40 mV and
+   VCMI by 22 mV between 1.62 and 1.98 V at tt, and supply_shift rose to 0.0080 deg at tt,
+   125 C, with the chopper moving from 42.3 to 37.5 ohm. The mirror now runs from the rail
+   itself, and an lvt diode lets it conduct as soon as the follower lifts VDRV at start-up.
+
+Pass gate above the rail at 1.98 V
+   The pass device's gate sits a vsg below VDD. With the sense device's drain on that gate,
+   it left saturation at 1.98 V and 125 C, and VDRV rose by 100 mV between the supply ends at
+   ss, 125 C. The pass device is hvt now, and a 0.2 V shift, 320 kohm carrying 0.63 uA from
+   VDD, lies between the sense drain and the pass gate.
+
+Decoupling gate on VSS
+   The first bulk decoupling device had its gate and drain swapped in the netlist, so the
+   rail had 10 pF alone and rang by 100 mV after each edge. The supply_shift bench then read
+   phases that jumped by 0.4 deg from period to period.
+
+No lvt PMOS at 0.15 um
+   The kit has no pfet_01v8_lvt model at L = 0.15 um. The drive's output device needs lvt to
+   turn on hard from the rail at ss, -40 C, so it is 480 um at L = 0.35 um. Its gate and the
+   rail took the power at tt, 1.8 V, 27 C from 301.9 to 319.6 uW in a conversion with the
+   first rail (build/rail/conv).
+
+The bridge's own current on the rail
+   With 500 pF behind 150 ohm and a 3.75 uA sense device, the chains on the rail moved the
+   phase by 0.022 deg against an ideal rail at tt, -40 C, and by 0.042 deg at tt, 125 C
+   (rail bench). With the reference chains on an ideal rail the move stayed at 0.014 deg;
+   with the drive chains on one it fell to 0.0003 deg, and a drive output device of a half
+   or a quarter of its width changed nothing. The bridge's own current, drawn through the
+   follower's output impedance at 1 to 3 MHz, sets it, and doubling the bulk capacitance
+   took it only from 0.022 to 0.021 deg. The sense device now carries 5 uA in weak
+   inversion above a long sink, and the reference currents run through the pass device,
+   which keeps its gm up at light load. The follower's output is inductive above about
+   1 MHz, so the move then depends on the bulk decoupling and its damping, with opposite
+   signs at the hot and cold corners: at ff, 125 C it went from -0.014 to +0.019 deg
+   between 105 and 84 pF. The bulk capacitance and the damping resistor were set with the
+   rail bench at all six points, where the largest move left is 0.0094 deg at ss, 125 C.
+
+Ripple at 4 MHz at ff, 125 C
+   With a 30 um pass device, 1 mV of ripple at 4 MHz moved the phase by 0.00101 deg at ff,
+   125 C. 0.2 pF from the pass gate to VDD took that to 0.00002 deg but made the rail ring,
+   with 0.19 deg of rail load, and 5 pF more of MIM on the rail left it unchanged. A 36 um
+   pass device gives 0.00097 deg.
 
 Layout of the first integrator
 ------------------------------
