@@ -17,7 +17,9 @@ test: pytest rtl-test
 # model), so the target is judged on the typical row itself
 convert: rtl-vvp extract
 	mkdir -p build
-	signoff sim signoff/nosphase.toml conversion --corner tt --samples 0 --at temp=27 | tee build/convert.log; true
+	scripts/convert_progress.sh build/signoff/convert build/convert.log 60 \
+	  signoff sim signoff/nosphase.toml conversion --corner tt --samples 0 --at temp=27 \
+	  --out build/signoff/convert; cat build/convert.log
 	grep -q "^row convert_typical, met" build/convert.log
 
 # integ1 layout, build/layout/integ1.gds
