@@ -173,7 +173,14 @@ def rail_level(table):
     return sum(levels) / len(levels)
 
 
-def ripple_sensitivity(table, amplitude_mv):
+def ripple_moves(table):
+    """Settled phase moved in each ripple case against the quiet copies, in deg."""
+    quiet = case_phases(table, "quiet")
+    return {case: settled_move(case_phases(table, case), quiet, f"the move in ripple case {case}")
+            for case, _, _ in ripple_cases()}
+
+
+def sensitivity_from_moves(moves, amplitude_mv):
     """Worst phase moved per mV of ripple at each frequency, over its phase to the drive.
 
     The two quadrature cases give the two components of the move, so their root sum square
@@ -181,18 +188,50 @@ def ripple_sensitivity(table, amplitude_mv):
     """
     if not amplitude_mv > 0:
         raise ValueError(f"ripple amplitude {amplitude_mv!r} mV is not positive")
-    quiet = case_phases(table, "quiet")
-    result = {}
-    for mhz in RIPPLE_MHZ:
-        moves = [settled_move(case_phases(table, f"r{mhz}m{quadrature}"), quiet, f"the move under {mhz} MHz ripple")
-                 for quadrature in QUADRATURES]
-        result[mhz] = math.hypot(*moves) / amplitude_mv
-    return result
+    missing = [case for case, _, _ in ripple_cases() if case not in moves]
+    if missing:
+        raise ValueError(f"no move for ripple cases {', '.join(missing)}")
+    return {mhz: math.hypot(*(moves[f"r{mhz}m{quadrature}"] for quadrature in QUADRATURES)) / amplitude_mv
+            for mhz in RIPPLE_MHZ}
+
+
+def ripple_sensitivity(table, amplitude_mv):
+    return sensitivity_from_moves(ripple_moves(table), amplitude_mv)
+
+
+def write_moves(path, moves, amplitude_mv):
+    lines = ["# phase moves in deg written by benches/rail.py --moves",
+             f"amplitude_mv {amplitude_mv:.6g}"] + [f"{case} {move:.9g}" for case, move in moves.items()]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_moves(path):
+    """Amplitude and per-case moves that write_moves recorded; a garbled line fails."""
+    amplitude, moves = None, {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            name, value = fields
+            value = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected a name and a number, not {line!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {value!r} is not a finite number")
+        if name == "amplitude_mv":
+            amplitude = value
+        else:
+            moves[name] = value
+    if amplitude is None:
+        raise ValueError(f"{path}: no amplitude_mv line")
+    return amplitude, moves
 
 
 def main():
     parser = argparse.ArgumentParser(description="ripple and rail-load phase moves through the drive rail")
     parser.add_argument("--amplitude-mv", type=float, default=AMPLITUDE_MV)
+    parser.add_argument("--moves", help="also write each ripple case's phase move to this file")
     args = parser.parse_args()
     if not args.amplitude_mv > 0:
         raise ValueError(f"ripple amplitude {args.amplitude_mv!r} mV is not positive")
@@ -202,7 +241,10 @@ def main():
     run_ngspice(directory, "rail.sp")
     table = read_table(directory / "rail.dat")
     level = rail_level(table)
-    sensitivity = ripple_sensitivity(table, args.amplitude_mv)
+    moves = ripple_moves(table)
+    sensitivity = sensitivity_from_moves(moves, args.amplitude_mv)
+    if args.moves:
+        write_moves(args.moves, moves, args.amplitude_mv)
     quiet = case_phases(table, "quiet")
 
     (directory / "ideal.sp").write_text(ideal_deck(header, netlist, supply, level))

@@ -229,9 +229,17 @@ Drive rail from IBIAS and one resistor overran the supply
    A first reference of 1.4 V as IBIAS times a res_high_po string would reach 1.67 V with
    slow transistors, high resistors and 125 C, above a 1.62 V supply: the resistor spreads by
    +14 and -15 % over its corners and by +4.9 and -3.6 % over temperature. VDRV is now VCMI,
-   plus 0.25 V across the top of the string, plus the vsg of the follower's lvt sense device.
-   The rail alone sits at 1.08 to 1.43 V over the locked corners and crossings at 1.62 V,
-   and the sense device's threshold falls with temperature as the chopper's does.
+   plus 0.35 V across the top of the string, plus the vsg of the follower's lvt sense device.
+   At the locked corners it lies between 1.18 V (ss, 125 C) and 1.55 V (ff, -40 C) and
+   moves by at most 7.8 mV between 1.62 and 1.98 V (rail_startup).
+
+Chopper gate drive at 125 C
+   With 0.25 V across the top of the string the chopper measured 247 ohm at tt, 125 C
+   (supply_shift), against 22 ohm at -40 C: the sense device's vsg falls by about 0.2 V
+   from -40 to 125 C while VCMI rises by 0.08 V. 0.35 V gives 73 ohm at tt and 97 ohm at ss,
+   125 C, but the rail then reaches 1.57 V with slow transistors and high resistors at
+   1.62 V and -40 C, where it has no dropout left. A rail whose distance above VCMI does not
+   fall with temperature, for example from a replica of the sense device, would meet both.
 
 Reference mirror on VDD moved the rail
    With the string's PMOS mirror on VDD, channel-length modulation moved VDRV by 40 mV and
@@ -252,9 +260,12 @@ Decoupling gate on VSS
 
 No lvt PMOS at 0.15 um
    The kit has no pfet_01v8_lvt model at L = 0.15 um. The drive's output device needs lvt to
-   turn on hard from the rail at ss, -40 C, so it is 480 um at L = 0.35 um. Its gate and the
-   rail took the power at tt, 1.8 V, 27 C from 301.9 to 319.6 uW in a conversion with the
-   first rail (build/rail/conv).
+   turn on hard from the rail at ss, -40 C, so it is at L = 0.35 um. At 480 um its gate
+   took the power at tt, 1.8 V, 27 C from 301.9 to 320.4 uW (conversion, build/rail/conv2),
+   and its slow gate edges from the input stage on VDD made the supply shift at ss, -40 C
+   0.0129 deg. At 240 um the shift there is 0.0106 deg, and a half or a quarter of the
+   width left the rail load unchanged. At ff, 125 C the 240 um devices leak 5.7 uA from the
+   rail when idle at 1.62 V.
 
 The bridge's own current on the rail
    With 500 pF behind 150 ohm and a 3.75 uA sense device, the chains on the rail moved the
@@ -269,13 +280,27 @@ The bridge's own current on the rail
    1 MHz, so the move then depends on the bulk decoupling and its damping, with opposite
    signs at the hot and cold corners: at ff, 125 C it went from -0.014 to +0.019 deg
    between 105 and 84 pF. The bulk capacitance and the damping resistor were set with the
-   rail bench at all six points, where the largest move left is 0.0094 deg at ss, 125 C.
+   rail bench at all six points; with the final rail the largest move is 0.0091 deg at ff,
+   -40 C (rail bench runs under build/rail).
 
 Ripple at 4 MHz at ff, 125 C
    With a 30 um pass device, 1 mV of ripple at 4 MHz moved the phase by 0.00101 deg at ff,
    125 C. 0.2 pF from the pass gate to VDD took that to 0.00002 deg but made the rail ring,
    with 0.19 deg of rail load, and 5 pF more of MIM on the rail left it unchanged. A 36 um
-   pass device gives 0.00097 deg.
+   pass device gave 0.00097 deg, and the final rail 0.00084 deg. The bench uses 5 mV of
+   ripple: at tt, -40 C the phase per mV at 2 MHz is 0.00036, 0.00039 and 0.00044 deg with
+   2.5, 5 and 10 mV, so 10 mV is no longer linear, and 2.5 mV brings the move within a few
+   times the run-to-run scatter of about 0.0004 deg.
+
+Supply shift at ss with the rail
+   With the rail, the chopper's and drive's resistances move by at most 5 and 1.4 ohm
+   between 1.62 and 1.98 V, yet supply_shift gives 0.0106 deg at ss, -40 C and 0.026 deg at
+   ss, 125 C, against 0.0044 to 0.0092 deg at tt and ff. At ss, 125 C the chopper sits at
+   97 ohm, where its few millivolts of gate drive that still follow VDD matter. At -40 C the
+   rest comes from the output stage's gate, which the input stage swings from VDD: the output
+   devices turn on and off at levels fixed by the rail, so the fall of the gate from VDD
+   reaches them later at 1.98 V. The input stage moved onto the rail, with an lvt PMOS of
+   L = 0.35 um, gave 0.0175 and 0.0060 deg at ss and was not kept.
 
 Layout of the first integrator
 ------------------------------

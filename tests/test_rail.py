@@ -10,6 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import rail  # noqa: E402
 from nosphase import bridge  # noqa: E402
 
+CASES = pathlib.Path(__file__).parent / "cases"
+
 
 def charge_table(phases, rail_volts=1.3):
     """Virtual-ground currents whose period charges decode to the given phase of each case."""
@@ -65,8 +67,10 @@ def test_sensitivity_per_mv_scales_with_the_amplitude():
 
 
 def test_bad_amplitude_fails():
-    with pytest.raises(ValueError, match="not positive"):
-        rail.ripple_sensitivity(charge_table({"quiet": 0.0}), 0.0)
+    moves = {case: 0.001 for case, _, _ in rail.ripple_cases()}
+    for amplitude in (0.0, -5.0, float("nan")):
+        with pytest.raises(ValueError, match="not positive"):
+            rail.sensitivity_from_moves(moves, amplitude)
 
 
 def test_rail_level_is_the_period_mean():
@@ -83,6 +87,32 @@ def test_move_in_either_direction_and_one_that_still_drifts():
 def test_missing_case_fails():
     with pytest.raises(KeyError):
         rail.ripple_sensitivity(charge_table({"quiet": 0.0}), 5.0)
+    with pytest.raises(ValueError, match="no move for ripple cases r8m90"):
+        rail.sensitivity_from_moves({f"r{m}m{q}": 0.001 for m in (1, 2, 4) for q in rail.QUADRATURES}
+                                    | {"r8m0": 0.001}, 5.0)
+
+
+def test_recorded_moves_are_linear_in_the_ripple():
+    # transistor runs of the rail bench at tt, -40 C with 2.5 mV and the bench's 5 mV (--moves)
+    small, small_moves = rail.read_moves(CASES / "rail_moves_2p5mv.txt")
+    large, large_moves = rail.read_moves(CASES / "rail_moves_5mv.txt")
+    per_mv_small = rail.sensitivity_from_moves(small_moves, small)
+    per_mv_large = rail.sensitivity_from_moves(large_moves, large)
+    for mhz in rail.RIPPLE_MHZ:
+        assert per_mv_small[mhz] == pytest.approx(per_mv_large[mhz], rel=0.1, abs=2e-5)
+
+
+def test_moves_round_trip_and_garbled_files_fail(tmp_path):
+    moves = {case: 0.001 * index for index, (case, _, _) in enumerate(rail.ripple_cases())}
+    path = tmp_path / "moves.txt"
+    rail.write_moves(path, moves, 5.0)
+    assert rail.read_moves(path) == (5.0, pytest.approx(moves))
+    path.write_text("amplitude_mv 5\nr1m0 0.001 extra\n")
+    with pytest.raises(ValueError, match="expected a name and a number"):
+        rail.read_moves(path)
+    path.write_text("r1m0 0.001\n")
+    with pytest.raises(ValueError, match="no amplitude_mv"):
+        rail.read_moves(path)
 
 
 def test_decks_carry_every_case_and_the_ideal_level():
