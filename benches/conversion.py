@@ -220,9 +220,34 @@ def conversion_window(table, vdd, start):
     return bits, samples, (chosen[0], chosen[-1])
 
 
-def analyse(directory, vdd, start, log_text):
-    """Figures of one conversion from the tables and log that ngspice left in directory."""
-    table = read_table(directory / "conversion.dat")
+def average_power(table, first, last):
+    """Mean power from VDD and into IBIAS between two times, integrated over the uneven steps."""
+    if not last > first:
+        raise RuntimeError(f"the power window {first * 1e6:.3f} to {last * 1e6:.3f} us is empty")
+    time = table["time"]
+    window = (time >= first) & (time <= last)
+    if np.count_nonzero(window) < 2 or time[0] > first or time[-1] < last:
+        raise RuntimeError(f"the run does not cover {first * 1e6:.3f} to {last * 1e6:.3f} us")
+    supply = -table["i(vsupply)"][window] * table["v(vdd)"][window]
+    bias = table["v(ibias)"][window] * IBIAS
+    return float(np.trapezoid(supply + bias, time[window]) / (time[window][-1] - time[window][0]))
+
+
+def idle_window(wave):
+    """From two periods after EN falls to its rise again, in a restart's EN wave."""
+    levels = [level for _, level in wave]
+    falls = [index for index in range(1, len(wave)) if levels[index - 1] == 1 and levels[index] == 0]
+    if not falls:
+        raise RuntimeError("EN never falls in this run")
+    fall = wave[falls[-1]][0]
+    again = next((at for at, level in wave[falls[-1]:] if level == 1), None)
+    if again is None:
+        raise RuntimeError("EN does not rise again after it falls")
+    return fall + 2 * PERIOD, again
+
+
+def analyse(table, vdd, start, log_text):
+    """Figures of one conversion from the table and log that ngspice left."""
     bits, samples, (first, last) = conversion_window(table, vdd, start)
     bridge_phase = bridge.segmented_halves_phase_deg(element_values(log_text))
     decoded = decode.phase(bits)
@@ -230,9 +255,7 @@ def analyse(directory, vdd, start, log_text):
 
     time = table["time"]
     window = (time >= first) & (time <= last)
-    supply = -table["i(vsupply)"][window] * table["v(vdd)"][window]
-    bias = table["v(ibias)"][window] * IBIAS
-    power = float(np.trapezoid(supply + bias, time[window]) / (last - first))
+    power = average_power(table, first, last)
     outputs = np.concatenate([table["v(xmod.int_p)"][window], table["v(xmod.int_n)"][window]])
     swing = float(outputs.max() - outputs.min())
 
@@ -287,7 +310,10 @@ def main():
     hold = LONG_RESET if options.long_reset else 0.0
     wave = write_deck(directory, header, netlist, vdd, options.restart, hold)
     log_text = run_ngspice(directory, "conversion.sp")
-    figures = analyse(directory, vdd, wave[-1][0], log_text)
+    table = read_table(directory / "conversion.dat")
+    figures = analyse(table, vdd, wave[-1][0], log_text)
+    if options.restart:
+        figures["idle_power_uw"] = average_power(table, *idle_window(wave)) * 1e6
     figures.update(agreement(header, netlist, directory, vdd, figures["corrected_phase_deg"]))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = cpu.ru_utime + cpu.ru_stime

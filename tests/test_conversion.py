@@ -124,3 +124,41 @@ def test_deck_fits_every_segment(tmp_path):
         assert f'echo "segment {name} ' in deck
     assert deck.count("let fit_r =") == 4 * conversion.SEGMENTS
     assert "print @c.xmod.xbridge.cbottom_p[capacitance]" in deck
+
+
+def power_table(time, current, vdd=VDD, bias_voltage=0.7):
+    time = np.asarray(time, dtype=float)
+    return {"time": time, "i(vsupply)": -np.asarray(current, dtype=float),
+            "v(vdd)": np.full(time.size, vdd), "v(ibias)": np.full(time.size, bias_voltage)}
+
+
+def test_power_of_a_known_draw_on_uneven_steps():
+    # 100 uA for the first microsecond and 300 uA for the next, on steps of unequal length
+    time = np.concatenate([np.linspace(0, 1e-6, 5), np.linspace(1.001e-6, 2e-6, 50)])
+    current = np.where(time <= 1e-6, 100e-6, 300e-6)
+    expected = VDD * 200e-6 + 0.7 * conversion.IBIAS
+    assert conversion.average_power(power_table(time, current), 0, 2e-6) == pytest.approx(expected, rel=2e-3)
+    low = conversion.average_power(power_table(time, current), 0, 0.9e-6)
+    assert low == pytest.approx(VDD * 100e-6 + 0.7 * conversion.IBIAS, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(1e-6, 0.5e-6), (1e-6, 1e-6), (-1e-6, 1e-6), (0, 3e-6)])
+def test_power_window_must_lie_in_the_run(first, last):
+    table = power_table(np.linspace(0, 2e-6, 21), np.full(21, 1e-4))
+    with pytest.raises(RuntimeError):
+        conversion.average_power(table, first, last)
+
+
+def test_idle_window_of_a_restart():
+    wave = conversion.enable_wave(restart=True)
+    first, last = conversion.idle_window(wave)
+    fall = conversion.ENABLE + 40 * conversion.PERIOD
+    assert first == pytest.approx(fall + 1e-9 + 2 * conversion.PERIOD)
+    assert last == pytest.approx(fall + 1e-9 + 10 * conversion.PERIOD)
+
+
+def test_idle_window_needs_en_to_fall_and_rise():
+    with pytest.raises(RuntimeError):
+        conversion.idle_window(conversion.enable_wave(restart=False))
+    with pytest.raises(RuntimeError):
+        conversion.idle_window([(0, 0), (1e-6, 1), (2e-6, 0)])
