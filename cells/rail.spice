@@ -20,9 +20,9 @@ xmn_sink d IB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 
 
 * 0.2 V between a and d keeps the sink saturated at 1.62 V, ss, and the sense device at 1.98 V, 125 C;
 * its current comes from VDD, since a rises to within 0.1 V of VDRV there
-xmn_shift pv IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.63 uA
+xmn_shift pv IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.31 uA, half the shift's, for the rail's current
 xmp_shift_ref pv pv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_shift a pv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_shift a pv VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.63 uA
 xr_shift a d VSS sky130_fd_pr__res_high_po w=0.35 l=320
 * hvt: its larger vsg keeps a below VDRV at 1.98 V; 36 um keeps the gate small, so the follower
 * stays fast, and carries the chains' peak current

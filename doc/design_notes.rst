@@ -302,6 +302,48 @@ Supply shift at ss with the rail
    reaches them later at 1.98 V. The input stage moved onto the rail, with an lvt PMOS of
    L = 0.35 um, gave 0.0175 and 0.0060 deg at ss and was not kept.
 
+What moves the phase at ss with the rail
+   The supply_shift deck was run with ngspice under build/rail2/exp, schematic, at ss. With
+   VDRV and VCMI from ideal sources at the same level at both supplies the move is 0.0038 deg
+   at -40 C and 0.0015 deg at 125 C. With the rail and the bias block on a fixed 1.8 V and
+   only the chains' input stages at 1.62 and 1.98 V it is 0.0060 deg at -40 C. The rest is
+   the rail. In an operating point VDRV rises by 3.7 mV at -40 C and 6.1 mV at 125 C between
+   the supply ends: the sense device's drain follows the pass gate, and so VDD, by 0.36 V,
+   and its drain-induced barrier lowering moves its vsg. At 125 C the chopper's gate drive
+   takes this to about 0.004 deg per mV of VDRV.
+
+Supply shift at ss, trials on the rail
+   Each trial below is a supply_shift deck at ss, schematic, at -40 and 125 C; none was kept.
+
+   ================================================================  ========  ========
+   Trial                                                              -40 C     125 C
+   ================================================================  ========  ========
+   rail as committed                                                 0.0106    0.026
+   lvt cascode of 30/1 um on the sense drain, gate 0.1 V above
+   VCMI, 0.3 V shift (build/rail2/ssh1_ss_m40, ssh1_ss_125)          0.026     0.0062
+   the same cascode with a 0.2 V shift                               0.0162    0.059
+   the same cascode with a 0.25 V shift                              0.0144    0.025
+   the same cascode with a 0.35 V shift                              0.0154    0.018
+   cascode gate on VCMI, 0.3 V shift                                 0.0229
+   cascode gate node decoupled by one MIM unit                       0.0262
+   cascode, input stage on the rail (lvt, L = 0.35 um)               0.0214    0.0249
+   sense device 120/4 um, no cascode                                 0.019     0.032
+   sense device 240/8 um, no cascode                                 0.39      0.51
+   ================================================================  ========  ========
+
+   The cascode takes VDRV's line move at ss, 125 C from 6.1 to 2.6 mV, but at -40 C it
+   raised the move that the rail's response to the chains' edges makes at the two supplies,
+   and at 125 C it leaves saturation at 1.98 V unless the shift reaches 0.3 V. The 240/8 um
+   sense device couples the reference node to the rail through its gate and the follower
+   rings. The move with the rail depends on the follower's dynamics more than on its level,
+   so the row stays missed at ss: 0.0106 deg at -40 C and 0.026 deg at 125 C.
+
+Rail current over 10 uA
+   The rail drew 9.80 to 10.19 uA. The shift's PMOS mirror now takes half its reference,
+   0.31 uA, and gives 0.63 uA to the shift as before through a second device in parallel.
+   The rail then draws 9.60 to 9.95 uA, the most at ff, 125 C (rail_startup, schematic, runs
+   under build/rail2/start_tt, start_ss and start_ff), and start-up takes at most 33.4 us.
+
 Layout of the first integrator
 ------------------------------
 
