@@ -2,29 +2,27 @@ loop gain of the buffered first integrator in place
 
 * supplies, bias and references
 vdd vdd 0 {vdd}
-ib ib 0 5u
-vcmi_source vcmi_drive 0 0.5
-rcmi vcmi_drive vcmi 191k
-ccmi vcmi 0 10p
+ibias vdd ibias 5u
+xbias vdd 0 ibias ib ib2 vcm2 bias
+xrail vdd 0 ibias drive_rail vcmi rail
+cw_vcmi vcmi 0 50f
+cw_drive_rail drive_rail 0 200f
 
-* bridge, both drives held at mid-supply through the drive resistance
-vdrv drv_source 0 {vdd/2}
+* bridge, both drives held halfway up their rail through the drive resistance
+vdrv drv_source 0 0.7
 rdrv drv_source drv 200
-vdrv_b drv_b_source 0 {vdd/2}
+vdrv_b drv_b_source 0 0.7
 rdrv_b drv_b_source drv_b 200
 xbridge drv drv_b vcmi cp_p cp_n bridge
 
 * chopper held straight, its gate on the drive rail
-vref ref_source 0 1.4
+vref ref_source drive_rail 0
 rref ref_source ref 200
 vref_b ref_b_source 0 0
 rref_b ref_b_source ref_b 200
 xchopper vdd 0 cp_p cp_n vg_p vg_n ref ref_b chopper
 
 * second integrator as the load of the buffers
-vcm2 vcm2_source 0 {vdd*0.8/1.8}
-rcm2 vcm2_source vcm2 10k
-ib2 ib2 0 5u
 vrst2 rst2 0 0
 xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
 
@@ -59,7 +57,7 @@ vsearch search 0 0.7
 lsearch search cm_in 1meg
 
 .control
-save v(vdd) v(ota_p) v(ota_n) v(int_p) v(int_n) v(join_p) v(join_n) v(cm_in) v(join_cm) v(xdut.cm_ref)
+save v(vdd) v(vcmi) v(drive_rail) v(ota_p) v(ota_n) v(int_p) v(int_n) v(join_p) v(join_n) v(cm_in) v(join_cm) v(xdut.cm_ref)
 + i(vmeter_y_p) i(vmeter_y_n) i(vmeter_x_p) i(vmeter_x_n) i(vmeter_y_cm) i(vmeter_x_cm)
 
 * settle the feedback with its clocks running
@@ -97,6 +95,8 @@ end
 set found = "$&cm_op"
 echo "ota1_cm_op_v = $found"
 echo "cm_in_search_v = $guess"
+echo "vcmi_v = $&v(vcmi)"
+echo "vdrv_v = $&v(drive_rail)"
 let miss = abs($found - $settled)
 if miss > 0.01
   echo "error: the operating point misses the settled common mode by more than 10 mV"

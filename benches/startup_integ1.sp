@@ -1,11 +1,12 @@
 start-up of the first integrator from outputs and virtual grounds at VDD
 
-* supply ramp, bias and references
+* supply ramp, bias and references; IBIAS rises with the supply
 vdd vdd 0 pwl(0 0 5u {vdd})
-ib ib 0 5u
-vcmi_source vcmi_drive 0 pwl(0 0 5u 0.5)
-rcmi vcmi_drive vcmi 191k
-ccmi vcmi 0 10p
+ibias vdd ibias pwl(0 0 5u 5u)
+xbias vdd 0 ibias ib ib2 vcm2 bias
+xrail vdd 0 ibias drive_rail vcmi rail
+cw_vcmi vcmi 0 50f
+cw_drive_rail drive_rail 0 200f
 
 * pull-ups hold the virtual grounds and outputs at VDD through the ramp and let go at 8 us
 vpull pull 0 pwl(0 1 8u 1 8.01u 0)
@@ -27,9 +28,6 @@ vsupply_integ1 vdd vdd_integ1 0
 xdut vdd_integ1 0 ib vcmi vg_p vg_n int_p int_n int_p int_n cm cm buf_p buf_n p1 p2 rst integ1
 
 * second integrator as the load of the buffers
-vcm2_source vcm2_drive 0 pwl(0 0 5u {vdd*0.8/1.8})
-rcm2 vcm2_drive vcm2 10k
-ib2 ib2 0 5u
 xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst integ2
 
 .control
