@@ -315,34 +315,66 @@ What moves the phase at ss with the rail
 Supply shift at ss, trials on the rail
    Each trial below is a supply_shift deck at ss, schematic, at -40 and 125 C; none was kept.
 
-   ================================================================  ========  ========
-   Trial                                                              -40 C     125 C
-   ================================================================  ========  ========
-   rail as committed                                                 0.0106    0.026
-   lvt cascode of 30/1 um on the sense drain, gate 0.1 V above
-   VCMI, 0.3 V shift (build/rail2/ssh1_ss_m40, ssh1_ss_125)          0.026     0.0062
-   the same cascode with a 0.2 V shift                               0.0162    0.059
-   the same cascode with a 0.25 V shift                              0.0144    0.025
-   the same cascode with a 0.35 V shift                              0.0154    0.018
-   cascode gate on VCMI, 0.3 V shift                                 0.0229
-   cascode gate node decoupled by one MIM unit                       0.0262
-   cascode, input stage on the rail (lvt, L = 0.35 um)               0.0214    0.0249
-   sense device 120/4 um, no cascode                                 0.019     0.032
-   sense device 240/8 um, no cascode                                 0.39      0.51
-   ================================================================  ========  ========
+   ===============================================================  ========  ========
+   Trial                                                            -40 C     125 C
+   ===============================================================  ========  ========
+   rail as committed                                                0.0106    0.026
+   lvt cascode of 30/1 um on the sense drain, gate 0.1 V over VCMI  0.026     0.0062
+   the same cascode with a 0.2 V shift                              0.0162    0.059
+   the same cascode with a 0.25 V shift                             0.0144    0.025
+   the same cascode with a 0.35 V shift                             0.0154    0.018
+   cascode gate on VCMI, 0.3 V shift                                0.0229
+   cascode gate node decoupled by one MIM unit                      0.0262
+   cascode, input stage on the rail (lvt, L = 0.35 um)              0.0214    0.0249
+   sense device 120/4 um, no cascode                                0.019     0.032
+   sense device 240/8 um, no cascode                                0.39      0.51
+   ===============================================================  ========  ========
 
-   The cascode takes VDRV's line move at ss, 125 C from 6.1 to 2.6 mV, but at -40 C it
+   The cascode's first trial had a 0.3 V shift and ran through signoff (build/rail2/ssh1_ss_m40
+   and ssh1_ss_125). It takes VDRV's line move at ss, 125 C from 6.1 to 2.6 mV, but at -40 C it
    raised the move that the rail's response to the chains' edges makes at the two supplies,
    and at 125 C it leaves saturation at 1.98 V unless the shift reaches 0.3 V. The 240/8 um
    sense device couples the reference node to the rail through its gate and the follower
    rings. The move with the rail depends on the follower's dynamics more than on its level,
-   so the row stays missed at ss: 0.0106 deg at -40 C and 0.026 deg at 125 C.
+   so the row stays missed at ss. With the rail current's change below it gives 0.0105 deg at
+   -40 C and 0.025 deg at 125 C (build/rail2/ssh_ss), 0.0092 and 0.0044 deg at tt and 0.0002
+   and 0.0037 deg at ff (ssh_tt, ssh_ff).
 
 Rail current over 10 uA
    The rail drew 9.80 to 10.19 uA. The shift's PMOS mirror now takes half its reference,
    0.31 uA, and gives 0.63 uA to the shift as before through a second device in parallel.
    The rail then draws 9.60 to 9.95 uA, the most at ff, 125 C (rail_startup, schematic, runs
    under build/rail2/start_tt, start_ss and start_ff), and start-up takes at most 33.4 us.
+   The rail bench gives at most 0.00086 deg/mV of ripple and 0.0084 deg of rail load, both at
+   ff (runs under build/rail2/railk_tt, railk_ss and railk_ff), within 0.0004 deg of the
+   figures before the change.
+
+Shorter rail bench runs, trials
+   The rail bench takes 18 copies of the path through 5.5 drive periods and an ideal-rail deck
+   of two, about 100 to 120 CPU-s a point. The trials below were run with the rail of the note
+   above (schematic, runs under build/rail2) and none was kept.
+
+   ==========================================================  =========================================
+   Trial                                                        Result
+   ==========================================================  =========================================
+   every deck settled two periods instead of four               tt, -40 C: 71 against 101 CPU-s, figures
+                                                                within 0.00001 deg/mV and 0.00001 deg;
+                                                                ff, 125 C: the load still moved
+                                                                0.00056 deg a period
+   ripple deck at two periods, the quiet and ideal copies       76 to 85 CPU-s a point; ff, -40 C: the
+   together in a load deck at four                              1 MHz move still changed by 0.00021 deg
+                                                                a period
+   ripple deck at three periods and a 10 ns step                ff, -40 C: 0.00033 deg a period
+   every deck at a 10 ns step, two periods                      tt, -40 C: 51 CPU-s, but the rail load
+                                                                moved from 0.0063 to 0.0055 deg
+   every deck at one period                                     tt, -40 C: the 1 MHz move still changed
+                                                                by 0.0006 deg a period
+   ==========================================================  =========================================
+
+   At ff, -40 C the quiet copies' phase still falls from -8.98 to -9.51 deg over the first four
+   periods, as VCMI settles behind 200 kohm and 10 pF, and each move is a small difference of
+   two such drifting phases, so the bench keeps four periods. Starting every copy from the node
+   voltages of a settled quiet pair would remove that drift and is the way to a shorter run.
 
 Layout of the first integrator
 ------------------------------
