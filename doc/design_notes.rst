@@ -346,7 +346,7 @@ Rail current over 10 uA
    The rail then draws 9.60 to 9.95 uA, the most at ff, 125 C (rail_startup, schematic, runs
    under build/rail2/start_tt, start_ss and start_ff), and start-up takes at most 33.4 us.
    The rail bench gives at most 0.00086 deg/mV of ripple and 0.0084 deg of rail load, both at
-   ff (runs under build/rail2/railk_tt, railk_ss and railk_ff), within 0.0004 deg of the
+   ff (runs under build/rail2/railk_tt, railk_ss and railk_ff), within 0.0007 deg of the
    figures before the change.
 
 Shorter rail bench runs, trials
