@@ -2,29 +2,27 @@ input offset of the first opamp in place
 
 * supplies, bias and references
 vdd vdd 0 {vdd}
-ib ib 0 5u
-vcmi_source vcmi_drive 0 0.5
-rcmi vcmi_drive vcmi 191k
-ccmi vcmi 0 10p
+ibias vdd ibias 5u
+xbias vdd 0 ibias ib ib2 vcm2 bias
+xrail vdd 0 ibias drive_rail vcmi rail
+cw_vcmi vcmi 0 50f
+cw_drive_rail drive_rail 0 200f
 
-* bridge, both drives held at mid-supply through the drive resistance
-vdrv drv_source 0 {vdd/2}
+* bridge, both drives held halfway up their rail through the drive resistance
+vdrv drv_source 0 0.7
 rdrv drv_source drv 200
-vdrv_b drv_b_source 0 {vdd/2}
+vdrv_b drv_b_source 0 0.7
 rdrv_b drv_b_source drv_b 200
 xbridge drv drv_b vcmi cp_p cp_n bridge
 
 * chopper held straight, its gate on the drive rail
-vref ref_source 0 1.4
+vref ref_source drive_rail 0
 rref ref_source ref 200
 vref_b ref_b_source 0 0
 rref_b ref_b_source ref_b 200
 xchopper vdd 0 cp_p cp_n vg_p vg_n ref ref_b chopper
 
 * second integrator as the load of the buffers
-vcm2 vcm2_source 0 {vdd*0.8/1.8}
-rcm2 vcm2_source vcm2 10k
-ib2 ib2 0 5u
 vrst2 rst2 0 0
 xinteg2 vdd 0 ib2 vcm2 buf_p buf_n out2_p out2_n rst2 integ2
 
@@ -53,12 +51,15 @@ bsearch search 0 v = v(base) + {vdd/4} * tanh({4/vdd} * (
 lsearch search cm_in 1meg
 
 * a dc path across each Cint closes the differential loop with unit gain, so the virtual
-* grounds show the offset and keep their common mode at VCMI; the reference is the ideal
-* source, since VCMI behind its 191 kohm let the operating point find a false state, and
-* 1 kh is slow against the transient where 1 mh stopped it in some samples
-efeedback_p feedback_p vcmi_drive ota_p ota_n 0.5
+* grounds show the offset and keep their common mode at VCMI; 1 kh is slow against the
+* transient where 1 mh stopped it in some samples
+* the reference is an ideal source set to VCMI as the circuit leaves it, since paths referred
+* to VCMI itself, or to a buffered copy, let the operating point find a false state with
+* VCMI and the rail collapsed
+vhold vcmi_hold 0 0.5
+efeedback_p feedback_p vcmi_hold ota_p ota_n 0.5
 lfeedback_p feedback_p vg_p 1k
-efeedback_n feedback_n vcmi_drive ota_n ota_p 0.5
+efeedback_n feedback_n vcmi_hold ota_n ota_p 0.5
 lfeedback_n feedback_n vg_n 1k
 
 * trapezoidal integration stopped three to four of 40 samples on a time step too small at
@@ -67,7 +68,12 @@ lfeedback_n feedback_n vg_n 1k
 
 .control
 set num_threads=1
-save v(vdd) v(ota_p) v(ota_n) v(vg_p) v(vg_n) v(search)
+save v(vdd) v(ota_p) v(ota_n) v(vg_p) v(vg_n) v(search) v(vcmi)
+
+* the reference at VCMI
+op
+let level = v(vcmi)
+alter vhold = $&level
 
 * start the transient at the charge balance of the refresh capacitors
 * with CM_IN at CM_REF the output common mode started anywhere between the rails, and the
@@ -83,8 +89,11 @@ alter vgain_balance = 0
 tran 5n 40u 0 50n
 let cm = (v(ota_p) + v(ota_n)) / 2
 meas tran cm_settled avg cm from=36u to=40u
+meas tran vcmi_settled avg v(vcmi) from=36u to=40u
 set settled = "$&cm_settled"
+set vcmi_level = "$&vcmi_settled"
 echo "ota1_cm_settled_v = $settled"
+alter vhold = $vcmi_level
 
 * close CM_IN on the settled output common mode
 alter vtarget = $settled
@@ -96,6 +105,12 @@ echo "cm_in_search_v = $&v(search)"
 let miss = abs(cm_op - $settled)
 if miss > 0.01
   echo "error: the operating point misses the settled common mode by more than 10 mV"
+  quit 1
+end
+echo "vcmi_v = $&v(vcmi)"
+let vcmi_miss = abs(v(vcmi) - $vcmi_level)
+if vcmi_miss > 0.005
+  echo "error: VCMI in the operating point misses its settled value by more than 5 mV"
   quit 1
 end
 
