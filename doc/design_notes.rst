@@ -135,6 +135,39 @@ Offset bench stopped on IB at a clock edge
    now integrates by gear. Two samples that ran both ways moved by under 0.1 uV, and all 40
    run: sigma Vos is 0.567 mV at tt (offset1, integ1 extracted).
 
+First integrator at the rail's VCMI
+   loop1, startup_integ1, headroom and offset1 take VCMI, the chopper's gate, IB1, IB2 and
+   VCM2 from the bias and rail blocks, fed by an ideal 5 uA IBIAS, in place of VCMI at
+   0.50 V behind 191 kohm and the gate at 1.4 V. The bridge's drives stay at 0.7 V. The
+   rows were run with signoff sim on integ1 extracted and the other blocks' schematics,
+   loop1 at both temperature ends:
+
+   ===============  ====================  =======================  ========================
+   Bench            Row                   Least figure             Corner
+   ===============  ====================  =======================  ========================
+   loop1            pm, pm_drawn          68.9 deg                 ff, -40 C
+   loop1            cm1_pm, cm1_pm_drawn  60.1 deg                 ss, 125 C
+   loop1            ugb, ugb_budget       15.4 MHz                 ss, 125 C
+   startup_integ1   startup               36 us                    ss
+   headroom         headroom              131.0 mV of 40 samples   ss, -40 C
+   headroom         test_swing            424.9 mV of 40 samples   ss, -40 C
+   offset1          ota1_sigma_vos        0.618 mV sigma of 40     tt
+   ===============  ====================  =======================  ========================
+
+   In loop1 VCMI is 0.364 V at ss, -40 C, 0.433 V at ss, 125 C, 0.466 and 0.544 V at tt and
+   0.578 and 0.645 V at ff, with ota1's output common mode between 0.560 and 0.976 V.
+   Headroom fell from 155 mV with the ideal VCMI, and the offset's sigma rose from 0.567 mV,
+   which still misses the 0.5 mV stretch row. Mismatch in the bias and rail blocks spreads VCMI
+   over 0.465 to 0.534 V at tt in offset1.
+
+Offset bench settled in a false state at the rail's VCMI
+   With the bench's DC feedback referred to a buffered copy of the rail's VCMI, sample 24 at
+   tt closed its last operating point with VCMI at -0.75 V and VDRV at 0.66 V, and read an
+   offset of 241.6 mV. The feedback is now referred to an ideal source set to VCMI, first
+   from an operating point and then from the settled transient, and a run fails where VCMI
+   in the last operating point misses that value by more than 5 mV. Sample 24 then reads
+   0.12 mV with VCMI at 0.508 V, and all 40 samples run.
+
 Front end
 ---------
 
