@@ -380,7 +380,9 @@ Rail current over 10 uA
    under build/rail2/start_tt, start_ss and start_ff), and start-up takes at most 33.4 us.
    The rail bench gives at most 0.00086 deg/mV of ripple and 0.0084 deg of rail load, both at
    ff (runs under build/rail2/railk_tt, railk_ss and railk_ff), within 0.0007 deg of the
-   figures before the change.
+   figures before the change. A conversion at tt, 1.8 V, 27 C takes 317.8 uW, with a phase
+   error of 0.164 deg and 0.00035 deg of agreement with the model (conversion, integ1
+   extracted, build/rail2/conv).
 
 Shorter rail bench runs, trials
    The rail bench takes 18 copies of the path through 5.5 drive periods and an ideal-rail deck
