@@ -220,3 +220,185 @@ model of the bridge with distributed resistors).
      - The CPU of each bench is recorded in the README and the whole CI is kept under
        180 CPU-minutes; long sweeps are make targets with recorded results.
      - README's CPU table.
+
+Review of the finished circuit
+------------------------------
+
+The circuit that met every row of the specification, with integ1 drawn and extracted and
+the rest simulated from schematics, was read once more in full: every cell, the benches
+behind the rows, the model and its parameter simulations, the logic, the sign-off
+configurations, the pending list and the datasheet. Runs outside the project checked what
+reading suggested (the bend bench at three bias currents, supply ripple on the drive and
+chopper, one MIM unit extracted alone and integ1 extracted with the tech file's plane
+order corrected, the trim on the ideal bridge at the kit's spread of the resistor's
+temperature coefficients, whole conversions at the other supply end after a trim at one
+supply).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 19
+     - serious
+     - The kit's Magic tech file puts the MIM plane after every metal, so extraction
+       counts metal4 over metal3 through each cap_mim_m3_1, where the top plate shields
+       it. One 29.73 um unit gets 77.6 fF between its plates besides the device, each Cint
+       2.08 pF and each Miller capacitor of ota1 105 fF. With that removed the first
+       loop's phase margin was 55.4 deg at ss against 55 deg, before the drawn chopper and
+       bridge add capacitance at the virtual grounds.
+     - make extract removes the overlap by the tech file's own rules (84.03 aF/um2 of
+       the top plate's metal4, which the generator draws 0.195 um inside the MIM, and
+       14.22 aF/um of its edge), and both configurations simulate the corrected netlist.
+       ota1's Miller capacitors grew from 2.5 to 3.4 pF a side and its zero resistor from
+       2.5 to 3.2 kohm, with no added current.
+     - tests/test_extraction.py on a one-unit Magic extraction (tests/fixtures);
+       project rows pm_drawn (62 deg), cm1_pm_drawn (50 deg) and ugb_budget (10 MHz) on
+       loop1, and integ1_pm raised to 62 deg in signoff/integ1.toml.
+   * - 20
+     - serious
+     - The drive is CLK / 16, so x follows the clock while the references keep their
+       22.5 deg. 1 ppm of clock error reads as -0.0395 mdeg, or 1.12 mK, and the
+       datasheet gave the clock no tolerance.
+     - The datasheet's integration section gives the error per ppm, the frequency change
+       allowed between trim and use and the period jitter allowed, from the decoder's
+       bridge (``nosphase.clock``). The drive frequency as a model parameter is not built
+       yet.
+     - tests/test_clock.py; runs/clock_figures.txt (``make clock-figures``).
+   * - 21
+     - serious
+     - The trim rows cannot fail on the resistor's curvature, because the curvature
+       constant is the simulated resistor's own. The kit's process Monte Carlo gives tc1
+       and tc2 independent spreads of 12.5 % (1 sigma): with tc2 at +1 sigma the two-point
+       trim leaves -0.57 C, and with tc1 at +1 sigma the one-point trim reads +10.6 C at
+       125 C.
+     - Not built yet: trim errors at the tempco spread, a recorded distribution and a
+       three-point trim.
+     - Not built yet.
+   * - 22
+     - serious
+     - The drive's rail set the amplitude of each half period, so ripple on VDD at an
+       even harmonic of 500 kHz moved the fundamental's phase: 10 mV at 1 MHz moved it by
+       -0.170 deg at tt.
+     - The output stages of the four drive chains run from an internal rail
+       (cells/rail.spice), a flipped voltage follower on a reference from IBIAS, so ripple
+       on VDD reaches the drive only through the rail's rejection.
+     - The rail bench and the project row ripple (0.001 deg per mV at 1, 2, 4 and
+       8 MHz, worst phase to the drive) at every corner and temperature end.
+   * - 23
+     - serious
+     - Every bench supplied IBIAS as an ideal constant. At tt the phase error moved by
+       0.026 to 0.032 C per % of IBIAS, so a part trimmed at 5 uA and used at 4 uA would
+       read 0.6 to 0.8 C high.
+     - The datasheet states the sensitivity and the change and temperature coefficient
+       of IBIAS that a trimmed part allows. A constant-gm bias of ota1 from a
+       res_generic_po was tried and not kept, because it raised the supply move (design
+       notes).
+     - ibias_deg_per_pct, printed by the front_end_supply bench at every corner and
+       temperature end.
+   * - 24
+     - serious
+     - Nothing in CI showed that the model's trim error is the transistors'. The only
+       comparison of trimmed transistors with the trimmed model had no bar, and the
+       128-period state-corrected estimate scatters by about 0.005 deg (0.15 C).
+     - Not built yet: the scatter measured and reduced, and the trim check held to 0.1 C
+       of the model.
+     - Not built yet.
+   * - 25
+     - serious
+     - Whole conversions moved by 0.010 to 0.016 deg at tt and 0.005 to 0.012 deg at ss
+       between 1.62 and 1.98 V, while the supply_shift row held only the drive and the
+       chopper (0.0041 deg). VCMI followed VDD through its divider and ota1's operating
+       point followed VCMI.
+     - VCMI and the rail come from one reference on IBIAS, so neither follows VDD at
+       DC. The front end still moves by more than its target, through the rail's line move
+       and ota1's bias (signoff/pending). The model bench at both supply ends is not built
+       yet.
+     - The front_end_supply bench and project row (0.003 deg) at every corner and
+       temperature end, open in signoff/pending.
+   * - 26
+     - minor
+     - integ2's reset switches measured 4.7 to 10.4 Mohm at ss, 1.62 V, -40 C, a 25 to
+       50 us time constant on C2, while the restart row runs at tt alone.
+     - lvt transmission gates of 2/0.15 and 4/0.35 um, 6.3 kohm at most at ss, 1.62 V,
+       -40 C.
+     - The integ2_reset bench and project row (C2 within 1 % of its reset level in
+       2 us) at every corner and temperature end.
+   * - 27
+     - minor
+     - EN low stopped neither the drive, the references nor the bias, so the IP drew
+       about 300 uW while idle.
+     - Not built yet: a power-down. The datasheet states what the IP draws with EN low.
+     - Not built yet; the restart bench's idle power (datasheet).
+   * - 28
+     - minor
+     - The resolution was labelled with its corner and not its temperature, the design
+       notes and the README gave different CPU records, and ``make convert`` printed
+       nothing for about six minutes.
+     - The resolution is labelled 27 C, one CPU record stands in the README, and the
+       conversion prints a line of progress.
+     - Datasheet; README.
+
+Review of the plan's extension
+------------------------------
+
+The section "Beyond the specification" of the plan (the drive's rail, the front end's
+supply dependence, power-down, system-level chopping, the next drawn blocks and their
+budgets) was read against the specification, the plan and the landed circuit, with small
+Python models that step both bridge halves and the chopper through each clock period. No
+circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 29
+     - serious
+     - Inverting the drive and the references together cancels nothing: an ota1 offset's
+       current through the switched Cp keeps its sign, and so does the signal, so a 1 mV
+       offset moves the phase by +0.067 deg in both states.
+     - The drive's polarity and the selection's polarity are inverted together, the
+       comparator's decision inverted before it becomes the selection.
+     - Not built yet.
+   * - 30
+     - serious
+     - The period in which the drive is inverted has no drive edge, and the bridge's pole
+       carries the old state into it: that period's charge is off by -0.34 to +0.19 of a
+       full step, up to 0.18 deg for one swap in a 128-period conversion.
+     - One selection is forced in the swap period and the next, the decimator takes whole
+       pairs of states, and the model carries the swap period.
+     - Not built yet.
+   * - 31
+     - serious
+     - The bridge halves draw from the drive's rail on alternate half periods, so the
+       rail's own impedance at 1 MHz and its harmonics moves the phase: behind 10 kohm,
+       -0.25 deg with 50 pF of decoupling and -0.010 deg with 1 nF.
+     - The rail is an active follower with 10 pF of MIM and 92 pF of damped gate
+       capacitance, sized for its impedance at 1 to 8 MHz. The model's block simulations
+       take the drive through the rail.
+     - The project row rail_load (0.01 deg against an ideal rail) at every corner and
+       temperature end; the agreement row.
+   * - 32
+     - serious
+     - The chopper and the drive alone used the whole 0.003 deg supply target, and fixing
+       VCMI alone made it worse, since the chopper's gate would still follow VDD.
+     - All four chains on the one rail, with VCMI from the same reference. The rail's
+       height above VCMI falls with temperature, so the chopper reaches 97 ohm at ss,
+       125 C, and supply_shift misses there (signoff/pending).
+     - front_end_supply and supply_shift at every corner and temperature end.
+   * - 33
+     - serious
+     - The wake-up from power-down does not fit the 33 periods allowed: the common mode
+       already needed 72 us at the slow crossing with the bias running.
+     - Not built yet: CM_CTRL and cmfb1's refresh capacitors held in power-down and a
+       wake-up count sized from a bench at every corner and crossing.
+     - Not built yet.
