@@ -7,21 +7,15 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nosphase import bend, bridge, inplace  # noqa: E402
+from nosphase import bend, frontend, inplace  # noqa: E402
 from nosphase.bench import BenchError, environment, run_ngspice  # noqa: E402
-from nosphase.waveform import integral, read_table  # noqa: E402
+from nosphase.waveform import read_table  # noqa: E402
+from supply_shift import CLOCK_PERIOD, DRIVE_RISE, EDGE, PERIOD, PHASES, SETTLED_DEG, SETTLING, SUPPLIES, \
+    label, reference_rise, supply_phases  # noqa: E402
 
-SUPPLIES = (1.62, 1.98)
-PHASES = (0, 1)
 IBIAS = inplace.IBIAS
 # IBIAS steps of the sensitivity, at the low supply
 SCALES = (0.9, 1.1)
-PERIOD = 2e-6
-CLOCK_PERIOD = 125e-9
-EDGE = 0.2e-9
-DRIVE_RISE = 0.5e-6
-SETTLING = 4
-SETTLED_DEG = 1e-4
 MISS_V = 0.01
 
 DRIVE_DECK = """\
@@ -34,26 +28,7 @@ phase moved by the drive chains, the bridge and the chopper between the supply e
 .subckt path VDD IBIAS DRV_S DRV_B_S REF_S REF_B_S VG_P VG_N VCMI
 xbias VDD 0 IBIAS VDD VDD vcm2 bias
 xrail VDD 0 IBIAS vdrv VCMI rail
-rdrv DRV_S drv 1k
-rdrv_b DRV_B_S drv_b 1k
-rref REF_S ref 1k
-rref_b REF_B_S ref_b 1k
-xdrive_p VDD 0 vdrv drv drv_o drive
-xdrive_n VDD 0 vdrv drv_b drvb_o drive
-xref_p VDD 0 vdrv ref ref_o drive
-xref_n VDD 0 vdrv ref_b refb_o drive
-xbridge drv_o drvb_o VCMI cp_p cp_n bridge
-xchopper VDD 0 cp_p cp_n VG_P VG_N ref_o refb_o chopper
-
-* wire loads as in the modulator
-cw_drv_o drv_o 0 30f
-cw_drvb_o drvb_o 0 30f
-cw_ref_o ref_o 0 60f
-cw_refb_o refb_o 0 60f
-cw_cp_p cp_p 0 20f
-cw_cp_n cp_n 0 20f
-cw_vcmi VCMI 0 50f
-cw_vdrv vdrv 0 200f
+{chains}
 .ends path
 
 {copies}
@@ -94,16 +69,6 @@ echo "vcmi {label} $&level"
 """
 
 
-def label(supply, phase=None):
-    text = f"{supply:.2f}".replace(".", "v")
-    return text if phase is None else f"{text}_{phase}"
-
-
-def reference_rise(phase):
-    """REF rises one clock before the drive for phi0 and one clock after it for phi1."""
-    return DRIVE_RISE + (CLOCK_PERIOD if phase else -CLOCK_PERIOD)
-
-
 def drive_deck(header, netlist):
     copies, holds, saves = [], [], []
     for supply in SUPPLIES:
@@ -116,26 +81,8 @@ def drive_deck(header, netlist):
             holds.append(HOLD.format(label=name))
             saves += [f"i(vmeter_p_{name})", f"i(vmeter_n_{name})"]
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
-    return DRIVE_DECK.format(header=header, netlist=netlist, copies="\n".join(copies), holds="".join(holds),
+    return DRIVE_DECK.format(header=header, netlist=netlist, chains=frontend.chains("vdrv"), copies="\n".join(copies), holds="".join(holds),
                              saves=" ".join(saves), stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 25:.6g}")
-
-
-def period_charges(table, name, periods):
-    """Charge into the held virtual grounds, p less n, over each of the given drive periods."""
-    time = table["time"]
-    current = table[f"i(vmeter_p_{name})"] - table[f"i(vmeter_n_{name})"]
-    # windows start mid-period, clear of every drive and reference edge
-    starts = [DRIVE_RISE + (period + 0.25) * PERIOD for period in periods]
-    return [integral(time, current, start, start + PERIOD) for start in starts]
-
-
-def drive_phases(table):
-    """Decoded phase at each supply over the last period and over the one before."""
-    phases = {}
-    for supply in SUPPLIES:
-        charges = [period_charges(table, label(supply, phase), (SETTLING - 1, SETTLING)) for phase in PHASES]
-        phases[supply] = [bridge.phase_from_charges(q0, q1) for q0, q1 in zip(*charges)]
-    return phases
 
 
 def settled_shift(phases):
@@ -224,7 +171,7 @@ def main():
 
     (directory / "drive.sp").write_text(drive_deck(header, netlist))
     run_ngspice(directory, "drive.sp")
-    drive_shift = settled_shift(drive_phases(read_table(directory / "drive.dat")))
+    drive_shift = settled_shift(supply_phases(read_table(directory / "drive.dat")))
 
     errors, common_modes = {}, {}
     for supply in SUPPLIES:

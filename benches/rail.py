@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from nosphase import bridge  # noqa: E402
+from nosphase import bridge, frontend  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
 from nosphase.waveform import integral, read_table  # noqa: E402
 from supply_shift import CLOCK_PERIOD, DRIVE_RISE, EDGE, PERIOD, PHASES, SETTLED_DEG, period_charges, \
@@ -35,26 +35,7 @@ bdrv drv_s 0 v = v(DRV_U) * v(VDD)
 bdrv_b drv_b_s 0 v = v(DRV_B_U) * v(VDD)
 bref ref_s 0 v = v(REF_U) * v(VDD)
 bref_b ref_b_s 0 v = v(REF_B_U) * v(VDD)
-rdrv drv_s drv 1k
-rdrv_b drv_b_s drv_b 1k
-rref ref_s ref 1k
-rref_b ref_b_s ref_b 1k
-xdrive_p VDD 0 VDRV_IN drv drv_o drive
-xdrive_n VDD 0 VDRV_IN drv_b drvb_o drive
-xref_p VDD 0 VDRV_IN ref ref_o drive
-xref_n VDD 0 VDRV_IN ref_b refb_o drive
-xbridge drv_o drvb_o VCMI cp_p cp_n bridge
-xchopper VDD 0 cp_p cp_n VG_P VG_N ref_o refb_o chopper
-
-* wire loads as in the modulator
-cw_drv_o drv_o 0 30f
-cw_drvb_o drvb_o 0 30f
-cw_ref_o ref_o 0 60f
-cw_refb_o refb_o 0 60f
-cw_cp_p cp_p 0 20f
-cw_cp_n cp_n 0 20f
-cw_vcmi VCMI 0 50f
-cw_vdrv VDRV_IN 0 200f
+{chains}
 .ends path
 
 * unit logic levels, scaled by each copy's own VDD
@@ -115,7 +96,7 @@ def copy_text(case, phase, supply, ripple=None, ideal_level=None):
 
 def deck_text(title, header, netlist, copies, saves, table):
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
-    return DECK.format(title=title, header=header, netlist=netlist, copies="\n".join(copies),
+    return DECK.format(title=title, header=header, netlist=netlist, chains=frontend.chains("VDRV_IN"), copies="\n".join(copies),
                        saves=" ".join(saves), table=table, stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 25:.6g}",
                        drive_rise=f"{DRIVE_RISE:.6g}", ref0_rise=f"{reference_rise(0):.6g}",
                        ref1_rise=f"{reference_rise(1):.6g}", edge=f"{EDGE:.3g}",

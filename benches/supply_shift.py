@@ -6,7 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nosphase import bridge  # noqa: E402
+from nosphase import bridge, frontend  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
 from nosphase.waveform import integral, read_table  # noqa: E402
 
@@ -30,26 +30,7 @@ phase moved by the drive and the chopper between the supply ends
 ibias VDD ibias 5u
 xbias VDD 0 ibias VDD VDD vcm2 bias
 xrail VDD 0 ibias vdrv VCMI rail
-rdrv DRV_S drv 1k
-rdrv_b DRV_B_S drv_b 1k
-rref REF_S ref 1k
-rref_b REF_B_S ref_b 1k
-xdrive_p VDD 0 vdrv drv drv_o drive
-xdrive_n VDD 0 vdrv drv_b drvb_o drive
-xref_p VDD 0 vdrv ref ref_o drive
-xref_n VDD 0 vdrv ref_b refb_o drive
-xbridge drv_o drvb_o VCMI cp_p cp_n bridge
-xchopper VDD 0 cp_p cp_n VG_P VG_N ref_o refb_o chopper
-
-* wire loads as in the modulator
-cw_drv_o drv_o 0 30f
-cw_drvb_o drvb_o 0 30f
-cw_ref_o ref_o 0 60f
-cw_refb_o refb_o 0 60f
-cw_cp_p cp_p 0 20f
-cw_cp_n cp_n 0 20f
-cw_vcmi VCMI 0 50f
-cw_vdrv vdrv 0 200f
+{chains}
 .ends path
 
 {copies}
@@ -137,7 +118,7 @@ def write_deck(directory, header, netlist):
         statics.append(STATIC.format(label=name, supply=supply, points=points))
         prints.append(STATIC_PRINT.format(label=name))
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
-    deck = DECK.format(header=header, netlist=netlist, copies="\n".join(copies + statics),
+    deck = DECK.format(header=header, netlist=netlist, chains=frontend.chains("vdrv"), copies="\n".join(copies + statics),
                        statics="\n".join(prints), saves=" ".join(saves), stop=f"{stop:.6g}",
                        max_step=f"{CLOCK_PERIOD / 25:.6g}")
     (directory / "supply_shift.sp").write_text(deck)

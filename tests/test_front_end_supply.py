@@ -38,7 +38,7 @@ def test_phases_and_signed_shift_of_known_charges():
     for supply, x in ((LOW, 1.0), (HIGH, 1.1)):
         for phase in bench.PHASES:
             charges[bench.label(supply, phase)] = 1e-11 * bridge.demodulated(x, 22.5 if phase else -22.5)
-    phases = bench.drive_phases(charge_table(charges))
+    phases = bench.supply_phases(charge_table(charges))
     assert phases[LOW][-1] == pytest.approx(bridge.designed_phase(1.0), abs=1e-3)
     assert phases[HIGH][-1] == pytest.approx(bridge.designed_phase(1.1), abs=1e-3)
     # the shift keeps its sign, high supply less low, so that it adds to the impedance's
@@ -55,7 +55,7 @@ def test_an_unsettled_drive_fails():
 def test_a_missing_copy_fails():
     table = charge_table({bench.label(LOW, 0): 1e-12})
     with pytest.raises(KeyError):
-        bench.drive_phases(table)
+        bench.supply_phases(table)
 
 
 # figures
