@@ -151,18 +151,76 @@ none.
      - the same
 
 ``nosphase.trim.two_point`` and ``one_point`` implement both. The coefficients are found
-at one supply and hold over 1.62 to 1.98 V, because the drive and the chopper move the
-phase by at most 0.01 deg across that range (project row supply_shift).
+at one supply and used over 1.62 to 1.98 V. What the supply moves between trim and use is
+given under Integration.
+
+Integration
+-----------
+
+A trim removes what the clock, IBIAS and the supply add to the phase at the trim points.
+What remains is their change between trim and use, which the host must hold within the
+figures below. The allowances are for 0.1 C of error each, at the bridge's slope of
+-35.2 mdeg/K (model bench, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Sensitivity
+     - Allowed between trim and use, for 0.1 C
+     - Source
+   * - CLK frequency
+     - -0.0395 mdeg per ppm at x = 1 (-0.0395 to -0.0398 over x = 0.72 to 1.41), 1.12 mK
+       per ppm
+     - 89 ppm
+     - decoder's bridge, ``make clock-figures`` (runs/clock_figures.txt)
+   * - CLK period jitter, independent from period to period
+     - 0.108 to 0.198 deg per ns of reference delay, averaged by the sinc2 of a 10 ms
+       conversion
+     - 22 ps rms for 0.05 mdeg rms at x = 1.41 (28 ps at x = 1)
+     - the same
+   * - IBIAS
+     - 0.00088 to 0.0021 deg per % (0.025 to 0.059 C per %)
+     - 1.7 %, and a temperature coefficient within 0.18 %/K
+     - front_end_supply bench, every corner and temperature end, integ1 extracted
+   * - VDD ripple coherent with the drive, 1 to 8 MHz
+     - at most 0.00086 deg per mV at the worst phase to the drive
+     - 4 mV
+     - rail bench, every corner and temperature end, schematic
+   * - VDD, 1.62 to 1.98 V
+     - the front end moves the phase by 0.0011 to 0.0208 deg between the supply ends
+     - not met everywhere (see Open items)
+     - front_end_supply bench, integ1 extracted
+
+The drive is CLK / 16, so x = wRC follows the clock's frequency while the references keep
+their 22.5 deg, and a clock error reads as a resistance error. Jitter between a drive edge
+and the reference edge one clock later moves that period's charge like a skew of the
+reference. Ripple on VDD reaches the drive only through the internal rail, about 26 dB
+below the 0.017 deg per mV at 1 MHz (tt) that the earlier drive on VDD gave (design
+review, finding 22). The rail bench holds the chains, the rail, the bridge and the chopper
+into held virtual grounds, so ota1's own supply rejection is not in the ripple figure.
+Ripple that is not coherent with the drive averages out over a conversion.
+
+The IBIAS figure is the input-impedance term alone: ota1's bias sets its gain-bandwidth and
+so the impedance in series with the bridge. The rail's level follows IBIAS too, through
+VCMI, and its share through the chopper's resistance is not in the figure. A temperature
+coefficient of IBIAS that is linear in temperature leaves, after the two-point trim, its
+product with the change of that sensitivity over temperature (3.2 to 3.9e-6 deg per % per
+K), which the allowance above keeps within 0.1 C.
+
+With EN low the IP keeps its drive, references and bias running and draws 317 uW at tt,
+1.8 V, 27 C (restart bench, integ1 extracted). It has no power-down yet.
 
 Performance
 -----------
 
 From the sign-off run in CI on 2026-12-20 (``bash .ci/run`` on a clean clone, SIGNOFF PASS
-for signoff/nosphase.toml and signoff/integ1.toml). Worst values over tt (1.8 V, 27 C), ss
-(1.62 V, -40 C, low resistors and capacitors) and ff (1.98 V, 125 C, high resistors and
-capacitors), at -40 and 125 C where the row names them. The source column says whether a
-figure comes from the model, from transistors with integ1 extracted (every other block
-from its schematic), from transistors on schematics alone, or from the logic's own runs.
+for signoff/integ1.toml and SIGNOFF OPEN for signoff/nosphase.toml, whose open rows are
+listed under Open items). Worst values over tt (1.8 V, 27 C), ss (1.62 V, -40 C, low
+resistors and capacitors) and ff (1.98 V, 125 C, high resistors and capacitors), at -40
+and 125 C where the row names them. The source column says whether a figure comes from
+the model, from transistors with integ1 extracted (every other block from its schematic),
+from transistors on schematics alone, or from the logic's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -174,82 +232,82 @@ from its schematic), from transistors on schematics alone, or from the logic's o
      - Source
    * - Error after two-point trim at -35 and 105 C, -40 to 125 C
      - trim at the corner's supply, used at 1.62, 1.8 and 1.98 V, every corner
-     - 0.151 C (ff)
+     - 0.213 C (ss)
      - 1.0 C
      - model
    * - Error after one-point trim at 25 C (stretch)
      - every corner
-     - 0.926 C (ff)
+     - 1.70 C (ss)
      - 2.0 C
      - model
    * - Resolution, 10 ms conversion, rms
      - 27 C, every corner, estimated from .noise
-     - 0.104 mdeg, 2.96 mK (ss)
+     - 0.103 mdeg, 2.94 mK (ss)
      - 0.5 mdeg
      - model
    * - Model against transistors, state-corrected phase
      - every corner, -40 and 125 C
-     - 0.0084 deg (ss, -40 C)
+     - 0.0185 deg (ff, 125 C)
      - 0.04 deg
      - model and extracted
    * - Decoded phase against the bridge's own phase
      - 128 periods, sinc2, every corner, -40 and 125 C
-     - 0.159 deg (ff, 125 C)
+     - 0.245 deg (ff, 125 C)
      - 1.0 deg
      - extracted
    * - The same at the typical corner
      - tt, 27 C
-     - 0.101 deg
+     - 0.164 deg
      - 1.0 deg
      - extracted
    * - The same under mismatch
      - tt, 5 samples
-     - 0.158 deg (sample 1)
+     - 0.295 deg (sample 2)
      - 1.0 deg
      - extracted
-   * - Power of the analog core, logic excluded
+   * - Power of the analog core with the rail, logic excluded
      - tt, 1.8 V, 27 C
-     - 301.9 uW
-     - 350 uW
+     - 317.8 uW
+     - 350 uW, 320 uW (project row)
      - extracted
    * - Buffered opamp loop unity-gain frequency
      - every corner, -40 and 125 C
-     - 17.06 MHz (ss, 125 C)
-     - 5 MHz
+     - 15.42 MHz (ss, 125 C)
+     - 5 MHz, 10 MHz (project row)
      - extracted
    * - Its phase margin
      - every corner, -40 and 125 C
-     - 57.7 deg (ss, 125 C)
-     - 55 deg
+     - 68.87 deg (ff, -40 C)
+     - 55 deg, 62 deg (project row)
      - extracted
    * - First integrator common-mode loop phase margin
      - every corner, -40 and 125 C
-     - 52.74 deg (ss, 125 C)
-     - 45 deg
+     - 60.11 deg (ss, 125 C)
+     - 45 deg, 50 deg (project row)
      - extracted
    * - Departure of the input-impedance phase error from its line through -35 and 105 C
      - each corner, -40 to 125 C in 10 K steps
-     - 0.0029 deg (ff)
+     - 0.0070 deg (ss)
      - 0.015 deg
      - extracted
    * - Least saturation margin of ota1's outputs and the followers
      - ss, 1.62 V, -40 C, 40 samples
-     - 163.3 mV (sample 4)
+     - 160.4 mV (sample 2)
      - 100 mV
      - extracted
    * - Headroom swing over the modulator's swing
      - ss, -40 C
-     - 1.30 (409.9 / 314.6 mV)
+     - 1.65 (430.2 / 261.4 mV)
      - 1.1
      - extracted
    * - Second integrator phase margin
      - every corner, -40 and 125 C
-     - 63.35 deg (ss, -40 C)
+     - 62.64 deg (ss, -40 C)
      - 55 deg
      - schematic
    * - Second integrator common-mode phase margin
      - every corner, -40 and 125 C
-     - 75.83 deg (ss, 125 C)
+     - 75.84 deg (ss, 125 C)
      - 45 deg
      - schematic
    * - Failed checks of the testbench around the model
@@ -274,43 +332,68 @@ from its schematic), from transistors on schematics alone, or from the logic's o
      - flow
    * - Second integrator output common mode against its reference
      - every corner, -40 and 125 C
-     - 5.0 mV (ss, -40 C)
+     - 4.0 mV (ss, -40 C)
      - 10 mV (project row)
+     - schematic
+   * - Second integrator reset, C2 within 1 % of its reset level
+     - every corner, -40 and 125 C
+     - 126 ns (ss, -40 C)
+     - 2 us (project row)
      - schematic
    * - Phase moved by the chopper and drive between 1.62 and 1.98 V
      - every corner, -40 and 125 C
-     - 0.0041 deg (ss, 125 C)
+     - 0.0250 deg (ss, 125 C), missed at ss
      - 0.01 deg (project row)
+     - schematic
+   * - Phase moved by the whole front end between 1.62 and 1.98 V
+     - every corner, -40 and 125 C
+     - 0.0208 deg (ss, 125 C), met at tt only
+     - 0.003 deg (project row)
+     - extracted
+   * - Phase moved by 1 mV of VDD ripple at 1, 2, 4 or 8 MHz, worst phase
+     - every corner, -40 and 125 C
+     - 0.00086 deg (ff, 125 C)
+     - 0.001 deg (project row)
+     - schematic
+   * - Phase moved by the chains' current on the rail against an ideal rail
+     - every corner, -40 and 125 C
+     - 0.0084 deg (ff, -40 C)
+     - 0.01 deg (project row)
+     - schematic
+   * - Rail start-up after a 5 us supply ramp, rail current, rail level moved from 1.62 to 1.98 V
+     - every corner, -40 and 125 C
+     - 33.4 us, 9.95 uA, 7.5 mV (ff, 125 C)
+     - 40 us, 10 uA, 15 mV (project rows)
      - schematic
    * - Input pair's share of ota1's noise power, lesser of 1 and 10 Hz
      - every corner
-     - 58.1 % (ff)
+     - 59.7 % (ff)
      - 50 % (project row)
      - extracted
    * - ota1 input offset, sigma (stretch)
      - tt, 40 samples
-     - 0.611 mV
+     - 0.618 mV
      - 0.5 mV (plan's target)
      - extracted
    * - Conversion after EN drops for ten periods
      - tt
-     - 0.132 deg
+     - 0.148 deg
      - 1.0 deg (project row)
      - extracted
    * - First integrator start-up from outputs at VDD
      - every corner
-     - 48 us (ss)
+     - 36 us (ss)
      - 64 us (project row)
      - extracted
    * - First integrator alone, phase margin (signoff/integ1.toml)
-     - every corner
-     - 57.33 deg (ss)
-     - 55 deg
+     - every corner, -40 and 125 C
+     - 66.44 deg (ss, 125 C)
+     - 62 deg (project row)
      - extracted
 
 The logic's power is 12.2 uW at the fast corner and 8.84 uW at the slow one, from the
 flow's power report in the same run, and is not in the power row. A part therefore draws
-about 314 uW at 1.8 V with its logic.
+about 330 uW at 1.8 V with its logic.
 
 Area
 ----
@@ -327,7 +410,7 @@ Area
    * - conversion control
      - 80 by 80 um die, 873 um2 of placed cells (679 um2 after synthesis)
      - stock OpenROAD flow (flow bench)
-   * - bridge, drive, chopper, integ2, comparator, bias
+   * - bridge, drive, rail, chopper, integ2, comparator, bias
      - not drawn
      - the bridge's four 5 pF MIM capacitors and four 1 by 1253.5 um resistors alone
        take about 15,000 um2 before spacing
@@ -351,14 +434,16 @@ refresh capacitors form the top row.
    integ1 as drawn (``make layout-png``).
 
 The extracted loop has less phase margin than the schematic, because Cint's bottom
-plates (0.55 pF to the substrate a side) and the first-stage wiring load the loop.
-In loop1 runs under signoff sim on 2026-12-20, ss at 125 C gives 57.7 deg extracted
-against 73.6 deg on the schematic, tt at 125 C 69.7 against 85.2 deg, and cm1_pm at ss
-52.8 against about 60 deg. Magic also
-reports a metal4-over-metal3 capacitance across each MIM unit's own area, about 2.24 pF
-between each virtual ground and its output, which looks counted twice with the MIM
-itself (listed in signoff/pending). In headroom runs of two samples at ss under signoff
-sim the margin is 150 to 167 mV extracted against 174 to 187 mV on the schematic.
+plates (0.55 pF to the substrate a side) and the first-stage wiring load the loop. The
+kit's Magic tech file orders the MIM plane after every metal, so Magic counts each unit's
+top-plate metal4 over its metal3 bottom plate, which the MIM shields in silicon: 77.6 fF
+on one 29.73 um unit (3.6 fF with the plane order corrected), 2.07 pF across each Cint
+and 105 fF across each side of ota1's Miller capacitors. ``make extract`` removes that
+coupling by the tech file's own rules, 84.03 aF/um2 of the top plate's metal4 and
+14.22 aF/um of its edge (``nosphase.extraction``, 4.53 pF in integ1), and every bench
+simulates the corrected netlist, which keeps 52 % of Magic's capacitance. On it, ota1's
+Miller capacitors of 3.4 pF a side (2.5 pF before) and its 3.2 kohm zero resistor give
+the first loop the margins in the Performance table, with no added current.
 
 Noise and offset
 ----------------
@@ -376,30 +461,32 @@ extracted), in nV/rtHz:
      - white
      - pair's share at 1 and 10 Hz
    * - tt
-     - 630
+     - 627
+     - 227
+     - 84
+     - 13.1
+     - 60.8 and 61.0 %
+   * - ss
+     - 611
+     - 222
+     - 82
+     - 10.7
+     - 60.7 and 60.8 %
+   * - ff
+     - 637
      - 229
      - 85
-     - 13.3
-     - 60.9 and 61.0 %
-   * - ss
-     - 615
-     - 224
-     - 83
-     - 10.7
-     - 61.0 and 61.0 %
-   * - ff
-     - 643
-     - 230
-     - 85
-     - 16.6
-     - 58.0 and 60.0 %
+     - 16.2
+     - 59.7 and 61.3 %
 
-The figures are from runs of the noise1 bench under ``signoff sim`` on 2026-12-20; the
-CI run gives the row. The input pair is 2 x 500 um2 on a 38 uA tail, with 68/20 loads
-and 8/16 common-mode loads.
+The figures are from the noise1 bench in the CI run above, at 27 C with VCMI from the
+rail. The input pair is 2 x 500 um2 on a 38 uA tail, with 68/20 loads and 8/16
+common-mode loads.
 
-A 2 mV input offset of ota1 moves the state-corrected phase by -0.151 deg at tt
-(runs/offset_2mv.txt, integ1 from its schematic), 16 % more than the design review's
+The offset and mismatch records below were made on the circuit before the drive rail and
+the wider Miller capacitors, and have not been made again. A 2 mV input offset of ota1
+moves the state-corrected phase by -0.151 deg at tt (runs/offset_2mv.txt, integ1 from its
+schematic), 16 % more than the design review's
 0.13 deg, because the 1 Mohm input common-mode resistors add to the switched Cp
 admittance. A 3 sigma offset (2.24 mV) at the worst crossing, slow transistors with high
 resistors and capacitors at 1.62 V and 125 C, moves it by -0.161 deg and leaves a phase
@@ -416,11 +503,18 @@ the second integrator's output.
 Supply and crossed corners
 --------------------------
 
-The chopper (four 120 um nfet_01v8_lvt switches) and the drive (hvt PMOS output stage)
-move the phase by 0.0017 to 0.0041 deg between 1.62 and 1.98 V at the locked corners and
-by at most 0.0049 deg at the crossed ones (supply_shift bench). Their resistances are 6
-to 18 ohm for the chopper and 11 to 20 ohm for the drive.
+The chopper (four 120 um nfet_01v8_lvt switches, gates driven to the rail) and the drive
+(output stage on the rail) move the phase by 0.0002 to 0.0092 deg between 1.62 and 1.98 V
+at tt and ff and by 0.0105 and 0.0250 deg at ss, -40 and 125 C (supply_shift bench in the
+CI run above), which misses the project row at ss. At ss, 125 C the rail's height above
+VCMI leaves the chopper near 97 ohm, and the rail's 6 mV line move becomes phase through
+it. The rail sits at 1.18 to 1.55 V and VCMI at 0.36 to 0.64 V over the corners and
+temperature ends, both moving by at most 7.5 and 2.4 mV between the supply ends
+(rail_startup bench).
 
+The crossed-corner record below was made on the circuit before the drive rail and the
+wider Miller capacitors and has not been made again, except the start-up bench at the slow
+crossing, which takes 70 us with the new ota1 (design notes).
 runs/crossed_corners.txt (``make crossed-corners``) holds each block's shortest bench at
 slow transistors with high resistors and capacitors and fast transistors with low ones
 (1.62 V, -40 and 125 C), fast at 1.98 V and -40 C, slow at 1.98 V and 125 C, and the
@@ -490,7 +584,7 @@ strobe, as the transistor bench does.
 
 Its parameters come from block simulations at the corner (``nosphase.params``): the bridge
 elements from the bridge instance, the drive and chopper resistances and the two path
-delays from the drive and chopper cells with their loads, driven through 1 kohm with
+delays from the drive chains on the rail and the chopper cell with their loads, driven through 1 kohm with
 0.2 ns edges as the logic's flip-flops are, the input impedance from integ1 in place
 (extracted) after its common-mode feedback is settled, R2, C2, Rz and Cint from the
 simulated instances, and ota1's noise from a .noise run in place. The conversion bench
@@ -570,7 +664,7 @@ Verification
      - integ1 in place with the bridge, the chopper and integ2 as load; differential
        and common-mode loop gain by Middlebrook's method at the break pins, after the
        common-mode feedback is settled in a transient and CM_IN is found by a DC search
-     - ugb, pm, cm1_pm
+     - ugb, pm, cm1_pm, pm_drawn, cm1_pm_drawn, ugb_budget
    * - integ1_loop (signoff/integ1.toml)
      - integ1 alone with the bridge's parallel arm and the second integrator's input
        resistors in kit devices; with DRC, LVS and extraction of the layout
@@ -595,17 +689,35 @@ Verification
        search that balances its outputs
      - pm2, cm2_pm, cm2_error
    * - supply_shift
-     - drive, bridge and chopper into virtual grounds held at VCMI, at 1.62 and 1.98 V,
-       demodulated charge per period for both references
+     - drive, rail, bridge and chopper into virtual grounds held at VCMI, at 1.62 and
+       1.98 V, demodulated charge per period for both references
      - supply_shift
+   * - front_end_supply
+     - the supply_shift circuit in a transient, and integ1 in place by the bend bench's AC
+       method, each at 1.62 and 1.98 V; integ1 again at 0.9 and 1.1 times IBIAS
+     - front_end_supply, figure ibias_deg_per_pct
+   * - rail
+     - the supply_shift circuit with 5 mV of VDD ripple at 1, 2, 4 and 8 MHz in two
+       quadratures to the drive, and with the chains on an ideal rail at the same level
+     - ripple, rail_load
+   * - rail_startup
+     - the rail, bias and idle chains from a 5 us supply ramp at the corner's supply,
+       1.62 V and 1.98 V
+     - rail_startup, rail_current, rail_line
+   * - integ2_reset
+     - integ2 with C2 charged, then INT_RST; time until C2 is within 1 % of its reset
+       level
+     - integ2_reset
    * - conversion
      - the whole modulator from a supply ramp, the logic in Icarus through d_cosim, 32
        settling and 128 counted periods
-     - convert_typical, decode, convert_mismatch, power, modulator_swing, and agreement
-       with the model run at the same point from block simulations made in the same run
+     - convert_typical, decode, convert_mismatch, power, power_with_rail,
+       modulator_swing, and agreement with the model run at the same point from block
+       simulations made in the same run
    * - restart
-     - the same, with EN dropped for ten periods before the counted conversion
-     - restart
+     - the same, with EN dropped for ten periods before the counted conversion; the
+       power while EN is low
+     - restart, figure idle_power_uw
    * - startup_integ1
      - integ1 powered up with outputs and virtual grounds held at VDD; period means of
        the common mode against a 20 mV band held for five periods
@@ -646,7 +758,15 @@ Open items
 Every row of the specification is met in CI. signoff/pending lists what is still open,
 and each item is repeated here.
 
-- ota1's input offset is 0.611 mV sigma over 40 samples, against the plan's 0.5 mV
+- The drive and the chopper move the phase by 0.0105 and 0.0250 deg between 1.62 and
+  1.98 V at ss, -40 and 125 C, against the 0.01 deg of the project row supply_shift, which
+  they met at 0.0041 deg before the drive rail. The rail's height above VCMI falls with
+  temperature, so the chopper's resistance rises to about 97 ohm at ss, 125 C, and the
+  rail's own line move then reaches the phase.
+- The whole front end moves the phase by up to 0.0208 deg (ss, 125 C) between 1.62 and
+  1.98 V, against the 0.003 deg of the project row front_end_supply, which holds at tt
+  only. A trim at one supply therefore holds across the supply to about 0.6 C, not 0.1 C.
+- ota1's input offset is 0.618 mV sigma over 40 samples, against the plan's 0.5 mV
   (stretch row). A larger pair lowers it only as fast as the pair's own 1/f noise, which
   would then lose its share of ota1's noise.
 - A 2 mV offset of ota1 moved the phase by 0.151 deg, against the design review's
@@ -656,7 +776,10 @@ and each item is repeated here.
   reference, against the 10 mV held at the nominal corners. The comparator's input range
   covers it.
 - At slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
-  integrator's common mode takes 72 us to settle from VDD, against 64 us.
-- Magic's extraction of integ1 appears to add a metal4-over-metal3 capacitance across
-  each MIM unit, about 2.24 pF on each 50 pF Cint, which looks counted twice. Every bench
-  simulates it, and the schematic's figures stand beside the extracted ones above.
+  integrator's common mode takes 70 us to settle from VDD, against 64 us. Reset ends with
+  the virtual grounds near 1.44 V, and the 1 Mohm input resistors bring them down slowly.
+- The kit's Magic tech file puts the MIM plane after every metal, so signoff's extraction
+  counts each MIM's top-plate metal4 over its metal3 bottom plate. ``make extract``
+  removes it, and every bench simulates the corrected netlist. This stands in
+  signoff/pending as a fault of the tool's setup, not of the design.
+- The IP has no power-down. It draws 317 uW with EN low.

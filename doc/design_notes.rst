@@ -411,6 +411,13 @@ Shorter rail bench runs, trials
    two such drifting phases, so the bench keeps four periods. Starting every copy from the node
    voltages of a settled quiet pair would remove that drift and is the way to a shorter run.
 
+Rail start-up deck without the corner's supply
+   The rail_startup deck ramped two copies to 1.62 and 1.98 V and never used the corner's
+   supply, so signoff refused its three rows as an error and the whole configuration
+   failed in CI. A third copy now ramps to the corner's supply, and the start-up and the
+   rail's current are taken over all three copies; the line move stays between 1.62 and
+   1.98 V.
+
 Layout of the first integrator
 ------------------------------
 
