@@ -616,6 +616,10 @@ which stays finite for 1/f noise.
 Curves
 ------
 
+The curves below, except the layout, come from the CI run made before the drive rail and
+the wider Miller capacitors (``make plots`` on that run) and have not been drawn again. The
+tables above hold the present figures.
+
 .. figure:: images/trim.png
 
    Error after the two-point trim at -35 and 105 C, found at the corner's supply and
