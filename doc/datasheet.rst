@@ -616,9 +616,9 @@ which stays finite for 1/f noise.
 Curves
 ------
 
-The curves below, except the layout, come from the CI run made before the drive rail and
-the wider Miller capacitors (``make plots`` on that run) and have not been drawn again. The
-tables above hold the present figures.
+The curves below come from the CI run made before the drive rail and the wider Miller
+capacitors (``make plots`` on that run) and have not been drawn again. The tables above
+hold the present figures.
 
 .. figure:: images/trim.png
 
