@@ -514,7 +514,8 @@ temperature ends, both moving by at most 7.5 and 2.4 mV between the supply ends
 
 The crossed-corner record below was made on the circuit before the drive rail and the
 wider Miller capacitors and has not been made again, except the start-up bench at the slow
-crossing, which takes 70 us with the new ota1 (design notes).
+crossing, which takes about 82 us with the new ota1 and VCMI from the rail (design
+notes, Open items).
 runs/crossed_corners.txt (``make crossed-corners``) holds each block's shortest bench at
 slow transistors with high resistors and capacitors and fast transistors with low ones
 (1.62 V, -40 and 125 C), fast at 1.98 V and -40 C, slow at 1.98 V and 125 C, and the
@@ -780,7 +781,8 @@ and each item is repeated here.
   reference, against the 10 mV held at the nominal corners. The comparator's input range
   covers it.
 - At slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
-  integrator's common mode takes 70 us to settle from VDD, against 64 us. Reset ends with
+  integrator's common mode stays at VDD for 80 us after reset and settles near 82 us with
+  VCMI from the rail (70 us with an ideal VCMI of 0.50 V), against 64 us. Reset ends with
   the virtual grounds near 1.44 V, and the 1 Mohm input resistors bring them down slowly.
 - The kit's Magic tech file puts the MIM plane after every metal, so signoff's extraction
   counts each MIM's top-plate metal4 over its metal3 bottom plate. ``make extract``

@@ -543,7 +543,9 @@ Start-up at the slow crossing held by the virtual grounds
    PMOS of 4/0.35 um cutting each output source in reset    0.86 V after 90 us     52 us
    =======================================================  =====================  =======
 
-   None reaches 64 us, and none was kept. A reset long enough for VCMI to bring the virtual
+   None reaches 64 us, and none was kept. With VCMI from the rail in place of the ideal
+   0.50 V, the same bench at the slow crossing holds the outputs at VDD for 80 us and settles
+   near 82 us, so its 90 us run ends before the band has held for five periods. A reset long enough for VCMI to bring the virtual
    grounds down, such as the wake-up count that the power-down mode adds, or a VCMI of
    lower impedance during reset, removes the cause.
 

@@ -79,7 +79,7 @@ names and its mismatch samples.
 | setup_slack, slow and fast, 5 % derate | >= 0 ns | 72.28 ns | flow | met |
 | hold_slack, slow and fast, 5 % derate | >= 0 ns | 0.13 ns | flow | met |
 | restart, conversion after EN drops (project row) | <= 1.0 deg | 0.148 deg | restart | met, extracted |
-| startup, integ1 from outputs at VDD (project row) | <= 64 us | 36 us (ss) | startup_integ1 | met, extracted; 70 us at a crossed corner (pending) |
+| startup, integ1 from outputs at VDD (project row) | <= 64 us | 36 us (ss) | startup_integ1 | met, extracted; about 82 us at a crossed corner (pending) |
 | supply_shift, chopper and drive, 1.62 to 1.98 V (project row) | <= 0.01 deg | 0.0250 deg (ss, 125 C) | supply_shift | missed at ss, schematic (pending) |
 | front_end_supply, drive, chopper and integ1 in place, 1.62 to 1.98 V (project row) | <= 0.003 deg | 0.0208 deg (ss, 125 C) | front_end_supply | missed at ss and ff, extracted (pending) |
 | ripple, 1 mV on VDD at 1 to 8 MHz (project row) | <= 0.001 deg | 0.00086 deg (ff, 125 C) | rail | met, schematic |
