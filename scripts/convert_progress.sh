@@ -20,11 +20,11 @@ stage() {
     if [ -z "$run" ]; then
         echo "netlists"
     elif [ -e "$run/conversion.dat" ]; then
-        echo "model and decoding"
+        echo "block simulations and model"
     elif grep -qs "Initial Transient Solution" "$run/ngspice.log"; then
         echo "transistor transient"
     else
-        echo "block simulations"
+        echo "operating point"
     fi
 }
 
