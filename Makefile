@@ -22,10 +22,13 @@ convert: rtl-vvp extract
 	  --out build/signoff/convert; cat build/convert.log
 	grep -q "^row convert_typical, met" build/convert.log
 
-# integ1 layout, build/layout/integ1.gds
+# integ1 layout, build/layout/integ1.gds; Magic's output goes to build/layout/magic.log, and its
+# tail is printed when the run fails or leaves no GDS
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl < /dev/null
-	test -s build/layout/integ1.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 && test -s build/layout/integ1.gds \
+	  || { tail -n 40 build/layout/magic.log; exit 1; }
 
 # the netlists that signoff simulates, without the overlap that Magic counts through each MIM;
 # signoff/nosphase.toml takes the one with parallel fingers merged
