@@ -10,11 +10,12 @@ sys.path.insert(0, str(ROOT))
 from nosphase import bend, frontend, inplace  # noqa: E402
 from nosphase.bench import BenchError, environment, run_ngspice  # noqa: E402
 from nosphase.waveform import read_table  # noqa: E402
+from nosphase.bridge import phase_from_charges  # noqa: E402
 from supply_shift import CLOCK_PERIOD, DRIVE_RISE, EDGE, PERIOD, PHASES, SETTLED_DEG, SETTLING, SUPPLIES, \
-    label, reference_rise, supply_phases  # noqa: E402
+    label, period_charges, reference_rise, supply_phases  # noqa: E402
 
 IBIAS = inplace.IBIAS
-# IBIAS steps of the sensitivity, at the low supply
+# IBIAS steps of the sensitivity, at the low supply, in the drive part and in the impedance part
 SCALES = (0.9, 1.1)
 MISS_V = 0.01
 
@@ -69,29 +70,54 @@ echo "vcmi {label} $&level"
 """
 
 
+def scaled_label(scale, phase):
+    """Copy at the low supply with IBIAS times scale."""
+    return f"{label(SUPPLIES[0])}_i{scale:.2f}_{phase}".replace(".", "v")
+
+
+def drive_copies():
+    """(name, supply, IBIAS, phase) of every copy: both supplies as drawn, and each IBIAS step at
+    the low one."""
+    copies = [(label(supply, phase), supply, IBIAS, phase) for supply in SUPPLIES for phase in PHASES]
+    copies += [(scaled_label(scale, phase), SUPPLIES[0], IBIAS * scale, phase) for scale in SCALES for phase in PHASES]
+    return copies
+
+
 def drive_deck(header, netlist):
     copies, holds, saves = [], [], []
-    for supply in SUPPLIES:
-        for phase in PHASES:
-            name = label(supply, phase)
-            copies.append(COPY.format(
-                label=name, supply=supply, ibias=IBIAS, drive_rise=f"{DRIVE_RISE:.6g}",
-                ref_rise=f"{reference_rise(phase):.6g}", edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}",
-                period=f"{PERIOD:.6g}"))
-            holds.append(HOLD.format(label=name))
-            saves += [f"i(vmeter_p_{name})", f"i(vmeter_n_{name})"]
+    for name, supply, ibias, phase in drive_copies():
+        copies.append(COPY.format(
+            label=name, supply=supply, ibias=ibias, drive_rise=f"{DRIVE_RISE:.6g}",
+            ref_rise=f"{reference_rise(phase):.6g}", edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}",
+            period=f"{PERIOD:.6g}"))
+        holds.append(HOLD.format(label=name))
+        saves += [f"i(vmeter_p_{name})", f"i(vmeter_n_{name})"]
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
     return DRIVE_DECK.format(header=header, netlist=netlist, chains=frontend.chains("vdrv"), copies="\n".join(copies), holds="".join(holds),
                              saves=" ".join(saves), stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 25:.6g}")
 
 
-def settled_shift(phases):
-    """Phase moved between the supply ends, once it has stopped changing from period to period."""
-    low, high = SUPPLIES
+def settled_shift(phases, ends=SUPPLIES, what="the drive's supply shift"):
+    """Phase moved from the first to the second of ends, once it has stopped changing from period to period."""
+    low, high = ends
     earlier, last = (phases[high][index] - phases[low][index] for index in (0, 1))
     if abs(last - earlier) > SETTLED_DEG:
-        raise RuntimeError(f"the drive's supply shift still changes by {abs(last - earlier):.2g} deg a period")
+        raise RuntimeError(f"{what} still changes by {abs(last - earlier):.2g} deg a period")
     return last
+
+
+def ibias_phases(table):
+    """Decoded phase at each IBIAS step over the last period and over the one before."""
+    phases = {}
+    for scale in SCALES:
+        charges = [period_charges(table, scaled_label(scale, phase), (SETTLING - 1, SETTLING)) for phase in PHASES]
+        phases[scale] = [phase_from_charges(q0, q1) for q0, q1 in zip(*charges)]
+    return phases
+
+
+def drive_ibias_step(table):
+    """Phase moved in the drive part from IBIAS times the first step to IBIAS times the second."""
+    return settled_shift(ibias_phases(table), SCALES, "the drive's IBIAS step")
 
 
 def impedance_steps(supply, temperature):
@@ -139,8 +165,9 @@ def run_impedance(header, netlist, directory, supply, temperature):
     return impedance_errors(folder, steps), settled[names[0]][0]
 
 
-def figures(drive_shift, errors):
-    """The printed figures from the drive's shift and the impedance errors at each supply and scale."""
+def figures(drive_shift, errors, drive_step):
+    """The printed figures from the drive's supply shift, the impedance errors at each supply and
+    scale, and the drive's phase step between the IBIAS steps."""
     low, high = SUPPLIES
     missing = [(supply, scale) for supply in SUPPLIES for scale in ((1.0,) + (SCALES if supply == low else ()))
                if scale not in errors.get(supply, {})]
@@ -158,7 +185,11 @@ def figures(drive_shift, errors):
         values[f"impedance_error_{label(supply)}_deg"] = errors[supply][1.0]
     for scale in (SCALES[0], 1.0, SCALES[1]):
         values[f"impedance_error_ibias_{scale:.1f}_deg".replace(".", "v", 1)] = errors[low][scale]
-    values["ibias_deg_per_pct"] = (errors[low][SCALES[1]] - errors[low][SCALES[0]]) / (100 * (SCALES[1] - SCALES[0]))
+    percent = 100 * (SCALES[1] - SCALES[0])
+    impedance_step = errors[low][SCALES[1]] - errors[low][SCALES[0]]
+    values["ibias_drive_deg_per_pct"] = drive_step / percent
+    values["ibias_impedance_deg_per_pct"] = impedance_step / percent
+    values["ibias_deg_per_pct"] = (drive_step + impedance_step) / percent
     return values
 
 
@@ -171,14 +202,16 @@ def main():
 
     (directory / "drive.sp").write_text(drive_deck(header, netlist))
     run_ngspice(directory, "drive.sp")
-    drive_shift = settled_shift(supply_phases(read_table(directory / "drive.dat")))
+    table = read_table(directory / "drive.dat")
+    drive_shift = settled_shift(supply_phases(table))
+    drive_step = drive_ibias_step(table)
 
     errors, common_modes = {}, {}
     for supply in SUPPLIES:
         errors[supply], common_modes[supply] = run_impedance(header, netlist, directory, supply, temperature)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    for name, value in figures(drive_shift, errors).items():
+    for name, value in figures(drive_shift, errors, drive_step).items():
         print(f"{name} = {value:.6f}")
     for supply in SUPPLIES:
         print(f"ota1_cm_{label(supply)}_v = {common_modes[supply]:.5f}")

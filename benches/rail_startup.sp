@@ -37,19 +37,19 @@ xcorner vdd_corner vdrv_corner vcmi_corner supply_corner chains_corner copy
 .control
 save v(vdrv_low) v(vcmi_low) v(vdrv_high) v(vcmi_high) v(vdrv_corner) v(vcmi_corner)
 + i(vrail_low) i(vrail_high) i(vrail_corner) i(vchains_low) i(vchains_high) i(vchains_corner)
-tran 10n 50u 0 50n
-meas tran final_vdrv_low avg v(vdrv_low) from=45u to=50u
-meas tran final_vdrv_high avg v(vdrv_high) from=45u to=50u
-meas tran final_vcmi_low avg v(vcmi_low) from=45u to=50u
-meas tran final_vcmi_high avg v(vcmi_high) from=45u to=50u
-meas tran current_low avg i(vrail_low) from=40u to=50u
-meas tran current_high avg i(vrail_high) from=40u to=50u
-meas tran chains_low avg i(vchains_low) from=40u to=50u
-meas tran chains_high avg i(vchains_high) from=40u to=50u
-meas tran final_vdrv_corner avg v(vdrv_corner) from=45u to=50u
-meas tran final_vcmi_corner avg v(vcmi_corner) from=45u to=50u
-meas tran current_corner avg i(vrail_corner) from=40u to=50u
-meas tran chains_corner avg i(vchains_corner) from=40u to=50u
+tran 10n 100u 0 50n
+meas tran final_vdrv_low avg v(vdrv_low) from=95u to=100u
+meas tran final_vdrv_high avg v(vdrv_high) from=95u to=100u
+meas tran final_vcmi_low avg v(vcmi_low) from=95u to=100u
+meas tran final_vcmi_high avg v(vcmi_high) from=95u to=100u
+meas tran current_low avg i(vrail_low) from=90u to=100u
+meas tran current_high avg i(vrail_high) from=90u to=100u
+meas tran chains_low avg i(vchains_low) from=90u to=100u
+meas tran chains_high avg i(vchains_high) from=90u to=100u
+meas tran final_vdrv_corner avg v(vdrv_corner) from=95u to=100u
+meas tran final_vcmi_corner avg v(vcmi_corner) from=95u to=100u
+meas tran current_corner avg i(vrail_corner) from=90u to=100u
+meas tran chains_corner avg i(vchains_corner) from=90u to=100u
 
 * start-up ends when the later of each copy's rail and VCMI first reaches 99 % of its final value
 let rail_band_low = 0.99 * final_vdrv_low

@@ -3,12 +3,14 @@ import pathlib
 import resource
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nosphase import bridge, frontend  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
-from nosphase.waveform import integral, read_table  # noqa: E402
+from nosphase.waveform import crossings, integral, read_table  # noqa: E402
 
 SUPPLIES = (1.62, 1.98)
 PHASES = (0, 1)
@@ -16,7 +18,7 @@ PERIOD = 2e-6
 CLOCK_PERIOD = 125e-9
 EDGE = 0.2e-9
 DRIVE_RISE = 0.5e-6
-SETTLING = 4
+SETTLING = 6
 SETTLED_DEG = 1e-4
 
 DECK = """\
@@ -117,6 +119,7 @@ def write_deck(directory, header, netlist):
         points = "".join(STATIC_POINT.format(label=name, step=step) for step in (1, 2))
         statics.append(STATIC.format(label=name, supply=supply, points=points))
         prints.append(STATIC_PRINT.format(label=name))
+    saves += edge_saves()
     stop = DRIVE_RISE + (SETTLING + 1.5) * PERIOD
     deck = DECK.format(header=header, netlist=netlist, chains=frontend.chains("vdrv"), copies="\n".join(copies + statics),
                        statics="\n".join(prints), saves=" ".join(saves), stop=f"{stop:.6g}",
@@ -164,14 +167,67 @@ def settled_shift(phases):
     return last
 
 
+def worst_chopper(resistances):
+    """The chopper's larger resistance of the two supply ends."""
+    return max(resistances[supply][0] for supply in SUPPLIES)
+
+
+EDGE_NODES = ("drv_o", "drvb_o", "ref_o", "refb_o")
+
+
+def edge_saves():
+    """Chain outputs and the rail of each supply's phi0 copy."""
+    return [f"v(xpath_{label(supply, 0)}.{node})" for supply in SUPPLIES for node in EDGE_NODES + ("vdrv",)]
+
+
+def edge_times(table, supply):
+    """Rise and fall of each chain output at half the rail, and the rail's mean and dip, over the
+    last settled period of the supply's phi0 copy; times from the drive's rise in that period."""
+    time = table["time"]
+    # a quarter period early, so that no edge lies on the window's ends
+    rise = DRIVE_RISE + (SETTLING - 1) * PERIOD
+    start, stop = rise - PERIOD / 4, rise + 3 * PERIOD / 4
+    rail = table[f"v(xpath_{label(supply, 0)}.vdrv)"]
+    inside = (time >= start) & (time <= stop)
+    mean = integral(time, rail, start, stop) / PERIOD
+    found = {"vdrv": mean, "dip": mean - float(np.min(rail[inside]))}
+    for node in EDGE_NODES:
+        values = table[f"v(xpath_{label(supply, 0)}.{node})"]
+        for rising, name in ((True, "rise"), (False, "fall")):
+            edges = [moment for moment in crossings(time, values, mean / 2, rising) if start <= moment < stop]
+            if len(edges) != 1:
+                raise RuntimeError(f"{node} at {supply} V {name}s {len(edges)} times in the settled period")
+            found[f"{node}_{name}"] = edges[0] - rise
+    return found
+
+
+def edge_figures(table):
+    """Edge moves between the supply ends in ps, and the rail's level and dip at each end.
+    The drive's crossing is the mean of DRV's and DRV_B's opposite edges, and the chopper's the
+    mean of REF's and REF_B's; the skew move is the drive's less the chopper's."""
+    low, high = (edge_times(table, supply) for supply in SUPPLIES)
+    moves = {key: (high[key] - low[key]) * 1e12 for key in low if key not in ("vdrv", "dip")}
+    drive = (moves["drv_o_rise"] + moves["drvb_o_fall"] + moves["drv_o_fall"] + moves["drvb_o_rise"]) / 4
+    chopper = (moves["ref_o_rise"] + moves["refb_o_fall"] + moves["ref_o_fall"] + moves["refb_o_rise"]) / 4
+    figures = {f"edge_move_{key}_ps": value for key, value in moves.items()}
+    figures.update({"drive_crossing_move_ps": drive, "chopper_crossing_move_ps": chopper,
+                    "skew_move_ps": drive - chopper})
+    for supply, found in zip(SUPPLIES, (low, high)):
+        figures[f"vdrv_{label(supply)}_v"] = found["vdrv"]
+        figures[f"vdrv_dip_{label(supply)}_mv"] = found["dip"] * 1e3
+    return figures
+
+
 def main():
     header, netlist, directory, _ = environment()
     write_deck(directory, header, netlist)
     log_text = run_ngspice(directory, "supply_shift.sp")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    phases = supply_phases(read_table(directory / "supply_shift.dat"))
+    table = read_table(directory / "supply_shift.dat")
+    phases = supply_phases(table)
     shift = settled_shift(phases)
+    edges = edge_figures(table)
     resistances = static_resistances(log_text)
     print(f"supply_shift_deg = {shift:.6f}")
     for supply in SUPPLIES:
@@ -180,6 +236,9 @@ def main():
         chopper, drive = resistances[supply]
         print(f"chopper_{label(supply)}_ohm = {chopper:.2f}")
         print(f"drive_{label(supply)}_ohm = {drive:.2f}")
+    print(f"chopper_ohm = {worst_chopper(resistances):.2f}")
+    for name, value in edges.items():
+        print(f"{name} = {value:.4g}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.3g}")
 
 

@@ -58,34 +58,72 @@ def test_a_missing_copy_fails():
         bench.supply_phases(table)
 
 
+def ibias_charges(cut_x, raised_x):
+    charges = {}
+    for scale, x in zip(bench.SCALES, (cut_x, raised_x)):
+        for phase in bench.PHASES:
+            charges[bench.scaled_label(scale, phase)] = 1e-11 * bridge.demodulated(x, 22.5 if phase else -22.5)
+    return charges
+
+
+def test_drive_ibias_step_of_known_charges_in_both_orders():
+    step = bridge.designed_phase(1.1) - bridge.designed_phase(1.0)
+    assert bench.drive_ibias_step(charge_table(ibias_charges(1.0, 1.1))) == pytest.approx(step, abs=1e-3)
+    assert bench.drive_ibias_step(charge_table(ibias_charges(1.1, 1.0))) == pytest.approx(-step, abs=1e-3)
+
+
+def test_drive_ibias_step_needs_its_copies():
+    with pytest.raises(KeyError):
+        bench.drive_ibias_step(charge_table({bench.label(LOW, 0): 1e-12, bench.label(LOW, 1): 1e-12}))
+
+
+def test_every_copy_is_named_once_with_its_bias():
+    copies = bench.drive_copies()
+    assert len({name for name, _, _, _ in copies}) == len(copies) == 8
+    scaled = {name: (supply, ibias) for name, supply, ibias, _ in copies if "_i" in name}
+    assert scaled[bench.scaled_label(0.9, 1)] == (LOW, pytest.approx(4.5e-6))
+    assert scaled[bench.scaled_label(1.1, 0)] == (LOW, pytest.approx(5.5e-6))
+    deck = bench.drive_deck("header.spice", "cells.spice")
+    assert f"ibias_{bench.scaled_label(1.1, 0)} vdd_{bench.scaled_label(1.1, 0)} ibias_{bench.scaled_label(1.1, 0)} 5.5e-06" in deck
+
+
 # figures
 
 def test_whole_shift_adds_the_drive_to_the_impedance():
-    values = bench.figures(0.0010, errors())
+    values = bench.figures(0.0010, errors(), 0.0)
     assert values["impedance_shift_deg"] == pytest.approx(0.002)
     assert values["front_end_signed_deg"] == pytest.approx(0.003)
     assert values["front_end_supply_deg"] == pytest.approx(0.003)
 
 
 def test_opposite_parts_cancel_and_the_row_takes_the_magnitude():
-    values = bench.figures(-0.0050, errors())
+    values = bench.figures(-0.0050, errors(), 0.0)
     assert values["front_end_signed_deg"] == pytest.approx(-0.003)
     assert values["front_end_supply_deg"] == pytest.approx(0.003)
-    swapped = bench.figures(0.0, errors(low=-0.098, high=-0.100))
+    swapped = bench.figures(0.0, errors(low=-0.098, high=-0.100), 0.0)
     assert swapped["front_end_supply_deg"] == pytest.approx(0.002)
 
 
 def test_ibias_sensitivity_per_percent():
     # 20 % of IBIAS between the steps moves the error by 0.020 deg
-    assert bench.figures(0.0, errors())["ibias_deg_per_pct"] == pytest.approx(0.001)
-    assert bench.figures(0.0, errors(cut=-0.091, raised=-0.111))["ibias_deg_per_pct"] == pytest.approx(-0.001)
+    assert bench.figures(0.0, errors(), 0.0)["ibias_deg_per_pct"] == pytest.approx(0.001)
+    assert bench.figures(0.0, errors(cut=-0.091, raised=-0.111), 0.0)["ibias_deg_per_pct"] == pytest.approx(-0.001)
+
+
+def test_ibias_sensitivity_adds_the_drive_part():
+    values = bench.figures(0.0, errors(), 0.006)
+    assert values["ibias_impedance_deg_per_pct"] == pytest.approx(0.001)
+    assert values["ibias_drive_deg_per_pct"] == pytest.approx(0.0003)
+    assert values["ibias_deg_per_pct"] == pytest.approx(0.0013)
+    opposed = bench.figures(0.0, errors(), -0.006)
+    assert opposed["ibias_deg_per_pct"] == pytest.approx(0.0007)
 
 
 def test_a_missing_step_fails():
     incomplete = errors()
     del incomplete[LOW][bench.SCALES[1]]
     with pytest.raises(ValueError, match="no impedance error"):
-        bench.figures(0.0, incomplete)
+        bench.figures(0.0, incomplete, 0.0)
 
 
 # impedance deck
