@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nosphase.headroom import NetlistError, flatten, least_margin, select, span
+from nosphase.headroom import least_margin, select, span
+from nosphase.netlist import NetlistError, flatten
 from nosphase.bench import BenchError, environment, run_ngspice
 from nosphase.waveform import read_table
 

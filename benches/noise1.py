@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nosphase.bench import BenchError, environment, run_ngspice  # noqa: E402
-from nosphase.headroom import NetlistError, elements  # noqa: E402
+from nosphase.netlist import NetlistError, elements  # noqa: E402
 from nosphase.inplace import common_modes, noise_deck  # noqa: E402
 from nosphase.noise import TAIL, block_net, is_resistor, members, pair, shares  # noqa: E402
 from nosphase.waveform import read_raw  # noqa: E402

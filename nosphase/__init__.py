@@ -1,1 +1,1 @@
-"""Decoding and trim for the nosphase temperature sensor."""
+"""Netlist reading, bench measurements, the real-number model with its block parameters, decoding and trim for the nosphase temperature sensor."""

@@ -23,7 +23,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from nosphase.headroom import MOS_MODELS, NetlistError, _logical_lines
+from nosphase.netlist import MOS_MODELS, NetlistError, logical_lines
 
 SUPPLIES = {"vdd", "vss"}
 SUMMED = ("w", "ad", "as", "pd", "ps", "nf")
@@ -70,7 +70,7 @@ def _dummy(nets):
 
 def merge_fingers(text, cell):
     """Netlist text with the parallel fingers of subcircuit cell merged; (text, fingers, devices)."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     output, groups, order = [], {}, []
     inside, found, fingers = False, False, 0
     for line in lines:
@@ -215,7 +215,7 @@ def kit_mim_overlap():
 
 def remove_mim_overlap(text, cell, overlap):
     """Netlist text with Magic's coupling through each MIM of cell removed; (text, devices, farads)."""
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     inside, found = False, False
     held, capacitors = {}, {}
     for index, line in enumerate(lines):

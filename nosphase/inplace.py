@@ -9,7 +9,7 @@ the switched-capacitor feedback has no DC path.
 import pathlib
 from typing import NamedTuple
 
-from nosphase.headroom import elements
+from nosphase.netlist import elements
 from nosphase.noise import block_net
 
 IBIAS = 5e-6

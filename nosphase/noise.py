@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from nosphase.headroom import MOS_MODELS, Device, NetlistError
+from nosphase.netlist import MOS_MODELS, Device, NetlistError
 
 PAIR_GATES = ("VG_P", "VG_N")
 BLOCK = "xota"

@@ -1,7 +1,7 @@
 import pytest
 
 from nosphase.extraction import kit_mim_overlap, merge_fingers, mim_overlap, number, remove_mim_overlap
-from nosphase.headroom import NetlistError
+from nosphase.netlist import NetlistError
 
 CASE = "tests/cases/extraction_fingers.spice"
 

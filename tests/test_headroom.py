@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from nosphase.headroom import NetlistError, flatten, least_margin, select, span
+from nosphase.headroom import least_margin, select, span
+from nosphase.netlist import NetlistError, flatten
 
 CASES = Path(__file__).parent / "cases"
 
@@ -87,13 +88,3 @@ def test_missing_devices_fail():
     text = text.replace("INT_N BUF_N buffer", "VG_N BUF_N buffer")
     with pytest.raises(NetlistError):
         select(flatten(text, "integ1"))
-
-
-def test_garbled_netlists_fail():
-    good = (CASES / "headroom_netlist.spice").read_text()
-    with pytest.raises(NetlistError):
-        flatten(good.replace(".ends integ1", ""), "integ1")
-    with pytest.raises(NetlistError):
-        flatten(good.replace("xbuffer_p VDD VSS IB INT_P BUF_P buffer", "xbuffer_p VDD VSS INT_P BUF_P buffer"), "integ1")
-    with pytest.raises(NetlistError):
-        flatten(good, "nointeg")

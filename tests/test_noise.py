@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nosphase.headroom import NetlistError, elements
+from nosphase.netlist import NetlistError, elements
 from nosphase.noise import TAIL, block_net, device_power, members, pair, shares
 from nosphase.waveform import read_raw
 
