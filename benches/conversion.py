@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -24,6 +25,7 @@ LONG_RESET = 1e-3
 SETTLING = 32
 COUNTED = 128
 IBIAS = 5e-6
+SELECTION = "selection.json"
 
 HALVES = ("p", "n")
 CAP_UNITS = 4
@@ -274,7 +276,8 @@ def analyse(table, vdd, start, log_text):
 
 def agreement(header, netlist, directory, vdd, corrected):
     """The model at this run's corner and temperature, its parameters from block simulations
-    made here, against the transistors' state-corrected phase."""
+    made here with the front end through the rail, against the transistors' state-corrected
+    phase."""
     try:
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
@@ -284,7 +287,53 @@ def agreement(header, netlist, directory, vdd, corrected):
     folder.mkdir(exist_ok=True)
     bits, samples = model.run(parameters, folder, settling=SETTLING, counted=COUNTED)
     phase = decode.corrected_phase(bits, samples)
-    return {"model_corrected_phase_deg": phase, "agreement_deg": decode.phase_error(phase, corrected)}
+    return {"model_corrected_phase_deg": phase, "agreement_deg": decode.phase_error(phase, corrected),
+            "model_drive_lag_ps": parameters.drive_lag * 1e12, **replay_agreement(parameters, directory)}
+
+
+def transistor_selection(table, vdd, start):
+    """Every bit from the conversion's start to the end of the counted window, and the
+    counted window's integrator samples."""
+    time = table["time"]
+    valid = crossings(time, table["v(bs_valid)"], vdd / 2, rising=True)
+    valid = valid[valid > start][:SETTLING + COUNTED]
+    if valid.size < SETTLING + COUNTED:
+        raise RuntimeError(f"only {valid.size} bits after {start * 1e6:.1f} us, need {SETTLING + COUNTED}")
+    bits = (sample_at(time, table["v(bs)"], valid + CLOCK_PERIOD / 2) > vdd / 2).astype(int)
+    _, samples, _ = conversion_window(table, vdd, start)
+    return bits, samples
+
+
+def save_selection(path, bits, samples):
+    path.write_text(json.dumps({"bits": [int(bit) for bit in bits], "samples": [float(value) for value in samples]}))
+
+
+def read_selection(path):
+    """The transistors' bits from the start and their window samples, as save_selection wrote them."""
+    try:
+        record = json.loads(path.read_text())
+        bits = np.asarray(record["bits"], dtype=float)
+        samples = np.asarray(record["samples"], dtype=float)
+    except (OSError, ValueError, TypeError, KeyError) as error:
+        raise RuntimeError(f"the transistors' selection in {path} is not readable: {error}") from None
+    if bits.shape != (SETTLING + COUNTED,) or not np.all((bits == 0) | (bits == 1)):
+        raise RuntimeError(f"{path} does not hold {SETTLING + COUNTED} bits of 0 and 1")
+    if samples.shape != (COUNTED + 1,) or not np.all(np.isfinite(samples)):
+        raise RuntimeError(f"{path} does not hold {COUNTED + 1} integrator samples")
+    return bits.astype(int), samples
+
+
+def replay_agreement(parameters, directory):
+    """The model driven by the transistors' own selection from reset, against the transistors,
+    by the charge left on the first integrator over the counted window."""
+    bits, samples = read_selection(directory / SELECTION)
+    folder = directory / "replay"
+    folder.mkdir(exist_ok=True)
+    counted, replayed = model.run(parameters, folder, settling=SETTLING, counted=COUNTED, replay=bits)
+
+    # each run's charge over its own charge per period, then the decoder's map, so that the
+    # model's charge scale, which the phase does not see, stays out
+    return {"agreement_replay_deg": abs(model.replay_difference_deg(counted, replayed, samples))}
 
 
 def main():
@@ -312,6 +361,7 @@ def main():
     log_text = run_ngspice(directory, "conversion.sp")
     table = read_table(directory / "conversion.dat")
     figures = analyse(table, vdd, wave[-1][0], log_text)
+    save_selection(directory / SELECTION, *transistor_selection(table, vdd, wave[-1][0]))
     if options.restart:
         figures["idle_power_uw"] = average_power(table, *idle_window(wave)) * 1e6
     figures.update(agreement(header, netlist, directory, vdd, figures["corrected_phase_deg"]))

@@ -18,9 +18,11 @@ from nosphase.waveform import read_raw  # noqa: E402
 # the trim points, the one-point trim, the resolution's temperature and both ends
 TEMPERATURES = (-40, -35, 0, 25, 27, 65, 105, 125)
 
-# the input impedance is simulated at four temperatures and taken from the cubic through them
-# at the rest; at tt this moved trim_error_c by 0.0002 C, one_point_error_c by under 0.0001 C
-# and no temperature's trim error by more than 0.001 C against all eight simulated
+# the input impedance and the front end through the rail are simulated at four temperatures
+# and taken from the cubic through them at the rest. Against all eight simulated at tt, the
+# impedance's cubic moved trim_error_c by 0.0002 C and no temperature's trim error by more than
+# 0.001 C; the drive lag's cubic misses by up to 9 ps at 0 and 65 C, which moved trim_error_c
+# by 0.002 C and one temperature's trim error by 0.036 C
 IMPEDANCE_TEMPERATURES = (-40, 27, 105, 125)
 SUPPLY_ENDS = (1.62, 1.98)
 RESOLUTION_C = 27
@@ -41,11 +43,13 @@ def supplies(vdd):
 def block_runs(header, netlist, directory, vdd):
     """Parameters at every supply and temperature. The first integrator's input impedance is
     simulated at the corner's supply and at IMPEDANCE_TEMPERATURES only, and used at every
-    supply; the drive, chopper, delays and bridge are simulated at each supply."""
+    supply; the drive, chopper, delays and bridge are simulated at each supply, and the front
+    end through the rail at each supply and IMPEDANCE_TEMPERATURES."""
     found = {}
     for supply in supplies(vdd):
         found[supply] = params.block_parameters(header, netlist, directory / f"params_{supply:.2f}", supply,
-                                                TEMPERATURES, impedance=False)
+                                                TEMPERATURES, impedance=False,
+                                                rail_temperatures=IMPEDANCE_TEMPERATURES)
     simulated = params.input_impedances(header, netlist, directory / f"params_{vdd:.2f}", vdd, IMPEDANCE_TEMPERATURES)
     impedance = params.interpolated_impedances(simulated, TEMPERATURES)
     for supply in supplies(vdd):
@@ -134,7 +138,8 @@ def main():
     self_cpu = resource.getrusage(resource.RUSAGE_SELF)
     print(f"input impedance simulated at {vdd:g} V and {', '.join(f'{t:g}' for t in IMPEDANCE_TEMPERATURES)} C, "
           f"interpolated between them and used at every supply; drive, chopper, "
-          f"delays and bridge simulated at {', '.join(f'{s:g}' for s in supplies(vdd))} V")
+          f"delays and bridge simulated at {', '.join(f'{s:g}' for s in supplies(vdd))} V, "
+          f"the front end through the rail at each supply and the impedance's temperatures")
     print(f"model decoded by the state-corrected average of {COUNTED} periods after {SETTLING}")
     print(f"resolution from .noise at {RESOLUTION_C} C and {vdd:g} V, sinc2 of {resolution.PERIODS} periods")
     print(f"trim_error_c = {max(errors['two'].values()):.5g}")
@@ -156,6 +161,7 @@ def main():
             print(f"drive_{tag}_ohm = {p.drive_ohm:.4g}")
             print(f"chopper_{tag}_ohm = {p.chopper_ohm:.4g}")
             print(f"skew_{tag}_ps = {(p.drive_delay - p.reference_delay) * 1e12:.4g}")
+            print(f"drive_lag_{tag}_ps = {p.drive_lag * 1e12:.4g}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + self_cpu.ru_utime + self_cpu.ru_stime:.4g}")
 
 

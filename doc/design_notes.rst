@@ -418,6 +418,191 @@ Rail start-up deck without the corner's supply
    rail's current are taken over all three copies; the line move stays between 1.62 and
    1.98 V.
 
+The former rail's loop, measured
+   The rail_loop bench opens the rail's loop at the pass gate by Tian's method, with the
+   bias block, the four chains idle, the bridge and the chopper on the rail, once idle and
+   once with a 20 uA draw for the chains' average, and takes the output impedance with the
+   loop closed and a 1 pC edge (2 mA for 0.5 ns). The rail's core is its own subcircuit,
+   rail_core, with the pass gate on a port, and the rail joins the two ends. For the
+   follower with 10 pF on VDRV and 92 pF behind 210 ohm (schematic, runs under
+   build/h1/o_loop_tt, o_loop_ss and o_loop_ff) the figures at the six points were:
+
+   ===========================  ================
+   Figure                       -40 and 125 C
+   ===========================  ================
+   phase margin, 20 uA draw     16.8 to 19.2 deg
+   phase margin, idle           20.6 to 24.7 deg
+   loop crossing                6.2 to 8.6 MHz
+   impedance at 1 MHz           109 to 202 ohm
+   impedance at 3 MHz           342 to 888 ohm
+   peak above 1 MHz over 1 MHz  15.2 to 23.7
+   droop from a 1 pC edge       69 to 82 mV
+   ===========================  ================
+
+   The chopper measures 13.6, 15.7 and 11.4 ohm at -40 C and 73.4, 96.9 and 56.8 ohm at
+   125 C at tt, ss and ff, the larger of the two supply ends (supply_shift, runs under
+   build/h1/o_shift_tt, o_shift_ss and o_shift_ff). The rail_pm, rail_peak_ratio and
+   chopper_ohm rows were missed with that rail.
+
+A replica gate drive on a slow rail, a trial
+   A rail was built in which a differential pair holds a node a res_high_po drop below
+   VDRV on the gate of a diode-connected nfet_01v8_lvt of L = 0.15 um whose source is on
+   VCMI, so that VDRV - VCMI is the drop plus the replica's vgs. VCMI's 2 uA comes from a
+   PMOS mirror on VDRV, 4000 units of 10 x 10 um nfet_01v8 gate (about 2.7 nF) sit on VDRV
+   as the dominant pole, the pass gate has 450 kohm and 5 pF in series to VDD, and the
+   chopper's switches are 200 um. The candidate netlist is build/h1/rail_candidate.spice,
+   whose 5 pF is still an ideal capacitor in place of four MIM units, and the chopper
+   change build/h1/chopper_200um.diff (schematic). With 24 um of plain pfet_01v8 as the
+   pass device, 3 uA in the pair and no VCMI capacitor (runs under build/h1/v25_start_*
+   and v25_loop_*), the rail_loop bench gave 46.8 to 76.5 deg of margin (the least idle at
+   ss, 125 C, 69 to 76.5 deg with the draw), a peak ratio of 0.89 to 0.90, 54 to 57 ohm at
+   1 MHz, 18 ohm at 3 MHz and 0.32 mV of droop, and rail_startup gave 17.8 to 25.2 us, 7.8
+   to 9.8 uA and at most 14.5 mV of line move. VDRV - VCMI lay between 0.86 and 0.93 V,
+   and an earlier variant with 0.88 V there measured the chopper at 19.9 ohm at ss, 125 C
+   (build/h1/v23_shift_ss125). VCMI read 0.33 to 0.67 V against 0.36 to 0.63 V before,
+   lower at -40 C, where the mirror has only the resistor drop of headroom, and higher at
+   ff, 125 C.
+
+   The rail was not kept: the rail and supply_shift benches, which start the chains from
+   the operating point of an idle rail, do not settle within their four periods. At ss,
+   -40 C the rail load still changed by 0.0042 to 0.0059 deg a period
+   (build/h1/v29a_rail_ss, v29b_rail_ss) and, in variants without VCMI's capacitor, the
+   move of a 1 MHz ripple case by 0.0003 to 0.001 deg (v25_rail_ss, v26a_rail_ss); the
+   supply_shift bench's per-copy phase still moved by 0.005 to 0.016 deg a period
+   (build/h1/ssx). When the chains start, the pass gate must move by the vsg that the
+   average draw needs, 60 mV in weak inversion, and it does so through the series
+   capacitor's time constant and through VCMI's 200 kohm, both of microseconds, while the
+   loop crosses at only 0.05 to 0.6 MHz with the 3 uA that the current budget leaves for
+   it. These runs were made while the chains' input stages sat on the rail (note below),
+   when the four chains drew 466 uA from the rail idle at ff, 125 C, so the pass device was
+   sized for a pass current from 5 uA idle at ss to 470 uA at ff, 125 C.
+
+   Two changes brought the rail load's drift at ss, -40 C down without reaching the bench's
+   0.0001 deg: 1000 units of bulk gate (about 0.7 nF, 218 to 238 ohm at 1 MHz) took it to
+   0.00071 deg a period (build/h1/v30_rail_ss), and 0.25 V of drop with a 4 um replica,
+   which gives VCMI's mirror more headroom, to 0.00011 deg (build/h1/p31_ss40, a private
+   netlist in the rail bench). A longer mirror, 0.35 nF, 1.2 pF of compensation or an 8 um
+   replica read 0.00016 to 0.00069 deg (p32_ss40 to p35_ss40). The other five points were
+   not run with these variants.
+
+Rail trials that failed
+   Each was a schematic run at the points named, none kept; the netlists and runs are under
+   build/h1.
+
+   ================================================  =============================================
+   Trial                                             Result
+   ================================================  =============================================
+   the replica itself as the error amplifier,        VCMI's 200 kohm degenerates it below 100 kHz:
+   its current mirrored onto the pass gate (t1, v1)  0.4 to 1.4 kohm at 10 kHz, and supply_shift
+                                                     at ss, -40 C did not settle
+   a cascode on the pass gate's sink, its gate on    no start-up at any corner
+   the replica cascode's source (v2, v3)
+   start-up device holding the pass gate low         VDRV overshot to 1.76 V at ff, -40 C and was
+   until the replica's node rises (v9)               still at 1.69 V after 50 us
+   VCMI's current through a copy of the              VCMI moved by 15 mV between the supply ends
+   overdrive resistor (op)                           at ff, 125 C, the pair's offset scaled by
+                                                     200 kohm over 75 kohm
+   compensation resistor from the pass gate to       VDRV moved by 32 mV between idle and a 20 uA
+   the pair's diode node, no capacitor (t20)         draw, and no operating point at ff, 125 C
+   200 pF in series with the compensation            per-copy phase drift in supply_shift
+   resistor (ssx/e200)                               unchanged
+   ================================================  =============================================
+
+What moved the phase at ss with the former rail
+   The supply_shift deck was rerun with its chains' edges and VDRV saved (schematic, ss, runs
+   under build/me/exp). Between 1.62 and 1.98 V at 125 C every chain's falling edge came 80 to
+   88 ps earlier and its rising edge 17 to 19 ps earlier, the drive's and the chopper's alike,
+   so the skew between the two paths moved by 2 to 8 ps, about 0.001 deg. VDRV rose by 4.6 mV
+   on average and dipped by 51 to 53 mV at each edge. With VDRV and VCMI from ideal sources
+   at the rail's own levels the same chains moved the phase by 0.0015 deg at 125 C and
+   0.0041 deg at -40 C, against 0.025 and 0.0105 deg on the rail, and a chopper of 200 um on
+   the same rail left 0.026 and 0.011 deg. The rail's response to the chains' edges, which
+   differs between the supply ends, carried the rest, and the chopper's resistance alone
+   did not. The supply_shift bench now prints the edge moves, the skew move and VDRV's level
+   and dip at each supply end.
+
+Input stages on the rail
+   With the chains' input stages on VDRV and ideal sources for VDRV and VCMI, the chains
+   moved the phase by 0.0017 instead of 0.0041 deg at ss, -40 C and by 0.0005 instead of
+   0.0032 deg at ss, 125 C (build/me/exp). On the rail itself the output stage's 240 um lvt
+   PMOS then had its gate only at its source when off, and the four chains drew 466 uA from
+   the rail idle at ff, 125 C (rail_startup, build/h1/v18_start_ff), where a gate at VDD
+   holds them to 5.7 uA. The input stages stay on VDD.
+
+Rail with its decoupling as the dominant pole
+   The follower now has about 4 nF of nfet_01v8 gate (4800 units of 10 x 10 um) on VDRV
+   itself, beside the 10 pF of MIM, and 1.3 Mohm of res_high_po from the sense drain to VDD,
+   which sets the impedance there and so the loop's crossing. The damping resistor and its
+   92 pF are gone. The trials on the way, each with the rail_loop bench at every point and
+   the rail bench where named (schematic, runs under build/me):
+
+   ==========================================================  ==========================================
+   Trial                                                        Result
+   ==========================================================  ==========================================
+   differential pair on a replica, 2.7 nF on VDRV, 450 kohm     crossing at 2.6 to 3.3 MHz with a 20 uA
+   from the pass gate to VDD, no capacitor (v1)                 draw at -40 C, margin -8.6 and -14.1 deg
+   the same with 20 pF of MIM behind the 450 kohm (v2)          margin 58.6 to 85 deg, 54 to 56 ohm at
+                                                                1 MHz, but VDRV wandered from 1271 to
+                                                                1278 mV over 12 periods at ss, 125 C, and
+                                                                supply_shift's copies did not settle
+   the follower, 2.7 nF on VDRV, 0.6, 0.9 or 1.3 Mohm from      no loop crossing at ss, -40 C with 0.6
+   the pass gate to VDD (v3)                                    and 0.9 Mohm: the resistor's current added
+                                                                to the 0.2 V shift and left the sink at
+                                                                0.128 V against 0.114 V of vdsat; with
+                                                                1.3 Mohm, margin 45 to 88 deg and 65 to
+                                                                94 ohm at 1 MHz, but rail_load 0.0103 deg
+                                                                at ff, -40 C
+   the same, 4 nF (v4)                                          rail_load 0.0047 to 0.0070 deg, but the
+                                                                rail bench at ss, -40 C did not settle
+                                                                (crossing 0.047 MHz)
+   the same, the 1.3 Mohm from the sense drain instead (kept)   the figures below
+   ==========================================================  ==========================================
+
+   With the kept rail (runs under build/me/f1_loop, f1_start, f1_shift and v5_rail, at tt, ss
+   and ff, -40 and 125 C) the loop's margin is 47.0 to 62.6 deg, least with the draw at ff,
+   -40 C, the impedance from 1.05 to 100 MHz stays under 0.92 times its 1 MHz value of 57
+   to 64 ohm, supply_shift reads 0.00008 to 0.0043 deg, ripple 0.00011 to 0.00021 deg/mV,
+   rail_load 0.0047 to 0.0085 deg, start-up 22.5 to 39.1 us, the rail's current 9.60 to
+   9.89 uA and its line move 3.8 to 8.2 mV. The chopper is unchanged and still measures 57 to
+   107 ohm at 125 C.
+
+   supply_shift keeps six periods of settling instead of four: with the stiff rail the shift
+   at ss, 125 C still changed by 0.00013 deg between the fourth and fifth period. The
+   rail_startup deck now takes its final values at 95 to 100 us and the current at 90 to
+   100 us. With 4 nF on VDRV the rail follows VCMI, which settles behind 200 kohm, 10 pF and
+   the bridge's capacitors with a time constant of about 9 us at ff, 125 C, and at 40 to
+   50 us the rail was still charging its decoupling with 2.9 uA, which read as 12.7 uA of
+   current; at 140 to 150 us the same run reads 9.88 uA (build/me/v5_start_ff).
+
+Replica gate drive on the follower, trials
+   Each trial held VDRV at VCMI plus the vgs of a diode-connected nfet_01v8_lvt of 0.42/0.15
+   um with its source on VCMI plus a res_high_po drop, with the sense device's vsg cancelled
+   by a diode-connected pfet_01v8_lvt at its current density hanging below the string's top.
+   That top sits at the rail's own level, so its current came from VDD through the shift's
+   mirror. Schematic, all six points, runs under build/me; none was kept.
+
+   ==========================================================  ==========================================
+   Trial                                                        Result
+   ==========================================================  ==========================================
+   mirrors of 1 um wide devices for 0.63 uA, 200 um chopper     5.9 to 14.7 ohm at 0.8 Mohm of drop
+   (v6)                                                         resistor, but the narrow mirrors gave 60 %
+                                                                of their ratios: VCMI 0.287 V at ss,
+                                                                -40 C, and VDRV 1.58 V at ff, 125 C with
+                                                                0.33 Mohm
+   the string's current as the difference of two matched       7.0 to 20.0 ohm, but VDRV 1.34 to 1.73 V,
+   legs, 1.2 Mohm, 200 um chopper (v7)                          with no dropout at 1.62 V at ff
+   the same, 0.75 Mohm, 240 um chopper (v7c)                    7.4 to 25.2 ohm and VDRV 1.26 to 1.54 V,
+                                                                but rail_line 18 to 86 mV and the rail's
+                                                                current 10.2 to 10.7 uA: the string's
+                                                                current followed VDD through the
+                                                                mirrors' channel-length modulation
+   ==========================================================  ==========================================
+
+   The chopper's resistance over temperature no longer sets supply_shift on the stiff rail
+   (0.0011 deg at ss, 125 C with 107 ohm), so chopper_ohm stands in signoff/pending. A
+   string whose current does not come from VDD, or a drop in the sense branch that gives the
+   string's mirror on VDRV its headroom, is the next step.
+
 Layout of the first integrator
 ------------------------------
 
@@ -675,7 +860,114 @@ Time step of the conversion
    phase by 0.015 deg at tt, a third of the agreement row. The limit stays at 10 ns. A
    relative tolerance of 2e-3 instead of 1e-3 moved it by 0.0001 deg and saves a tenth of
    the time points. KLU took 13 % less CPU than the default solver in two runs made side
-by side at tt. The conversion uses both.
+   by side at tt. The conversion uses both.
+
+Model apart from the transistors since the rail
+   With the drive chains and the chopper's gates on the rail, the agreement row's worst
+   rose from 0.0084 to 0.0185 deg (ff, 125 C), and tt, 125 C read 0.0158 deg. The model's
+   drive was a square wave through a static resistance measured against an ideal buffered
+   VDRV, its chopper a static resistance, and its delays came from the first transient
+   period, so what the rail does to the drive under the bridge's own current and to the
+   chopper's gates at the edges was in neither. The block simulations now also run the
+   bias, the rail, the four chains, the bridge and the chopper as in the modulator, into
+   virtual grounds held at VCMI, with phi0 and phi1 side by side. The share of periods on
+   phi1 that balances their charges is compared with the share that the model's own
+   equations give with the static parameters, and the difference becomes ``drive_lag``,
+   a delay of the drive against the references on top of the static delays. A delay keeps
+   the model's bridge equations as they are and may take either sign, where a drive
+   resistance could not fall below zero. The model bench runs it at each supply and at
+   -40, 27, 105 and 125 C and takes the cubic through them at its other temperatures; the
+   conversion runs it at its own point.
+
+   Agreement against the same transistor runs (integ1 extracted, the other blocks
+   schematic), with the model's parameters from that run's own netlist:
+
+   =========  ==========  =======  ==========  ==========  ==================
+   Point      Rail        Lag      Static      With lag    Run in build/h2
+   =========  ==========  =======  ==========  ==========  ==================
+   ff, 125 C  first       43.6 ps  0.0185 deg  0.0097 deg  conv_ff125_final
+   tt, 125 C  first       37.3 ps  0.0158 deg  0.0097 deg  conv_tt125_final
+   ff, -40 C  first       41.4 ps  0.0153 deg  0.0080 deg  conv_ffm40_final
+   ff, 125 C  trial       84.4 ps  0.0260 deg  0.0094 deg  conv_ff125
+   tt, 125 C  trial       65.6 ps  0.0169 deg  0.0061 deg  conv_tt125
+   ss, 125 C  trial       130 ps   0.0225 deg  0.0050 deg  conv_ss125_final
+   =========  ==========  =======  ==========  ==========  ==================
+
+   The first rail's runs have the chains' input stages on VDD. The trial rails are two
+   states of the rail's redesign, with the input stages on the rail, each kept in its run
+   folder's netlist. The static column is the same model with ``drive_lag`` at zero, run
+   beside it under build/h2/trial, and equals the agreement row before this change. All
+   six remaining differences have one sign: the model reads 0.005 to 0.0097 deg above
+   the transistors. A trial conversion at ff, 125 C on the first rail with a 5 ns step in
+   place of 10 ns moved the transistors' corrected phase by -0.0031 deg, away from the
+   model (build/h2/conv_ff125_step5), so the conversion's own step does not account for
+   that rest; the virtual grounds, held ideally in the rail runs, are the next suspect. The lag also carries the rail's supply dependence into the model bench. On
+   the first rail at tt it runs from -4.6 ps at 1.62 V to 58.4 ps at 1.98 V (-40 C),
+   0.011 deg across the supply, and trim_error_c rose from 0.125 to 0.295 C
+   (model_tt_norail and model_tt_final, model).
+
+Settled start of the rail runs
+   From an operating point with the drive static, the front end's phase settled by a
+   factor of about 0.18 a period and needed six periods for 0.0001 deg. Each run now
+   starts from the bridge's periodic steady state, worked out from its element values at
+   every odd harmonic and set by .ic on the operating point's own VDRV and VCMI
+   (alterparam, then reset). Levels taken from the cheap deck instead missed VCMI by 3 mV
+   at ff, 125 C, where the chopper's junctions leak 5 nA into each held ground, and the
+   held nets pulled VCMI's 200 kohm to them, which left a tail of about 6 us. The rail
+   also carries the chains' mean current from the cheap deck's period until their first
+   edge, since one trial rail otherwise drooped over a dozen periods and moved the phase
+   by 0.035 deg on the way. Two windows then agree within 0.0002 to 0.001 deg on the
+   first rail and the second is taken.
+
+Time step of the rail runs
+   At the cheap deck's 5 ns step and relative tolerance of 1e-3 the front end's phase sat
+   0.0017 to 0.0027 deg above a run at 0.5 ns and 1e-4 (11 ps of lag at ff, 125 C). A
+   2.5 ns step at 2e-4 comes within 0.0004 deg. Gear integration settled more smoothly
+   but sat 0.006 deg off at 2.5 ns and 0.02 deg off at 5 ns. At tt, 1.8 V, 105 C the
+   chopper's charge into the held grounds jumped once in the first periods at 2.5 ns
+   (0.006 deg in the second window, none at 2 or 0.5 ns), so a run whose two windows
+   differ by more than 0.001 deg is repeated with six and judged on the last two.
+
+Slow or unsettled rails
+   With the chains' input stages on the first rail (d959a54, since reverted), the front
+   end at tt, 1.62 V, -40 C had no periodic state: VDRV rang by 113 mV in the quiet half
+   periods and the phase moved by up to 0.01 deg from one period to the next. The model
+   bench stops there with an error rather than fit a lag to one period. A later trial rail
+   settles, but with a slow mode of about 10 us that the mean load does not remove: four
+   of the twelve tt runs needed six windows, and the model bench took 203 CPU-s
+   (build/h2/model_tt). On the first rail it took 143 CPU-s (model_tt_final) against
+   72 CPU-s without the rail runs (model_tt_norail), both on a machine shared with other
+   runs; timed alone, the twelve rail runs at tt, one of them repeated, take about
+   46 CPU-s. Over its three corners the model bench makes 28 rail runs of about 3 CPU-s
+   each (ss and ff simulate two supplies), about 1.5 CPU-minutes with a repeat or two, and
+   a conversion spends about 3 CPU-s on its one rail run.
+
+Replay of the transistors' selection
+   The conversion bench also drives the model with the transistors' own selection from
+   reset (``+replay`` in model_tb.sv, ``replay`` in ``nosphase.model.run``) and compares
+   the change of charge on Cint over the same 128 counted periods. Each run's change is
+   divided by its own charge per period, as the state-corrected estimate does, and mapped
+   through the decoder. At tt (build/h3/conv_tt, integ1 extracted, the other blocks
+   schematic, the model from block simulations) agreement_replay_deg reads 0.0034, 0.0038
+   and 0.0437 deg at -40, 27 and 125 C, equal to agreement_deg in every printed digit.
+
+   That follows from the estimate itself. With the steps fitted as class means, the
+   state-corrected average equals the mean step with bit 0 over the difference of the two
+   mean steps, whatever the sequence. The model's steps are the same in every period of
+   a selection (a spread of 3e-14 V), so its estimate is the same for its own sequence
+   and for the replayed one. The spread lies in the transistors' steps (0.7 to 1.1 mV a
+   period), which the replay leaves as they are.
+
+   Taking the charge difference through the decoder's local slope with the model's charge
+   per period reads -0.049, 0.008 and -0.027 deg instead. The model's steps are 25 to 41 %
+   larger than the transistors' (its drive swings over vdd), and that scale enters with
+   the window's net change of state, which the phase does not see. The bench keeps the
+   decoder's map.
+
+   The 0.044 deg at 125 C is not scatter. In the same run the transistors' 64-period
+   estimates fall steadily from -6.3135 deg (periods 16 to 79) to -6.2514 deg (periods 96
+   to 159), so the circuit is still settling in the counted window. At -40 and 27 C the
+   same estimates stay within 0.015 deg of each other with no trend.
 
 Logic and co-simulation
 -----------------------

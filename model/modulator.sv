@@ -31,6 +31,7 @@ module modulator_model (
     real drive_ohm;
     real chopper_ohm;
     real drive_delay;
+    real drive_lag;
     real reference_delay;
     real cint;
     real r2;
@@ -316,6 +317,7 @@ module modulator_model (
         drive_ohm = parameter_value("drive_ohm");
         chopper_ohm = parameter_value("chopper_ohm");
         drive_delay = parameter_value("drive_delay");
+        drive_lag = parameter_value("drive_lag");
         reference_delay = parameter_value("reference_delay");
         cint = parameter_value("cint");
         r2 = parameter_value("r2");
@@ -333,7 +335,7 @@ module modulator_model (
         end
         if (vdd <= 0.0 || cint <= 0.0 || r2 <= 0.0 || c2 <= 0.0 || rz < 0.0 || input_resistance <= 0.0)
             $fatal(1, "modulator_model: vdd, cint, r2, c2 and input_resistance must be positive and rz not negative");
-        if (drive_delay < 0.0 || reference_delay < 0.0)
+        if (drive_delay < 0.0 || reference_delay < 0.0 || drive_delay + drive_lag < 0.0)
             $fatal(1, "modulator_model: delays must not be negative");
 
         bridge_half(HALF_P, "p");
@@ -346,10 +348,13 @@ module modulator_model (
     end
 
     // drive and chopper gates
+    // drive_lag holds what the front end does on the rail beyond the static resistances and
+    // delays. It is a delay rather than a drive resistance because it leaves the bridge's
+    // equations as they are and may take either sign, where a resistance may not fall below zero.
     always @(DRV)
-        drive_p <= #(drive_delay * 1e9) DRV;
+        drive_p <= #((drive_delay + drive_lag) * 1e9) DRV;
     always @(DRV_B)
-        drive_n <= #(drive_delay * 1e9) DRV_B;
+        drive_n <= #((drive_delay + drive_lag) * 1e9) DRV_B;
     always @(REF)
         straight <= #(reference_delay * 1e9) REF;
 

@@ -50,6 +50,7 @@ class Parameters:
     input_resistance: float
     ota1_offset: float = 0.0
     comparator_offset: float = 0.0
+    drive_lag: float = 0.0
 
 
 def _number(name, value):
@@ -83,7 +84,7 @@ def parameter_lines(parameters):
     """The model's parameter file as "name value" lines, after checking every field."""
     values = {}
     for name in ("vdd", "drive_ohm", "chopper_ohm", "drive_delay", "reference_delay",
-                 "cint", "r2", "c2", "rz", "input_resistance", "ota1_offset", "comparator_offset"):
+                 "cint", "r2", "c2", "rz", "input_resistance", "ota1_offset", "comparator_offset", "drive_lag"):
         values[name] = _number(name, getattr(parameters, name))
     for name in ("vdd", "cint", "r2", "c2", "input_resistance"):
         if values[name] <= 0:
@@ -91,6 +92,8 @@ def parameter_lines(parameters):
     for name in ("drive_ohm", "chopper_ohm", "drive_delay", "reference_delay", "rz"):
         if values[name] < 0:
             raise ValueError(f"{name} must not be negative, not {values[name]!r}")
+    if values["drive_delay"] + values["drive_lag"] < 0:
+        raise ValueError(f"drive_lag {values['drive_lag']!r} puts the drive before the logic's edge")
 
     impedance = list(parameters.input_impedance)
     if not 1 <= len(impedance) <= TERMS:
@@ -198,14 +201,36 @@ def window(strobes, bits, settling, counted):
     return chosen[:, 1].astype(int), values
 
 
-def run(parameters, directory, settling=32, counted=128, start=None):
+def selection_bits(bits, needed):
+    """A selection sequence from reset as an array of 0 and 1, checked to cover needed periods."""
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError("the replayed selection must be a non-empty sequence of 0 and 1")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError("the replayed selection holds values other than 0 and 1")
+    if array.size < needed:
+        raise ValueError(f"the replayed selection has {array.size} bits, the run needs {needed}")
+    return array.astype(int)
+
+
+def write_replay(path, bits):
+    pathlib.Path(path).write_text("".join(f"{bit}\n" for bit in bits))
+
+
+def run(parameters, directory, settling=32, counted=128, start=None, replay=None):
     """Counted bits and the first integrator's differential output at the strobe before each,
-    plus the one after the last, from one run of the model in directory."""
+    plus the one after the last, from one run of the model in directory.
+
+    With replay, a sequence of bits from reset, the model takes each period's selection
+    from it in place of its comparator's decision.
+    """
     directory = pathlib.Path(directory)
     if not directory.is_dir():
         raise ValueError(f"{directory} is not a folder")
     if settling < 0 or counted < 1:
         raise ValueError(f"settling {settling} and counted {counted} must be at least 0 and 1")
+    if replay is not None:
+        replay = selection_bits(replay, settling + counted)
     (directory / "model.parameters").write_text("\n".join(parameter_lines(parameters)) + "\n")
     image = compile_model(directory)
 
@@ -213,9 +238,30 @@ def run(parameters, directory, settling=32, counted=128, start=None):
     if start is not None:
         first, second = (_number("start", value) for value in start)
         command += [f"+integrator_start={first!r}", f"+integrator2_start={second!r}"]
+    if replay is not None:
+        write_replay(directory / "model.replay", replay)
+        command.append("+replay=model.replay")
     ran = subprocess.run(command, cwd=directory, capture_output=True, text=True)
     (directory / "model.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or ran.stderr.strip():
         raise RuntimeError(f"vvp exited with {ran.returncode}\n{ran.stdout[-2000:]}{ran.stderr[-2000:]}")
     strobes, bits = parse_log(ran.stdout)
+
+    # every replayed bit taken
+    if replay is not None:
+        followed = bits[:settling + counted, 1].astype(int)
+        parted = np.nonzero(followed != replay[:followed.size])[0]
+        if parted.size:
+            raise RuntimeError(f"the model's bit {parted[0]} is {followed[parted[0]]}, the replay asks for {replay[parted[0]]}")
     return window(strobes, bits, settling, counted)
+
+
+def replay_difference_deg(bits, model_samples, transistor_samples):
+    """Model minus transistors in degrees, both driven by the same selection over the window.
+
+    Each run's change of first-integrator charge over the window is divided by its own
+    charge per period, as the state-corrected estimate does, and mapped through the
+    decoder's inverse bridge map. The bit count is common to both, so only the charge
+    left on Cint separates them.
+    """
+    return decode.corrected_phase(bits, model_samples) - decode.corrected_phase(bits, transistor_samples)

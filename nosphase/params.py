@@ -3,16 +3,15 @@
 import math
 import pathlib
 import re
-from dataclasses import dataclass
 
 import numpy as np
 from numpy.polynomial import Polynomial
 
-from nosphase import inplace
+from nosphase import bridge, frontend, inplace
 from nosphase.bench import run_ngspice
-from nosphase.headroom import NetlistError, _logical_lines, elements
 from nosphase.model import Parameters
-from nosphase.waveform import read_table
+from nosphase.netlist import NetlistError, elements, instances, subcircuit
+from nosphase.waveform import integral, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -25,47 +24,6 @@ LOGIC_OHM = 1e3
 DRIVE_RISE = 0.3e-6
 FIT_LEFT = 1e-3
 ROOM = 27
-
-
-def _lines(text):
-    """Logical lines of a netlist, lower case and split."""
-    return [line.lower().split() for line in _logical_lines(text)]
-
-
-def subcircuit(text, name):
-    """Ports and statements (token lists) of one subcircuit."""
-    ports, body, inside = None, [], False
-    for tokens in _lines(text):
-        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == name:
-            ports, inside = [t for t in tokens[2:] if "=" not in t], True
-        elif inside and tokens[0] == ".ends":
-            return ports, body
-        elif inside:
-            body.append(tokens)
-    raise NetlistError(f"no subcircuit {name}" if ports is None else f"subcircuit {name} has no .ends")
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    model: str
-    nets: tuple
-    values: tuple
-
-
-def instances(body):
-    """Kit devices (x lines) and plain capacitors (c lines) of a subcircuit body."""
-    found = []
-    for tokens in body:
-        head = [t for t in tokens if "=" not in t]
-        values = tuple(t for t in tokens if "=" in t)
-        if tokens[0].startswith("x"):
-            found.append(Instance(head[0], head[-1], tuple(head[1:-1]), values))
-        elif tokens[0].startswith("c"):
-            if len(head) < 4:
-                raise NetlistError(f"short capacitor line {' '.join(tokens)}")
-            found.append(Instance(head[0], "c", tuple(head[1:3]), (" ".join(head[3:]),)))
-    return found
 
 
 def _chain(resistors, start, stop):
@@ -180,7 +138,8 @@ vdd vdd 0 {vdd}
 * bias diode and rail; the rail's VCMI reaches the bridge and the network through an ideal buffer
 ibias vdd ibias 5u
 xbias vdd 0 ibias vdd vdd vcm2_bias bias
-xrail vdd 0 ibias vdrv vcmi_rail rail
+xrail vdd 0 ibias vdrv_rail vcmi_rail rail
+vrail_load vdrv_rail vdrv 0
 evcmi vcmi 0 vcmi_rail 0 1
 evdrv_s vdrv_s 0 vdrv 0 1
 
@@ -248,8 +207,12 @@ let down = 1e-3 / (i(vdown_s1) - i(vdown_s2))
 echo "value {label} chopper $&chopper" >> values.txt
 echo "value {label} drive_up $&up" >> values.txt
 echo "value {label} drive_down $&down" >> values.txt
+let rail_static = i(vrail_load)
+echo "value {label} rail_static $&rail_static" >> values.txt
 {rb}
 tran 0.05n {stop} 0 {max_step}
+meas tran rail_{label} avg i(vrail_load) from={drive_rise} to={stop}
+echo "value {label} rail_mean $&rail_{label}" >> values.txt
 {delays}
 {fits}
 {caps}
@@ -359,7 +322,7 @@ def write_deck(directory, header, netlist, vdd, temperatures):
                    | {f"v({net})" for _, source, target, _ in DELAYS["drive"] + DELAYS["reference"]
                       for net in (source, target)}
                    | {f"i({source})" for source in ("vout_s1", "vout_s2", "vup_s1", "vup_s2", "vdown_s1", "vdown_s2",
-                                                    "vrb_p", "vrb_n")})
+                                                    "vrb_p", "vrb_n", "vrail_load")})
     statics = "".join(STATIC.format(step=step, in_level=f"{vdd * 0.55 / 1.8 + step * 1e-3:.6g}",
                                     up_level=f"{vdd - step * 1e-3:.6g}") for step in (1, 2))
     stop = DRIVE_RISE + PERIOD
@@ -371,7 +334,8 @@ def write_deck(directory, header, netlist, vdd, temperatures):
                          for group in DELAYS.values() for delay, source, target, edge in group)
         steps.append(STEP.format(
             temperature=temperature, label=name, stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 25:.6g}",
-            rb="".join(RB.format(side=side, label=name) for side in ("p", "n")), delays=delays,
+            drive_rise=f"{DRIVE_RISE:.6g}", delays=delays,
+            rb="".join(RB.format(side=side, label=name) for side in ("p", "n")),
             fits="".join(FIT.format(label=name, name=f, plus=p, minus=m, current=c) for f, p, m, c in fits),
             caps="".join(CAP.format(label=name, name=c, vector=v) for c, v in caps)))
     deck = DECK.format(
@@ -511,13 +475,297 @@ def interpolated_impedances(found, temperatures):
     return result
 
 
-def block_parameters(header, netlist, directory, vdd, temperatures, impedance=True):
+RAIL_DECK = """\
+front end through the rail at {temperature} C
+.include {header}
+.include {netlist}
+
+* bias, rail, chains, bridge and chopper as in the modulator, into virtual grounds held at VCMI
+.subckt path VDD VCMI DRV_S DRV_B_S REF_S REF_B_S VG_P VG_N
+ibias VDD ibias 5u
+xbias VDD 0 ibias VDD VDD vcm2 bias
+xrail VDD 0 ibias vdrv VCMI rail
+iload vdrv 0 pwl(0 {{rail_load}} {load_end} {{rail_load}} {load_off} 0)
+{chains}
+.ends path
+
+vdd vdd 0 {vdd}
+vdrv drv 0 pulse(0 {vdd} {drive_rise} {edge} {edge} {width} {period})
+vdrv_b drv_b 0 pulse({vdd} 0 {drive_rise} {edge} {edge} {width} {period})
+{copies}
+
+* the bridge starts from its periodic steady state on the operating point's own VDRV and VCMI;
+* the drive outputs are held too, so that the operating point draws nothing from the rail
+* through the held nets, and the rail carries the chains' mean current until their first edge
+.param rail_load={load} rail_level={vdd} common_level={common_start}
+{initial}
+
+* a 2.5 ns step and reltol 2e-4 put the phase within 0.0004 deg of a 0.5 ns step at 1e-4; the
+* cheap deck's 5 ns and 1e-3 left 0.002 deg, or 11 ps of drive lag (ff, 125 C)
+.options reltol=2e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option temp={temperature}
+save v(xpath0.vdrv) v(vcmi0)
+op
+let rail_level = v(xpath0.vdrv)
+let common_level = v(vcmi0)
+alterparam rail_level = $&rail_level
+alterparam common_level = $&common_level
+reset
+option temp={temperature}
+save {saves}
+tran 0.1n {stop} 0 {max_step}
+wrdata rail.dat {saves}
+quit
+.endc
+.end
+"""
+
+RAIL_COPY = """\
+* phi{phase}: the reference one clock {side} the drive
+vref{phase} ref{phase} 0 pulse(0 {vdd} {ref_rise} {edge} {edge} {width} {period})
+vref{phase}_b ref{phase}_b 0 pulse({vdd} 0 {ref_rise} {edge} {edge} {width} {period})
+xpath{phase} vdd vcmi{phase} drv drv_b ref{phase} ref{phase}_b vg_p{phase} vg_n{phase} path
+vmeter_p{phase} vg_p{phase} vcmi{phase} 0
+vmeter_n{phase} vg_n{phase} vcmi{phase} 0
+"""
+
+
+class UnsettledError(ValueError):
+    pass
+
+
+RAIL_PHASES = (0, 1)
+RAIL_DRIVE_RISE = 0.25e-6
+# from the steady state of the bridge alone, the first window errs by 0.0002 to 0.001 deg and
+# the second by a third of its change from the first or less (tt and ff, 125 C, against seven
+# periods), so the second is taken. Now and then the chopper's charge into the held grounds
+# jumps in one of the first periods (tt, 1.8 V, 105 C: 0.006 deg in the second window at a
+# 2.5 ns step, none at 2 or 0.5 ns), so an unsettled run is repeated with six windows.
+RAIL_WINDOWS = (0, 1)
+RAIL_LONGER = (0, 1, 2, 3, 4, 5)
+RAIL_SETTLED_DEG = 1e-3
+LAG_LIMIT = 1e-9
+
+
+def rail_deck(header, netlist, vdd, temperature, initial, load, windows=RAIL_WINDOWS):
+    """The front end through the rail at one temperature, phi0 and phi1 side by side.
+
+    initial maps each bridge net to its side and its swing per volt of VDRV at the run's
+    start, as initial_state gives them, and load is the chains' mean current from the rail.
+    """
+    timing = dict(vdd=f"{vdd:.6g}", edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}", period=f"{PERIOD:.6g}")
+    level = {"series": "rail_level * ({share:.9g} + 0.5)", "parallel": "common_level + rail_level * {share:.9g}"}
+    copies, saves, lines = [], [], []
+    for phase in RAIL_PHASES:
+        rise = RAIL_DRIVE_RISE + (CLOCK_PERIOD if phase else -CLOCK_PERIOD)
+        copies.append(RAIL_COPY.format(phase=phase, side="after" if phase else "before", ref_rise=f"{rise:.6g}",
+                                       **timing))
+        saves += [f"i(vmeter_p{phase})", f"i(vmeter_n{phase})"]
+        lines += [f".ic v(xpath{phase}.drv_o)=0 v(xpath{phase}.drvb_o)={{rail_level}}"]
+        lines += [f".ic v(xpath{phase}.xbridge.{net})={{{level[side].format(share=share)}}}"
+                  for net, (side, share) in initial.items()]
+    stop = RAIL_DRIVE_RISE + (windows[-1] + 1.3) * PERIOD
+    return RAIL_DECK.format(
+        temperature=temperature, header=header, netlist=netlist, chains=frontend.chains("vdrv"),
+        drive_rise=f"{RAIL_DRIVE_RISE:.6g}", copies="\n".join(copies), initial="\n".join(lines),
+        load=f"{load:.6g}", load_end=f"{RAIL_DRIVE_RISE - CLOCK_PERIOD:.6g}",
+        load_off=f"{RAIL_DRIVE_RISE - CLOCK_PERIOD + EDGE:.6g}", common_start=f"{vdd * 0.55 / 1.8:.6g}",
+        saves=" ".join(saves), stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 50:.6g}", **timing)
+
+
+def steady_state(structure, half, drive_ohm, chopper_ohm, instant, inverted=False):
+    """Swing of one bridge half's inner nets at an instant of its periodic steady state, per
+    volt of drive.
+
+    The drive is a square wave of 1 V through drive_ohm that rises at instant 0 (falls, if
+    inverted), Cp returns to VCMI through chopper_ohm, and VCMI is the AC ground. structure
+    is one half of bridge_structure, half its element values as cheap_values gives them.
+    Returns {net: (side, swing)} for every net but the drive port and VCMI, side "series"
+    for the nets between the drive and Cs, whose mean is half the drive, and "parallel" for
+    the rest, whose mean is VCMI.
+    """
+    (series_r, series_c), cs, (parallel_r, parallel_c), cp = half
+    series_nets, parallel_nets = structure["nets"]
+    if len(series_nets) != len(series_r) + 1 or len(parallel_nets) != len(parallel_r) + 1:
+        raise ValueError("the bridge's element values do not fit its nets")
+    if drive_ohm < 0 or chopper_ohm < 0:
+        raise ValueError(f"a drive of {drive_ohm!r} ohm or a chopper of {chopper_ohm!r} ohm is negative")
+    count_s, count_p = len(series_nets), len(parallel_nets) - 1
+    size = count_s + count_p
+    source = 1 / max(drive_ohm, 1e-3)
+
+    swing = np.zeros(size)
+    for k in range(1, bridge.HARMONICS + 1, 2):
+        w = 2 * math.pi * bridge.DRIVE_HZ * k
+        matrix = np.zeros((size, size), dtype=complex)
+
+        def join(first, second, admittance):
+            matrix[first, first] += admittance
+            if second is not None:
+                matrix[second, second] += admittance
+                matrix[first, second] -= admittance
+                matrix[second, first] -= admittance
+
+        join(0, None, source)
+        for index, resistance in enumerate(series_r):
+            join(index, index + 1, 1 / resistance)
+        for index, capacitance in enumerate(series_c):
+            join(index, None, 1j * w * capacitance)
+        join(count_s - 1, count_s, 1j * w * cs)
+        for index, resistance in enumerate(parallel_r):
+            join(count_s + index, count_s + index + 1 if index + 1 < count_p else None, 1 / resistance)
+        for index, capacitance in enumerate(parallel_c[:count_p]):
+            join(count_s + index, None, 1j * w * capacitance)
+        join(count_s, None, 1 / (chopper_ohm + 1 / (1j * w * cp)))
+
+        # a square wave from 0 to 1 V rising at 0 is 0.5 + sum of 2 / (pi k) sin(k w t)
+        current = np.zeros(size, dtype=complex)
+        current[0] = (-1 if inverted else 1) * -2j / (math.pi * k) * source
+        swing += (np.linalg.solve(matrix, current) * np.exp(1j * w * instant)).real
+
+    sides = ["series"] * count_s + ["parallel"] * count_p
+    nets = list(series_nets) + list(parallel_nets[:-1])
+    return {net: (side, float(value)) for net, side, value in list(zip(nets, sides, swing))[1:]}
+
+
+def initial_state(structures, fields):
+    """The inner nets of both halves at the start of a rail run, half n on the inverted drive."""
+    instant = PERIOD - RAIL_DRIVE_RISE
+    found = {}
+    for index, (structure, half) in enumerate(zip(structures, fields["halves"])):
+        found.update(steady_state(structure, half, fields["drive_ohm"], fields["chopper_ohm"], instant,
+                                  inverted=index == 1))
+    return found
+
+
+def window_charges(table, phase, windows=RAIL_WINDOWS):
+    """Charge into the virtual grounds, p less n, over each of the given drive periods.
+
+    The windows start a quarter period after a drive edge, clear of every edge.
+    """
+    for side in ("p", "n"):
+        if f"i(vmeter_{side}{phase})" not in table:
+            raise ValueError(f"the rail run has no current into the {side} virtual ground of phi{phase}")
+    time = table["time"]
+    current = table[f"i(vmeter_p{phase})"] - table[f"i(vmeter_n{phase})"]
+    starts = [RAIL_DRIVE_RISE + (window + 0.25) * PERIOD for window in windows]
+    if time[-1] < starts[-1] + PERIOD:
+        raise ValueError(f"the rail run stops at {time[-1] * 1e6:.3f} us, before its last window ends")
+    return [integral(time, current, start, start + PERIOD) for start in starts]
+
+
+def settled_share(table, windows=RAIL_WINDOWS):
+    """Share of periods on phi1 from the last window, once the phase has stopped moving."""
+    charges = [window_charges(table, phase, windows) for phase in RAIL_PHASES]
+    shares = [bridge.share_from_charges(q0, q1) for q0, q1 in zip(*charges)]
+    earlier, last = (bridge.phase_from_mu(share) for share in shares[-2:])
+    if abs(last - earlier) > RAIL_SETTLED_DEG:
+        raise UnsettledError(f"the rail run's phase still moves by {abs(last - earlier):.2g} deg a period "
+                             f"after {len(windows)} periods")
+    return shares[-1]
+
+
+def front_end_share(parameters, lag=0.0):
+    """Share of periods on phi1 that the model's own front end balances at, virtual grounds held.
+
+    The model's equations at every odd harmonic: the drive through drive_ohm, the chopper in
+    series with each Cp, the references delayed from the drive by reference_delay less
+    drive_delay and lag.
+    """
+    order = np.arange(1, bridge.HARMONICS + 1, 2)
+    w = 2 * math.pi * bridge.DRIVE_HZ * order
+    total = np.zeros(order.size, dtype=complex)
+    for series, cs, parallel, cp in parameters.halves:
+        a, b, _, _ = bridge.cascade((1, parameters.drive_ohm, 0, 1), bridge.ladder(*series, w))
+        b = a / (1j * w * cs) + b
+        _, parallel_b, _, parallel_d = bridge.ladder(*parallel, w)
+        branch = 1 / (parameters.chopper_ohm + 1 / (1j * w * cp))
+        total += branch / (a + b * (branch + parallel_d / parallel_b))
+    shift = 360 * bridge.DRIVE_HZ * (parameters.reference_delay - parameters.drive_delay - lag)
+    q0 = bridge.demodulate(total, -bridge.REF_OFFSET_DEG + shift)
+    q1 = bridge.demodulate(total, bridge.REF_OFFSET_DEG + shift)
+    return bridge.share_from_charges(q0, q1)
+
+
+def drive_lag(parameters, share):
+    """The drive delay beyond the static one that brings the model's front end to a measured share."""
+    if not (math.isfinite(share) and 0 < share < 1):
+        raise ValueError(f"a share of {share!r} periods on phi1 is not a balance")
+    lags = [0.0, 1e-10]
+    misses = [front_end_share(parameters, lag) - share for lag in lags]
+    for _ in range(20):
+        if misses[-1] == misses[-2]:
+            break
+        lags.append(lags[-1] - misses[-1] * (lags[-1] - lags[-2]) / (misses[-1] - misses[-2]))
+        if abs(lags[-1]) > LAG_LIMIT:
+            raise ValueError(f"the front end on the rail needs {lags[-1] * 1e12:.0f} ps of drive delay "
+                             f"to match the model, more than {LAG_LIMIT * 1e12:.0f} ps")
+        misses.append(front_end_share(parameters, lags[-1]) - share)
+        if abs(misses[-1]) < 1e-10:
+            return lags[-1]
+    raise ValueError(f"no drive delay brings the model's front end to a share of {share:.6f}")
+
+
+def rail_load(values, temperature):
+    """The chains' mean current from the rail over the cheap deck's period, less its static part.
+
+    The bridge starts that period from its operating point, which puts the figure about 4 % high
+    (tt, 1.62 V, 27 C); a slow rail loaded by it at the start of a rail run then leaves 0.0008 deg
+    in the second window against 0.0003 deg with the settled current.
+    """
+    load = _get(values, label(temperature), "rail_mean") - _get(values, label(temperature), "rail_static")
+    if not 0 <= load < 1e-3:
+        raise ValueError(f"the chains draw {load!r} A from the rail at {temperature} C")
+    return load
+
+
+def rail_lags(header, netlist, directory, vdd, structures, points):
+    """{temperature: drive lag} from runs of the front end through the rail, points mapping
+    each temperature to its cheap_values fields and the chains' mean current from the rail."""
+    found = {}
+    for temperature, (fields, load) in points.items():
+        folder = pathlib.Path(directory) / label(temperature)
+        folder.mkdir(parents=True, exist_ok=True)
+        initial = initial_state(structures, fields)
+        for windows in (RAIL_WINDOWS, RAIL_LONGER):
+            (folder / "rail.sp").write_text(rail_deck(header, netlist, vdd, temperature, initial, load, windows))
+            run_ngspice(folder, "rail.sp")
+            try:
+                share = settled_share(read_table(folder / "rail.dat"), windows)
+                break
+            except UnsettledError:
+                if windows == RAIL_LONGER:
+                    raise
+        static = Parameters(vdd=vdd, input_impedance=(0j,), **fields)
+        found[temperature] = drive_lag(static, share)
+    return found
+
+
+def interpolated_lags(found, temperatures):
+    """Drive lags at the given temperatures through the simulated ones, as interpolated_impedances."""
+    spread = interpolated_impedances({t: (complex(lag),) for t, lag in found.items()}, temperatures)
+    return {t: spread[t][0].real for t in temperatures}
+
+
+def block_parameters(header, netlist, directory, vdd, temperatures, impedance=True, rail_temperatures=None):
     """{temperature: nosphase.model.Parameters} from ngspice runs of the blocks at the header's
-    corner. With impedance False the input impedance is left empty for the caller to fill."""
+    corner. With impedance False the input impedance is left empty for the caller to fill.
+
+    The front end runs through the rail at rail_temperatures (every temperature if None), and
+    its drive lag is interpolated to the rest.
+    """
     directory = pathlib.Path(directory)
     temperatures = list(temperatures)
     if not temperatures or len(set(temperatures)) != len(temperatures):
         raise ValueError(f"temperatures {temperatures} must be distinct and not empty")
+    rail_temperatures = temperatures if rail_temperatures is None else list(rail_temperatures)
+    if not rail_temperatures or not set(rail_temperatures) <= set(temperatures):
+        raise ValueError(f"the rail temperatures {rail_temperatures} must be some of {temperatures}")
     cheap = directory / "cheap"
     cheap.mkdir(parents=True, exist_ok=True)
     halves, network, cint_units = write_deck(cheap, header, netlist, vdd, temperatures)
@@ -527,13 +775,16 @@ def block_parameters(header, netlist, directory, vdd, temperatures, impedance=Tr
         written.unlink()
     run_ngspice(cheap, "params.sp")
     values = logged_values(written.read_text())
+    fields = {t: cheap_values(values, t, halves, network, cint_units) for t in temperatures}
+
+    points = {t: (fields[t], rail_load(values, t)) for t in rail_temperatures}
+    lags = rail_lags(header, netlist, directory / "rail", vdd, halves, points)
+    if set(lags) != set(temperatures):
+        lags = interpolated_lags(lags, temperatures)
 
     found_impedance = {t: () for t in temperatures}
     if impedance:
         found_impedance = input_impedances(header, netlist, directory, vdd, temperatures)
 
-    parameters = {}
-    for temperature in temperatures:
-        fields = cheap_values(values, temperature, halves, network, cint_units)
-        parameters[temperature] = Parameters(vdd=vdd, input_impedance=found_impedance[temperature], **fields)
-    return parameters
+    return {t: Parameters(vdd=vdd, input_impedance=found_impedance[t], drive_lag=lags[t], **fields[t])
+            for t in temperatures}

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from nosphase import bridge, decode, model
+from nosphase import bridge, decode, model, params
 
 
 def predicted_phase(parameters, branch_ohm=0.0, delay=0.0):
@@ -68,6 +68,28 @@ def test_reference_delay_against_drive_delay(tmp_path):
     # a drive delay undoes the same reference delay
     both = dataclasses.replace(parameters, reference_delay=10e-9, drive_delay=10e-9)
     assert corrected(both, tmp_path) == pytest.approx(base, abs=1e-6)
+
+
+def test_drive_lag_delays_the_drive_as_the_front_end_predicts(tmp_path):
+    parameters = dataclasses.replace(model.ideal_parameters(1.0), drive_ohm=20.0, chopper_ohm=30.0)
+    base = corrected(parameters, tmp_path)
+    lagged = corrected(dataclasses.replace(parameters, drive_lag=5e-9), tmp_path) - base
+    predicted = (bridge.phase_from_mu(params.front_end_share(parameters, lag=5e-9))
+                 - bridge.phase_from_mu(params.front_end_share(parameters)))
+    assert lagged == pytest.approx(predicted, rel=0.02)
+    assert lagged < -0.5
+
+    # a lag that undoes the drive delay leaves the drive at the logic's edge
+    delayed = dataclasses.replace(parameters, drive_delay=5e-9)
+    assert corrected(dataclasses.replace(delayed, drive_lag=-5e-9), tmp_path) == pytest.approx(base, abs=1e-6)
+
+
+def test_drive_lag_may_not_put_the_drive_before_the_logic():
+    parameters = dataclasses.replace(model.ideal_parameters(1.0), drive_delay=0.2e-9, drive_lag=-0.3e-9)
+    with pytest.raises(ValueError, match="drive_lag"):
+        model.parameter_lines(parameters)
+    with pytest.raises(ValueError, match="drive_lag is not a finite number"):
+        model.parameter_lines(dataclasses.replace(parameters, drive_lag=float("nan")))
 
 
 def test_two_start_states_agree(tmp_path):

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from nosphase import bridge, params, trim
+from nosphase import bridge, model, params, trim
 
 SPEC = importlib.util.spec_from_file_location(
     "model_bench", pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py")
@@ -87,3 +87,24 @@ def test_interpolation_refuses_bad_input():
         params.interpolated_impedances({-40: (1j, 2j), 27: (2j,)}, (0,))
     with pytest.raises(ValueError, match="harmonics"):
         params.interpolated_impedances({-40: (), 27: ()}, (0,))
+
+
+# block simulations
+
+def test_block_runs_take_the_rail_at_the_impedance_temperatures(tmp_path, monkeypatch):
+    asked = {}
+
+    def block_parameters(header, netlist, directory, vdd, temperatures, impedance=True, rail_temperatures=None):
+        asked[vdd] = (tuple(temperatures), impedance, tuple(rail_temperatures))
+        return {t: model.ideal_parameters(1.0) for t in temperatures}
+
+    def input_impedances(header, netlist, directory, vdd, temperatures):
+        return {t: (complex(100 + t, 10),) for t in temperatures}
+
+    monkeypatch.setattr(params, "block_parameters", block_parameters)
+    monkeypatch.setattr(params, "input_impedances", input_impedances)
+    found = bench.block_runs("header", "netlist", tmp_path, 1.8)
+    assert sorted(asked) == [1.62, 1.8, 1.98]
+    for supply in asked:
+        assert asked[supply] == (bench.TEMPERATURES, False, bench.IMPEDANCE_TEMPERATURES)
+    assert found[1.98][0].input_impedance[0] == pytest.approx(100 + 10j)

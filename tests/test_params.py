@@ -1,9 +1,11 @@
+import dataclasses
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from nosphase import params
-from nosphase.headroom import NetlistError
+from nosphase import bridge, model, params
+from nosphase.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -157,3 +159,245 @@ def test_temperatures_must_be_distinct(tmp_path):
         params.block_parameters("header", "netlist", tmp_path, 1.8, [27, 27])
     with pytest.raises(ValueError, match="distinct"):
         params.block_parameters("header", "netlist", tmp_path, 1.8, [])
+
+
+# front end through the rail
+
+SMALL_NETS = (["drv", "a", "s"], ["x", "b", "vcmi"])
+
+
+def small_half(node=0.3e-12):
+    return (([32e3, 32e3], [node] * 3), 5e-12, ([32e3, 32e3], [node] * 3), 5e-12)
+
+
+def matrix_exponential(matrix, time):
+    values, vectors = np.linalg.eig(matrix)
+    return (vectors @ np.diag(np.exp(values * time)) @ np.linalg.inv(vectors)).real
+
+
+def periodic_state(half, drive_ohm, instant):
+    """Node voltages of a small bridge half under a 0 to 1 V square wave rising at 0, in
+    the time domain: drv, a and s, then x and b, with VCMI at 0."""
+    (series_r, series_c), cs, (parallel_r, parallel_c), cp = half
+    conductance = np.zeros((5, 5))
+    capacitance = np.diag([series_c[0], series_c[1], series_c[2], parallel_c[0] + cp, parallel_c[1]])
+    for first, second, resistance in ((0, 1, series_r[0]), (1, 2, series_r[1]), (3, 4, parallel_r[0])):
+        conductance[[first, second], [first, second]] += 1 / resistance
+        conductance[first, second] -= 1 / resistance
+        conductance[second, first] -= 1 / resistance
+    conductance[0, 0] += 1 / drive_ohm
+    conductance[4, 4] += 1 / parallel_r[1]
+    capacitance[[2, 3], [2, 3]] += cs
+    capacitance[2, 3] -= cs
+    capacitance[3, 2] -= cs
+    system = -np.linalg.solve(capacitance, conductance)
+    source = np.linalg.solve(capacitance, np.array([1 / drive_ohm, 0, 0, 0, 0]))
+
+    half_period = params.PERIOD / 2
+    step = matrix_exponential(system, half_period)
+    forced = np.linalg.solve(system, (step - np.eye(5)) @ source)
+    start = np.linalg.solve(np.eye(5) - step @ step, step @ forced)
+    if instant < half_period:
+        after = matrix_exponential(system, instant)
+        return after @ start + np.linalg.solve(system, (after - np.eye(5)) @ source)
+    return matrix_exponential(system, instant - half_period) @ (step @ start + forced)
+
+
+@pytest.mark.parametrize("instant", [0.6e-6, 1.75e-6])
+def test_steady_state_of_a_small_half_against_the_time_domain(instant):
+    half = small_half()
+    found = params.steady_state({"nets": SMALL_NETS}, half, 20.0, 0.0, instant)
+    expected = periodic_state(half, 20.0, instant)
+    assert set(found) == {"a", "s", "x", "b"}
+    assert [found[net][0] for net in ("a", "s", "x", "b")] == ["series", "series", "parallel", "parallel"]
+    levels = [found["a"][1] + 0.5, found["s"][1] + 0.5, found["x"][1], found["b"][1]]
+    assert levels == pytest.approx(expected[1:], abs=5e-4)
+    assert abs(found["x"][1]) > 0.1
+
+
+def test_steady_state_of_the_inverted_drive_is_the_mirror():
+    half = small_half()
+    straight = params.steady_state({"nets": SMALL_NETS}, half, 20.0, 0.0, 1.75e-6)
+    inverted = params.steady_state({"nets": SMALL_NETS}, half, 20.0, 0.0, 1.75e-6, inverted=True)
+    for net, (side, swing) in straight.items():
+        assert inverted[net] == (side, pytest.approx(-swing, abs=1e-12))
+
+
+def test_steady_state_refuses_values_that_do_not_fit():
+    with pytest.raises(ValueError, match="do not fit"):
+        params.steady_state({"nets": (["drv", "s"], ["x", "b", "vcmi"])}, small_half(), 20.0, 0.0, 1e-6)
+    with pytest.raises(ValueError, match="negative"):
+        params.steady_state({"nets": SMALL_NETS}, small_half(), -1.0, 0.0, 1e-6)
+
+
+def test_initial_state_covers_both_halves_of_the_bridge():
+    structures = params.bridge_structure(text(ROOT / "cells" / "bridge.spice"))
+    parameters = model.ideal_parameters(1.0)
+    fields = {"halves": parameters.halves, "drive_ohm": 20.0, "chopper_ohm": 20.0}
+    found = params.initial_state(structures, fields)
+    assert len(found) == 2 * (8 + 8)
+    assert "drv" not in found and "vcmi" not in found
+    assert found["s_p"][0] == "series" and found["x_n"][0] == "parallel"
+    # equal halves in antiphase
+    assert found["s_n"][1] == pytest.approx(-found["s_p"][1])
+    assert found["rp_n3"][1] == pytest.approx(-found["rp_p3"][1])
+
+
+def test_rail_deck_holds_both_phases_from_the_operating_point():
+    initial = {"s_p": ("series", -0.1), "x_p": ("parallel", 0.2)}
+    deck = params.rail_deck("header.spice", "cells.spice", 1.8, 125, initial, 8e-6)
+    assert "xrail VDD 0 ibias vdrv VCMI rail" in deck
+    assert deck.count("\nxpath") == 2
+    assert "option temp=125" in deck
+    assert ".ic v(xpath0.xbridge.s_p)={rail_level * (-0.1 + 0.5)}" in deck
+    assert ".ic v(xpath1.xbridge.x_p)={common_level + rail_level * 0.2}" in deck
+    assert ".ic v(xpath1.drv_o)=0 v(xpath1.drvb_o)={rail_level}" in deck
+    # the chains' mean current until the first reference edge
+    assert ".param rail_load=8e-06 " in deck
+    assert "iload vdrv 0 pwl(0 {rail_load} 1.25e-07 {rail_load} 1.252e-07 0)" in deck
+    assert deck.index("alterparam rail_level") < deck.index("reset") < deck.index("tran ")
+    # phi0's reference one clock before the drive, phi1's one clock after
+    assert "vref0 ref0 0 pulse(0 1.8 1.25e-07 " in deck
+    assert "vref1 ref1 0 pulse(0 1.8 3.75e-07 " in deck
+
+
+def rail_table(charges, windows=params.RAIL_WINDOWS):
+    """Virtual-ground currents that carry the given (phi0, phi1) charge in each window."""
+    time = np.linspace(0, params.RAIL_DRIVE_RISE + (windows[-1] + 1.3) * params.PERIOD, 4001)
+    table = {"time": time}
+    for phase in params.RAIL_PHASES:
+        current = np.zeros_like(time)
+        for window, charge in zip(windows, charges):
+            start = params.RAIL_DRIVE_RISE + (window + 0.25) * params.PERIOD
+            inside = (time >= start) & (time <= start + params.PERIOD)
+            current[inside] = charge[phase] / params.PERIOD
+        table[f"i(vmeter_p{phase})"] = current / 2
+        table[f"i(vmeter_n{phase})"] = -current / 2
+    return table
+
+
+def test_rail_load_of_known_logs():
+    values = {("p27", "rail_mean"): 8.6e-6, ("p27", "rail_static"): 0.4e-6}
+    assert params.rail_load(values, 27) == pytest.approx(8.2e-6)
+    with pytest.raises(ValueError, match="draw"):
+        params.rail_load({("m40", "rail_mean"): 0.3e-6, ("m40", "rail_static"): 0.4e-6}, -40)
+    with pytest.raises(ValueError, match="missing"):
+        params.rail_load(values, 125)
+    with pytest.raises(ValueError, match="missing"):
+        params.rail_load({("p27", "rail_mean"): 8.6e-6}, 27)
+
+
+def test_settled_share_of_known_charges():
+    table = rail_table([(3e-12, -2e-12), (3e-12, -2e-12)])
+    assert params.window_charges(table, 0) == pytest.approx([3e-12, 3e-12], rel=2e-3)
+    assert params.settled_share(table) == pytest.approx(0.6, abs=2e-3)
+    # the shares swap with the phases
+    assert params.settled_share(rail_table([(2e-12, -3e-12)] * 2)) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_longer_run_judged_on_its_last_two_windows():
+    moving = [(2e-12, -2e-12), (3e-12, -2e-12), (2.5e-12, -2e-12), (3e-12, -2e-12), (3e-12, -2e-12),
+              (3e-12, -2e-12)]
+    table = rail_table(moving, params.RAIL_LONGER)
+    assert params.window_charges(table, 1, params.RAIL_LONGER) == pytest.approx([-2e-12] * 6, rel=2e-3)
+    assert params.settled_share(table, params.RAIL_LONGER) == pytest.approx(0.6, abs=2e-3)
+    with pytest.raises(params.UnsettledError, match="after 2 periods"):
+        params.settled_share(rail_table(moving[:2]))
+    deck = params.rail_deck("header.spice", "cells.spice", 1.8, 27, {}, 0.0, params.RAIL_LONGER)
+    assert "tran 0.1n 1.285e-05 0 2.5e-09" in deck
+
+
+def test_settled_share_refuses_a_moving_phase_or_a_short_run():
+    with pytest.raises(ValueError, match="still moves"):
+        params.settled_share(rail_table([(3e-12, -2e-12), (3e-12, -2.2e-12)]))
+    table = rail_table([(3e-12, -2e-12)] * 2)
+    del table["i(vmeter_n1)"]
+    with pytest.raises(ValueError, match="phi1"):
+        params.settled_share(table)
+    table = rail_table([(3e-12, -2e-12)] * 2)
+    short = table["time"] < params.RAIL_DRIVE_RISE + 2 * params.PERIOD
+    with pytest.raises(ValueError, match="before its last window ends"):
+        params.settled_share({name: values[short] for name, values in table.items()})
+
+
+def test_front_end_moves_the_phase_as_the_bridge_predicts():
+    parameters = model.ideal_parameters(1.0)
+    base = bridge.phase_from_mu(params.front_end_share(parameters))
+    assert base == pytest.approx(bridge.segmented_halves_phase_deg(parameters.halves), abs=0.01)
+
+    def moved(**change):
+        return bridge.phase_from_mu(params.front_end_share(dataclasses.replace(parameters, **change))) - base
+
+    # 0.0006 deg per ohm at the virtual ground, 0.0003 in the drive, 0.00018 per ps of drive lag
+    assert -0.8 < moved(chopper_ohm=1000.0) < -0.6
+    assert -0.4 < moved(drive_ohm=1000.0) < -0.2
+    lag = bridge.phase_from_mu(params.front_end_share(parameters, lag=100e-12)) - base
+    assert -0.025 < lag < -0.012
+    earlier = bridge.phase_from_mu(params.front_end_share(parameters, lag=-100e-12)) - base
+    assert moved(reference_delay=100e-12) == pytest.approx(earlier, rel=1e-9)
+
+
+@pytest.mark.parametrize("lag", [-50e-12, 80e-12])
+def test_drive_lag_finds_a_known_lag(lag):
+    parameters = dataclasses.replace(model.ideal_parameters(1.1), drive_ohm=20.0, chopper_ohm=30.0,
+                                     drive_delay=250e-12, reference_delay=260e-12)
+    share = params.front_end_share(parameters, lag)
+    assert params.drive_lag(parameters, share) == pytest.approx(lag, abs=0.01e-12)
+
+
+def test_drive_lag_refuses_a_share_out_of_reach():
+    parameters = model.ideal_parameters(1.0)
+    for share in (float("nan"), 0.0, 1.5):
+        with pytest.raises(ValueError, match="not a balance"):
+            params.drive_lag(parameters, share)
+    far = params.front_end_share(parameters, lag=5e-9)
+    with pytest.raises(ValueError, match="more than"):
+        params.drive_lag(parameters, far)
+
+
+def test_lags_between_simulated_temperatures():
+    def lag(t):
+        return 20e-12 + 0.1e-12 * t - 1e-15 * t * t
+
+    found = params.interpolated_lags({t: lag(t) for t in (-40, 27, 125)}, (-40, 0, 65, 125))
+    for temperature, value in found.items():
+        assert value == pytest.approx(lag(temperature), abs=1e-18)
+    with pytest.raises(ValueError, match="outside"):
+        params.interpolated_lags({-40: 0.0, 27: 1e-12}, (125,))
+
+
+def test_rail_temperatures_must_be_among_the_temperatures(tmp_path):
+    with pytest.raises(ValueError, match="rail temperatures"):
+        params.block_parameters("header", "netlist", tmp_path, 1.8, [27, 125], rail_temperatures=[-40])
+    with pytest.raises(ValueError, match="rail temperatures"):
+        params.block_parameters("header", "netlist", tmp_path, 1.8, [27], rail_temperatures=[])
+
+
+def test_rail_lags_repeat_an_unsettled_run_with_more_windows(tmp_path, monkeypatch):
+    structures = params.bridge_structure(text(ROOT / "cells" / "bridge.spice"))
+    ideal = model.ideal_parameters(1.0)
+    fields = {name: getattr(ideal, name) for name in ("halves", "drive_delay", "reference_delay", "cint", "r2",
+                                                      "c2", "rz", "input_resistance")}
+    fields.update(drive_ohm=20.0, chopper_ohm=30.0)
+    static = model.Parameters(vdd=1.8, input_impedance=(0j,), **fields)
+    share = params.front_end_share(static, lag=30e-12)
+    settled = (share * 1e-12, (share - 1) * 1e-12)
+    tables = [rail_table([(0.9 * settled[0], settled[1]), settled]),
+              rail_table([settled] * len(params.RAIL_LONGER), params.RAIL_LONGER)]
+    decks = []
+
+    def run(folder, deck):
+        decks.append((folder / deck).read_text())
+
+    monkeypatch.setattr(params, "run_ngspice", run)
+    monkeypatch.setattr(params, "read_table", lambda path: tables[len(decks) - 1])
+    found = params.rail_lags("header.spice", "cells.spice", tmp_path, 1.8, structures, {27: (fields, 8e-6)})
+    assert found[27] == pytest.approx(30e-12, abs=0.05e-12)
+    assert len(decks) == 2
+    assert "tran 0.1n 4.85e-06 " in decks[0] and "tran 0.1n 1.285e-05 " in decks[1]
+
+    # still moving after six windows
+    tables[1] = rail_table([settled] * 5 + [(0.9 * settled[0], settled[1])], params.RAIL_LONGER)
+    decks.clear()
+    with pytest.raises(params.UnsettledError, match="after 6 periods"):
+        params.rail_lags("header.spice", "cells.spice", tmp_path, 1.8, structures, {27: (fields, 8e-6)})
