@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from nosphase import bridge, decode, inplace, model, params, resolution, trim  # noqa: E402
 from nosphase.bench import environment, run_ngspice  # noqa: E402
-from nosphase.headroom import elements  # noqa: E402
+from nosphase.netlist import elements  # noqa: E402
 from nosphase.noise import TAIL, block_net, input_power, members, pair  # noqa: E402
 from nosphase.waveform import read_raw  # noqa: E402
 

@@ -2,10 +2,6 @@
 
 from nosphase.netlist import NetlistError
 
-# still imported from here by the extraction step and the headroom, model and noise1 benches
-from nosphase.netlist import MOS_MODELS, elements, flatten  # noqa: F401
-from nosphase.netlist import logical_lines as _logical_lines  # noqa: F401
-
 OUTPUTS = ("OTA_P", "OTA_N")
 FOLLOWER_GATES = ("INT_P", "INT_N")
 BUFFERS = ("BUF_P", "BUF_N")
