@@ -402,3 +402,130 @@ circuit was simulated.
      - Not built yet: CM_CTRL and cmfb1's refresh capacitors held in power-down and a
        wake-up count sized from a bench at every corner and crossing.
      - Not built yet.
+
+Review of the drive rail
+------------------------
+
+The landed rail, drive, chopper and first opamp were read against their benches, with
+runs of the rail alone, of a 1 pC edge at both supply ends and of whole conversions at tt
+and ss outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 34
+     - serious
+     - The rail's loop had nothing to show its stability and was under-damped at the
+       clock frequency: an output impedance peaking at 780 to 1080 ohm near 6 to 9 MHz,
+       and a 1 pC edge dropped VDRV by 83 to 92 mV.
+     - The follower keeps its reference and takes about 4 nF of gate on VDRV as its
+       dominant pole, with 1.3 Mohm at the sense drain setting its crossing. Margin 47.0
+       to 62.6 deg, no impedance above its 1 MHz value from 1.05 to 100 MHz.
+     - The rail_loop bench (Tian's method at the pass gate, idle and with a 20 uA draw)
+       and the project rows rail_pm (45 deg) and rail_peak_ratio (1.0); edge_droop_mv is
+       printed.
+   * - 35
+     - serious
+     - supply_shift, met at 0.0041 deg before the rail, read 0.025 deg at ss, 125 C and
+       0.0105 deg at ss, -40 C, by a mechanism that the bench's resistance figures did not
+       explain.
+     - The chains' edges moved alike at both supply ends, and with VDRV and VCMI ideal the
+       same chains gave 0.0015 and 0.0041 deg. The rail's response to the edges carried
+       the rest, and the stiff rail of finding 34 removes it: 0.00008 to 0.0043 deg.
+     - The supply_shift row at every corner and temperature end, with the edge moves,
+       skew move and VDRV's dip printed beside it.
+   * - 36
+     - serious
+     - The chopper's gate drive, VDRV - VCMI, fell with temperature, so the chopper
+       measured 57 to 97 ohm at 125 C against 11 to 16 ohm at -40 C.
+     - Not met. A replica of a chopper switch in the rail's reference gave 7 to 25 ohm in
+       three recorded trials, but each broke the rail's dropout, line move or current
+       (design notes). On the stiff rail the resistance no longer moves supply_shift.
+     - The project row chopper_ohm (25 ohm), open in signoff/pending.
+   * - 37
+     - serious
+     - The model and the transistors parted at tt and ff once the drive ran from the rail
+       (agreement up to 0.0185 deg).
+     - The model's block simulations run the front end through the rail at the
+       impedance temperatures and fold the difference into a drive lag, a delay of the
+       drive against the references.
+     - The agreement row; the project row agreement_replay.
+   * - 38
+     - serious
+     - The IBIAS figure stepped IBIAS in integ1's impedance deck alone, while VCMI, VDRV and
+       the chopper's gate drive follow it too.
+     - front_end_supply steps IBIAS by 0.9 and 1.1 in the drive part as well and prints
+       both parts and their sum.
+     - ibias_deg_per_pct, ibias_drive_deg_per_pct and ibias_impedance_deg_per_pct at every
+       corner and temperature end; the datasheet's IBIAS allowance.
+   * - 39
+     - minor
+     - Netlist parsing was spread over the headroom and parameter code, and CI's log carried
+       Magic's layout output ahead of the verdicts.
+     - nosphase.netlist is the one reader. ``make layout`` writes Magic's output to
+       build/layout/magic.log and prints its tail on failure.
+     - tests/test_netlist.py; CI's log.
+   * - 40
+     - minor
+     - power_with_rail stood at 317.8 of 320 uW and rail_current at 9.95 of 10 uA.
+     - The stiff rail draws no more current: its decoupling is gate capacitance.
+     - power_with_rail and rail_current.
+
+Review of the repaired front end plan
+-------------------------------------
+
+The repair plan for findings 34 to 40 was read against the landed cells with small Python
+models of the bridge on a rail impedance and of the follower. No circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 38 28 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 41
+     - serious
+     - A 25 ohm chopper and the rail's dropout conflict: 120 um switches need about 0.97 V
+       of gate drive at ss, 125 C, while VCMI reaches 0.648 V at ff, 125 C.
+     - A gate drive that tracks the switch's threshold was tried with 200 and 240 um
+       switches; VDRV stayed at or under 1.54 V only where the string's current followed
+       VDD (design notes).
+     - chopper_ohm (open); rail_line at 1.62 V.
+   * - 42
+     - serious
+     - Decoupling placed directly on the former follower's output broke its loop, and
+       rail_load needs at most about 55 ohm from 1 to 3 MHz.
+     - The decoupling is the dominant pole by design and the sense drain's impedance is
+       set by a resistor, so the pass gate's pole stays above the crossing. 57 to 64 ohm at
+       1 MHz, 0.0047 to 0.0085 deg of rail load.
+     - rail_pm, rail_peak_ratio and rail_load.
+   * - 43
+     - serious
+     - The chains' input stages on VDD alone move the phase by 0.0038 deg at ss, -40 C
+       with an ideal rail.
+     - They stay on VDD. On the rail the output stage's lvt gate rose only to its source,
+       and the four chains drew 466 uA idle at ff, 125 C.
+     - supply_shift (0.0043 deg at ss, -40 C); front_end_supply, open.
+   * - 44
+     - serious
+     - A 0.01 deg agreement row sits at the 128-period estimate's scatter.
+     - The conversion replays the transistors' selection into the model. The model's steps
+       do not vary within a selection, so the replayed figure equals the own-run figure,
+       and the scatter lies in the transistors' own steps (design notes).
+     - The project row agreement_replay (0.01 deg).
+   * - 45
+     - serious
+     - Taking the model's drive through the rail at every model point would overrun
+       180 CPU-minutes.
+     - The rail runs are made at the four impedance temperatures, from the bridge's
+       periodic steady state, and interpolated.
+     - The README's CPU table.
