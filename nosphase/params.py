@@ -492,12 +492,18 @@ iload vdrv 0 pwl(0 {{rail_load}} {load_end} {{rail_load}} {load_off} 0)
 vdd vdd 0 {vdd}
 vdrv drv 0 pulse(0 {vdd} {drive_rise} {edge} {edge} {width} {period})
 vdrv_b drv_b 0 pulse({vdd} 0 {drive_rise} {edge} {edge} {width} {period})
-{copies}
+
+* one copy, run once on each reference, so that both see the same devices under mismatch
+vref ref 0 pulse(0 {vdd} {{ref_rise}} {edge} {edge} {width} {period})
+vref_b ref_b 0 pulse({vdd} 0 {{ref_rise}} {edge} {edge} {width} {period})
+xpath vdd vcmi drv drv_b ref ref_b vg_p vg_n path
+vmeter_p vg_p vcmi 0
+vmeter_n vg_n vcmi 0
 
 * the bridge starts from its periodic steady state on the operating point's own VDRV and VCMI;
 * the drive outputs are held too, so that the operating point draws nothing from the rail
 * through the held nets, and the rail carries the chains' mean current until their first edge
-.param rail_load={load} rail_level={vdd} common_level={common_start}
+.param rail_load={load} rail_level={vdd} common_level={common_start} ref_rise={ref_rises[0]}
 {initial}
 
 * a 2.5 ns step and reltol 2e-4 put the phase within 0.0004 deg of a 0.5 ns step at 1e-4; the
@@ -509,31 +515,27 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 option temp={temperature}
-save v(xpath0.vdrv) v(vcmi0)
+save v(xpath.vdrv) v(vcmi)
 op
-let rail_level = v(xpath0.vdrv)
-let common_level = v(vcmi0)
+let rail_level = v(xpath.vdrv)
+let common_level = v(vcmi)
 alterparam rail_level = $&rail_level
 alterparam common_level = $&common_level
 reset
 option temp={temperature}
-save {saves}
+save i(vmeter_p) i(vmeter_n)
 tran 0.1n {stop} 0 {max_step}
-wrdata rail.dat {saves}
+wrdata rail0.dat i(vmeter_p) i(vmeter_n)
+alterparam ref_rise = {ref_rises[1]}
+reset
+option temp={temperature}
+save i(vmeter_p) i(vmeter_n)
+tran 0.1n {stop} 0 {max_step}
+wrdata rail1.dat i(vmeter_p) i(vmeter_n)
 quit
 .endc
 .end
 """
-
-RAIL_COPY = """\
-* phi{phase}: the reference one clock {side} the drive
-vref{phase} ref{phase} 0 pulse(0 {vdd} {ref_rise} {edge} {edge} {width} {period})
-vref{phase}_b ref{phase}_b 0 pulse({vdd} 0 {ref_rise} {edge} {edge} {width} {period})
-xpath{phase} vdd vcmi{phase} drv drv_b ref{phase} ref{phase}_b vg_p{phase} vg_n{phase} path
-vmeter_p{phase} vg_p{phase} vcmi{phase} 0
-vmeter_n{phase} vg_n{phase} vcmi{phase} 0
-"""
-
 
 class UnsettledError(ValueError):
     pass
@@ -553,29 +555,37 @@ LAG_LIMIT = 1e-9
 
 
 def rail_deck(header, netlist, vdd, temperature, initial, load, windows=RAIL_WINDOWS):
-    """The front end through the rail at one temperature, phi0 and phi1 side by side.
+    """The front end through the rail at one temperature, run on phi0 and then on phi1.
 
     initial maps each bridge net to its side and its swing per volt of VDRV at the run's
     start, as initial_state gives them, and load is the chains' mean current from the rail.
     """
     timing = dict(vdd=f"{vdd:.6g}", edge=f"{EDGE:.3g}", width=f"{PERIOD / 2 - EDGE:.6g}", period=f"{PERIOD:.6g}")
     level = {"series": "rail_level * ({share:.9g} + 0.5)", "parallel": "common_level + rail_level * {share:.9g}"}
-    copies, saves, lines = [], [], []
-    for phase in RAIL_PHASES:
-        rise = RAIL_DRIVE_RISE + (CLOCK_PERIOD if phase else -CLOCK_PERIOD)
-        copies.append(RAIL_COPY.format(phase=phase, side="after" if phase else "before", ref_rise=f"{rise:.6g}",
-                                       **timing))
-        saves += [f"i(vmeter_p{phase})", f"i(vmeter_n{phase})"]
-        lines += [f".ic v(xpath{phase}.drv_o)=0 v(xpath{phase}.drvb_o)={{rail_level}}"]
-        lines += [f".ic v(xpath{phase}.xbridge.{net})={{{level[side].format(share=share)}}}"
-                  for net, (side, share) in initial.items()]
+    rises = [f"{RAIL_DRIVE_RISE + (CLOCK_PERIOD if phase else -CLOCK_PERIOD):.6g}" for phase in RAIL_PHASES]
+    lines = [".ic v(xpath.drv_o)=0 v(xpath.drvb_o)={rail_level}"]
+    lines += [f".ic v(xpath.xbridge.{net})={{{level[side].format(share=share)}}}" for net, (side, share) in initial.items()]
     stop = RAIL_DRIVE_RISE + (windows[-1] + 1.3) * PERIOD
     return RAIL_DECK.format(
         temperature=temperature, header=header, netlist=netlist, chains=frontend.chains("vdrv"),
-        drive_rise=f"{RAIL_DRIVE_RISE:.6g}", copies="\n".join(copies), initial="\n".join(lines),
+        drive_rise=f"{RAIL_DRIVE_RISE:.6g}", ref_rises=rises, initial="\n".join(lines),
         load=f"{load:.6g}", load_end=f"{RAIL_DRIVE_RISE - CLOCK_PERIOD:.6g}",
         load_off=f"{RAIL_DRIVE_RISE - CLOCK_PERIOD + EDGE:.6g}", common_start=f"{vdd * 0.55 / 1.8:.6g}",
-        saves=" ".join(saves), stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 50:.6g}", **timing)
+        stop=f"{stop:.6g}", max_step=f"{CLOCK_PERIOD / 50:.6g}", **timing)
+
+
+def rail_tables(folder):
+    """The two runs' tables, phi0 and then phi1, with their meters named by phase."""
+    tables = []
+    for phase in RAIL_PHASES:
+        path = pathlib.Path(folder) / f"rail{phase}.dat"
+        table = read_table(path)
+        missing = [name for name in ("time", "i(vmeter_p)", "i(vmeter_n)") if name not in table]
+        if missing:
+            raise ValueError(f"{path} has no {', '.join(missing)}")
+        tables.append({"time": table["time"], f"i(vmeter_p{phase})": table["i(vmeter_p)"],
+                       f"i(vmeter_n{phase})": table["i(vmeter_n)"]})
+    return tables
 
 
 def steady_state(structure, half, drive_ohm, chopper_ohm, instant, inverted=False):
@@ -659,9 +669,10 @@ def window_charges(table, phase, windows=RAIL_WINDOWS):
     return [integral(time, current, start, start + PERIOD) for start in starts]
 
 
-def settled_share(table, windows=RAIL_WINDOWS):
-    """Share of periods on phi1 from the last window, once the phase has stopped moving."""
-    charges = [window_charges(table, phase, windows) for phase in RAIL_PHASES]
+def settled_share(tables, windows=RAIL_WINDOWS):
+    """Share of periods on phi1 from the last window, once the phase has stopped moving;
+    tables holds the phi0 run's table and the phi1 run's."""
+    charges = [window_charges(table, phase, windows) for phase, table in zip(RAIL_PHASES, tables)]
     shares = [bridge.share_from_charges(q0, q1) for q0, q1 in zip(*charges)]
     earlier, last = (bridge.phase_from_mu(share) for share in shares[-2:])
     if abs(last - earlier) > RAIL_SETTLED_DEG:
@@ -736,7 +747,7 @@ def rail_lags(header, netlist, directory, vdd, structures, points):
             (folder / "rail.sp").write_text(rail_deck(header, netlist, vdd, temperature, initial, load, windows))
             run_ngspice(folder, "rail.sp")
             try:
-                share = settled_share(read_table(folder / "rail.dat"), windows)
+                share = settled_share(rail_tables(folder), windows)
                 break
             except UnsettledError:
                 if windows == RAIL_LONGER:

@@ -247,18 +247,21 @@ def test_rail_deck_holds_both_phases_from_the_operating_point():
     initial = {"s_p": ("series", -0.1), "x_p": ("parallel", 0.2)}
     deck = params.rail_deck("header.spice", "cells.spice", 1.8, 125, initial, 8e-6)
     assert "xrail VDD 0 ibias vdrv VCMI rail" in deck
-    assert deck.count("\nxpath") == 2
+    # one copy for both references, so that both see the same devices under mismatch
+    assert deck.count("\nxpath") == 1
     assert "option temp=125" in deck
-    assert ".ic v(xpath0.xbridge.s_p)={rail_level * (-0.1 + 0.5)}" in deck
-    assert ".ic v(xpath1.xbridge.x_p)={common_level + rail_level * 0.2}" in deck
-    assert ".ic v(xpath1.drv_o)=0 v(xpath1.drvb_o)={rail_level}" in deck
+    assert ".ic v(xpath.xbridge.s_p)={rail_level * (-0.1 + 0.5)}" in deck
+    assert ".ic v(xpath.xbridge.x_p)={common_level + rail_level * 0.2}" in deck
+    assert ".ic v(xpath.drv_o)=0 v(xpath.drvb_o)={rail_level}" in deck
     # the chains' mean current until the first reference edge
     assert ".param rail_load=8e-06 " in deck
     assert "iload vdrv 0 pwl(0 {rail_load} 1.25e-07 {rail_load} 1.252e-07 0)" in deck
     assert deck.index("alterparam rail_level") < deck.index("reset") < deck.index("tran ")
-    # phi0's reference one clock before the drive, phi1's one clock after
-    assert "vref0 ref0 0 pulse(0 1.8 1.25e-07 " in deck
-    assert "vref1 ref1 0 pulse(0 1.8 3.75e-07 " in deck
+    # phi0's reference one clock before the drive, then phi1's one clock after
+    assert "vref ref 0 pulse(0 1.8 {ref_rise} " in deck
+    assert " ref_rise=1.25e-07" in deck
+    first, second = deck.index("wrdata rail0.dat"), deck.index("wrdata rail1.dat")
+    assert first < deck.index("alterparam ref_rise = 3.75e-07") < deck.index("tran ", first) < second
 
 
 def rail_table(charges, windows=params.RAIL_WINDOWS):
@@ -276,6 +279,30 @@ def rail_table(charges, windows=params.RAIL_WINDOWS):
     return table
 
 
+def both(table):
+    return [table, table]
+
+
+def test_rail_tables_name_the_meters_by_phase(tmp_path):
+    for phase, scale in zip(params.RAIL_PHASES, (1.0, -2.0)):
+        rows = np.column_stack([np.arange(3) * 1e-9, scale * np.arange(3), -scale * np.arange(3)])
+        np.savetxt(tmp_path / f"rail{phase}.dat", rows, header="time i(vmeter_p) i(vmeter_n)", comments="")
+    first, second = params.rail_tables(tmp_path)
+    assert first["i(vmeter_p0)"] == pytest.approx([0, 1, 2])
+    assert second["i(vmeter_n1)"] == pytest.approx([0, 2, 4])
+    assert "i(vmeter_p1)" not in first
+
+
+def test_rail_tables_refuse_a_missing_run_or_meter(tmp_path):
+    with pytest.raises(OSError):
+        params.rail_tables(tmp_path)
+    for phase in params.RAIL_PHASES:
+        rows = np.column_stack([np.arange(3) * 1e-9, np.arange(3)])
+        np.savetxt(tmp_path / f"rail{phase}.dat", rows, header="time i(vmeter_p)", comments="")
+    with pytest.raises(ValueError, match="no i\\(vmeter_n\\)"):
+        params.rail_tables(tmp_path)
+
+
 def test_rail_load_of_known_logs():
     values = {("p27", "rail_mean"): 8.6e-6, ("p27", "rail_static"): 0.4e-6}
     assert params.rail_load(values, 27) == pytest.approx(8.2e-6)
@@ -290,9 +317,9 @@ def test_rail_load_of_known_logs():
 def test_settled_share_of_known_charges():
     table = rail_table([(3e-12, -2e-12), (3e-12, -2e-12)])
     assert params.window_charges(table, 0) == pytest.approx([3e-12, 3e-12], rel=2e-3)
-    assert params.settled_share(table) == pytest.approx(0.6, abs=2e-3)
+    assert params.settled_share(both(table)) == pytest.approx(0.6, abs=2e-3)
     # the shares swap with the phases
-    assert params.settled_share(rail_table([(2e-12, -3e-12)] * 2)) == pytest.approx(0.4, abs=2e-3)
+    assert params.settled_share(both(rail_table([(2e-12, -3e-12)] * 2))) == pytest.approx(0.4, abs=2e-3)
 
 
 def test_longer_run_judged_on_its_last_two_windows():
@@ -300,24 +327,24 @@ def test_longer_run_judged_on_its_last_two_windows():
               (3e-12, -2e-12)]
     table = rail_table(moving, params.RAIL_LONGER)
     assert params.window_charges(table, 1, params.RAIL_LONGER) == pytest.approx([-2e-12] * 6, rel=2e-3)
-    assert params.settled_share(table, params.RAIL_LONGER) == pytest.approx(0.6, abs=2e-3)
+    assert params.settled_share(both(table), params.RAIL_LONGER) == pytest.approx(0.6, abs=2e-3)
     with pytest.raises(params.UnsettledError, match="after 2 periods"):
-        params.settled_share(rail_table(moving[:2]))
+        params.settled_share(both(rail_table(moving[:2])))
     deck = params.rail_deck("header.spice", "cells.spice", 1.8, 27, {}, 0.0, params.RAIL_LONGER)
     assert "tran 0.1n 1.285e-05 0 2.5e-09" in deck
 
 
 def test_settled_share_refuses_a_moving_phase_or_a_short_run():
     with pytest.raises(ValueError, match="still moves"):
-        params.settled_share(rail_table([(3e-12, -2e-12), (3e-12, -2.2e-12)]))
+        params.settled_share(both(rail_table([(3e-12, -2e-12), (3e-12, -2.2e-12)])))
     table = rail_table([(3e-12, -2e-12)] * 2)
     del table["i(vmeter_n1)"]
     with pytest.raises(ValueError, match="phi1"):
-        params.settled_share(table)
+        params.settled_share(both(table))
     table = rail_table([(3e-12, -2e-12)] * 2)
     short = table["time"] < params.RAIL_DRIVE_RISE + 2 * params.PERIOD
     with pytest.raises(ValueError, match="before its last window ends"):
-        params.settled_share({name: values[short] for name, values in table.items()})
+        params.settled_share(both({name: values[short] for name, values in table.items()}))
 
 
 def test_front_end_moves_the_phase_as_the_bridge_predicts():
@@ -389,8 +416,14 @@ def test_rail_lags_repeat_an_unsettled_run_with_more_windows(tmp_path, monkeypat
     def run(folder, deck):
         decks.append((folder / deck).read_text())
 
+    def read(path):
+        phase = int(path.name[len("rail")])
+        table = tables[len(decks) - 1]
+        return {"time": table["time"], "i(vmeter_p)": table[f"i(vmeter_p{phase})"],
+                "i(vmeter_n)": table[f"i(vmeter_n{phase})"]}
+
     monkeypatch.setattr(params, "run_ngspice", run)
-    monkeypatch.setattr(params, "read_table", lambda path: tables[len(decks) - 1])
+    monkeypatch.setattr(params, "read_table", read)
     found = params.rail_lags("header.spice", "cells.spice", tmp_path, 1.8, structures, {27: (fields, 8e-6)})
     assert found[27] == pytest.approx(30e-12, abs=0.05e-12)
     assert len(decks) == 2
