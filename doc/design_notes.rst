@@ -901,10 +901,14 @@ Model apart from the transistors since the rail
    the transistors. A trial conversion at ff, 125 C on the first rail with a 5 ns step in
    place of 10 ns moved the transistors' corrected phase by -0.0031 deg, away from the
    model (build/h2/conv_ff125_step5), so the conversion's own step does not account for
-   that rest; the virtual grounds, held ideally in the rail runs, are the next suspect. The lag also carries the rail's supply dependence into the model bench. On
+   that rest; the virtual grounds, held ideally in the rail runs, are the next suspect.
+
+   The lag also carries the rail's supply dependence into the model bench. On
    the first rail at tt it runs from -4.6 ps at 1.62 V to 58.4 ps at 1.98 V (-40 C),
    0.011 deg across the supply, and trim_error_c rose from 0.125 to 0.295 C
-   (model_tt_norail and model_tt_final, model).
+   (model_tt_norail and model_tt_final, model). On the stiff rail the lag at tt runs from
+   36.4 ps at 1.62 V to 54.9 ps at 1.98 V at -40 C and from 65.0 to 71.9 ps at 125 C, and
+   trim_error_c is 0.147 C (build/me/final/model_tt).
 
 Settled start of the rail runs
    From an operating point with the drive static, the front end's phase settled by a
@@ -942,14 +946,27 @@ Slow or unsettled rails
    each (ss and ff simulate two supplies), about 1.5 CPU-minutes with a repeat or two, and
    a conversion spends about 3 CPU-s on its one rail run.
 
+Rail runs under mismatch
+   The rail runs first held phi0 and phi1 as two copies of the front end side by side, each
+   started from the first copy's VDRV and VCMI. Under mismatch the two copies are separate
+   draws, so in CI's five mismatch conversions at tt the second copy settled from the
+   first's levels and the run still moved by 0.093 deg a period after six periods, and
+   convert_mismatch gave no value. With each copy on its own levels the run settled, but
+   the phase of two different circuits asked for 4.7 ns of drive lag. One copy now runs on
+   phi0 and then, after alterparam and reset, on phi1: sample 1 then gives 91.6 ps and the
+   nominal tt run 57.50 ps, against 57.49 ps from the two copies (build/me/mm1, nom1).
+
 Replay of the transistors' selection
    The conversion bench also drives the model with the transistors' own selection from
    reset (``+replay`` in model_tb.sv, ``replay`` in ``nosphase.model.run``) and compares
    the change of charge on Cint over the same 128 counted periods. Each run's change is
    divided by its own charge per period, as the state-corrected estimate does, and mapped
    through the decoder. At tt (build/h3/conv_tt, integ1 extracted, the other blocks
-   schematic, the model from block simulations) agreement_replay_deg reads 0.0034, 0.0038
-   and 0.0437 deg at -40, 27 and 125 C, equal to agreement_deg in every printed digit.
+   schematic, the model from block simulations, made while the chains' input stages sat on
+   the rail) agreement_replay_deg read 0.0034, 0.0038 and 0.0437 deg at -40, 27 and 125 C,
+   equal to agreement_deg in every printed digit, and so it does on the committed circuit:
+   0.0083 deg at tt, 27 C, 0.0188 at tt, 125 C, 0.0062 and 0.0081 at ss, 0.0114 and 0.0258
+   at ff, -40 and 125 C (runs under build/me/final).
 
    That follows from the estimate itself. With the steps fitted as class means, the
    state-corrected average equals the mean step with bit 0 over the difference of the two
@@ -964,10 +981,11 @@ Replay of the transistors' selection
    the window's net change of state, which the phase does not see. The bench keeps the
    decoder's map.
 
-   The 0.044 deg at 125 C is not scatter. In the same run the transistors' 64-period
-   estimates fall steadily from -6.3135 deg (periods 16 to 79) to -6.2514 deg (periods 96
-   to 159), so the circuit is still settling in the counted window. At -40 and 27 C the
-   same estimates stay within 0.015 deg of each other with no trend.
+   The 0.044 deg at 125 C in that run was not scatter. The transistors' 64-period
+   estimates fell steadily from -6.3135 deg (periods 16 to 79) to -6.2514 deg (periods 96
+   to 159), so that circuit, whose idle chains drew hundreds of microamperes from the rail
+   at 125 C, was still settling in the counted window. At -40 and 27 C the same estimates
+   stayed within 0.015 deg of each other with no trend.
 
 Logic and co-simulation
 -----------------------
