@@ -180,33 +180,37 @@ figures below. The allowances are for 0.1 C of error each, at the bridge's slope
      - 22 ps rms for 0.05 mdeg rms at x = 1.41 (28 ps at x = 1)
      - the same
    * - IBIAS
-     - 0.00088 to 0.0021 deg per % (0.025 to 0.059 C per %)
-     - 1.7 %, and a temperature coefficient within 0.18 %/K
+     - 0.0010 to 0.0039 deg per % (0.030 to 0.11 C per %), drive and impedance parts
+       together
+     - 0.9 %, and a temperature coefficient within 0.04 %/K
      - front_end_supply bench, every corner and temperature end, integ1 extracted
    * - VDD ripple coherent with the drive, 1 to 8 MHz
-     - at most 0.00086 deg per mV at the worst phase to the drive
-     - 4 mV
+     - at most 0.00021 deg per mV at the worst phase to the drive
+     - 16 mV
      - rail bench, every corner and temperature end, schematic
    * - VDD, 1.62 to 1.98 V
-     - the front end moves the phase by 0.0011 to 0.0208 deg between the supply ends
+     - the front end moves the phase by 0.0007 to 0.0106 deg between the supply ends
      - not met everywhere (see Open items)
      - front_end_supply bench, integ1 extracted
 
 The drive is CLK / 16, so x = wRC follows the clock's frequency while the references keep
 their 22.5 deg, and a clock error reads as a resistance error. Jitter between a drive edge
 and the reference edge one clock later moves that period's charge like a skew of the
-reference. Ripple on VDD reaches the drive only through the internal rail, about 26 dB
+reference. Ripple on VDD reaches the drive only through the internal rail, about 38 dB
 below the 0.017 deg per mV at 1 MHz (tt) that the earlier drive on VDD gave (design
 review, finding 22). The rail bench holds the chains, the rail, the bridge and the chopper
 into held virtual grounds, so ota1's own supply rejection is not in the ripple figure.
 Ripple that is not coherent with the drive averages out over a conversion.
 
-The IBIAS figure is the input-impedance term alone: ota1's bias sets its gain-bandwidth and
-so the impedance in series with the bridge. The rail's level follows IBIAS too, through
-VCMI, and its share through the chopper's resistance is not in the figure. A temperature
+The IBIAS figure has two parts. ota1's bias sets its gain-bandwidth and so the impedance in
+series with the bridge (0.0009 to 0.0021 deg per %). VCMI, the rail's level and the
+chopper's gate drive follow IBIAS through the rail's resistors, which moves the drive
+part (0.00005 to 0.0024 deg per %, most at 125 C, where the chopper's resistance is
+highest). The bench steps IBIAS by 0.9 and 1.1 in both parts at 1.62 V. A temperature
 coefficient of IBIAS that is linear in temperature leaves, after the two-point trim, its
-product with the change of that sensitivity over temperature (3.2 to 3.9e-6 deg per % per
-K), which the allowance above keeps within 0.1 C.
+product with the change of the sensitivity over temperature (1.3 to 1.7e-5 deg per % per K,
+against 3.2 to 3.9e-6 for the impedance part alone), which the allowance above keeps
+within 0.1 C.
 
 With EN low the IP keeps its drive, references and bias running and draws 317 uW at tt,
 1.8 V, 27 C (restart bench, integ1 extracted). It has no power-down yet.
@@ -410,7 +414,11 @@ Area
    * - conversion control
      - 80 by 80 um die, 873 um2 of placed cells (679 um2 after synthesis)
      - stock OpenROAD flow (flow bench)
-   * - bridge, drive, rail, chopper, integ2, comparator, bias
+   * - rail
+     - not drawn
+     - its decoupling alone is 4800 units of 10 by 10 um nfet_01v8 gate (480,000 um2)
+       and 17 MIM units of 24.85 um before spacing
+   * - bridge, drive, chopper, integ2, comparator, bias
      - not drawn
      - the bridge's four 5 pF MIM capacitors and four 1 by 1253.5 um resistors alone
        take about 15,000 um2 before spacing
@@ -503,18 +511,26 @@ the second integrator's output.
 Supply and crossed corners
 --------------------------
 
-The chopper (four 120 um nfet_01v8_lvt switches, gates driven to the rail) and the drive
-(output stage on the rail) move the phase by 0.0002 to 0.0092 deg between 1.62 and 1.98 V
-at tt and ff and by 0.0105 and 0.0250 deg at ss, -40 and 125 C (supply_shift bench in the
-CI run above), which misses the project row at ss. At ss, 125 C the rail's height above
-VCMI leaves the chopper near 97 ohm, and the rail's 6 mV line move becomes phase through
-it. The rail sits at 1.18 to 1.55 V and VCMI at 0.36 to 0.64 V over the corners and
-temperature ends, both moving by at most 7.5 and 2.4 mV between the supply ends
-(rail_startup bench).
+The four drive chains' output stages and the chopper's gates run from an internal rail,
+VDRV, a flipped voltage follower whose reference is VCMI plus a res_high_po drop plus the
+sense device's vsg, all from IBIAS and none from VDD. About 4 nF of nfet_01v8 gate sits on
+VDRV itself as the loop's dominant pole, and 1.3 Mohm at the sense device's drain sets the
+crossing, 0.5 to 0.8 MHz with a 20 uA draw, with 47.0 to 62.6 deg of phase margin. The rail's
+impedance is 57 to 64 ohm at 1 MHz and falls above it, and a 1 pC edge moves VDRV by well
+under 1 mV. The rail sits at 1.16 to 1.54 V and VCMI at 0.36 to 0.64 V over the corners and
+temperature ends, moving by at most 8.2 and 2.9 mV between the supply ends (rail_startup
+bench), and draws 9.60 to 9.89 uA.
+
+The chopper (four 120 um nfet_01v8_lvt switches) and the drive move the phase by 0.00008
+to 0.0043 deg between 1.62 and 1.98 V (supply_shift bench), most at ss, -40 C. The chains'
+edges move by up to 90 ps between the supply ends, but alike in the drive and the reference
+paths, so the skew between them moves by a few picoseconds. The rail's gate drive over VCMI
+still falls with temperature, and the chopper measures 11 to 16 ohm at -40 C and 57 to
+107 ohm at 125 C against the 25 ohm of the project row chopper_ohm (Open items).
 
 The crossed-corner record below was made on the circuit before the drive rail and the
 wider Miller capacitors and has not been made again, except the start-up bench at the slow
-crossing, which takes about 82 us with the new ota1 and VCMI from the rail (design
+crossing, which took about 82 us with the new ota1 and VCMI from the former rail (design
 notes, Open items).
 runs/crossed_corners.txt (``make crossed-corners``) holds each block's shortest bench at
 slow transistors with high resistors and capacitors and fast transistors with low ones
@@ -588,14 +604,24 @@ elements from the bridge instance, the drive and chopper resistances and the two
 delays from the drive chains on the rail and the chopper cell with their loads, driven through 1 kohm with
 0.2 ns edges as the logic's flip-flops are, the input impedance from integ1 in place
 (extracted) after its common-mode feedback is settled, R2, C2, Rz and Cint from the
-simulated instances, and ota1's noise from a .noise run in place. The conversion bench
-runs the model at its own corner and temperature with parameters simulated in the same
-run and prints the difference of the two state-corrected phases (row agreement).
+simulated instances, and ota1's noise from a .noise run in place. The front end is also
+run as in the modulator, the bias, rail, chains, bridge and chopper into virtual grounds
+held at VCMI, from the bridge's periodic steady state, and the difference between its phase
+and the one that the model's equations give with the static parameters becomes
+drive_lag, a delay of the drive against the references (27 to 101 ps in the conversions
+of the corners). The conversion bench runs the model at its own corner and temperature
+with parameters simulated in the same run and prints the difference of the two
+state-corrected phases (row agreement). It also replays the transistors' own selection
+into the model (agreement_replay). The model's steps do not vary within a selection, so
+the replayed figure equals the agreement figure, and what scatter remains lies in the
+transistors' own steps.
 
 The model bench simulates the blocks at -40, -35, 0, 25, 27, 65, 105 and 125 C at 1.62 V,
 the corner's supply and 1.98 V. The input impedance is simulated at the corner's supply
 only, at -40, 27, 105 and 125 C, and a cubic through those points gives the other
 temperatures, which moved trim_error by 0.0002 C at tt against all eight simulated. The
+front end through the rail is run at the same four temperatures at each supply and
+interpolated in the same way. The
 model decodes each point by the state-corrected estimate of 1024 periods, which agrees
 with a 10 ms sinc2 conversion within 1e-5 deg. The two-point trim is found at the
 corner's supply and applied at all three supplies.
@@ -695,11 +721,17 @@ Verification
      - pm2, cm2_pm, cm2_error
    * - supply_shift
      - drive, rail, bridge and chopper into virtual grounds held at VCMI, at 1.62 and
-       1.98 V, demodulated charge per period for both references
-     - supply_shift
+       1.98 V, demodulated charge per period for both references; the chopper's and the
+       drive's static resistances; the chains' edge moves and VDRV's level and dip
+     - supply_shift, chopper_ohm
+   * - rail_loop
+     - the rail, bias and idle chains with the bridge and chopper, idle and with a 20 uA
+       draw; the loop opened at the pass gate by Tian's method, the closed loop's output
+       impedance and a 1 pC edge
+     - rail_pm, rail_peak_ratio
    * - front_end_supply
      - the supply_shift circuit in a transient, and integ1 in place by the bend bench's AC
-       method, each at 1.62 and 1.98 V; integ1 again at 0.9 and 1.1 times IBIAS
+       method, each at 1.62 and 1.98 V; both again at 0.9 and 1.1 times IBIAS
      - front_end_supply, figure ibias_deg_per_pct
    * - rail
      - the supply_shift circuit with 5 mV of VDD ripple at 1, 2, 4 and 8 MHz in two
@@ -718,7 +750,8 @@ Verification
        settling and 128 counted periods
      - convert_typical, decode, convert_mismatch, power, power_with_rail,
        modulator_swing, and agreement with the model run at the same point from block
-       simulations made in the same run
+       simulations made in the same run, on its own and replaying the transistors'
+       selection (agreement_replay)
    * - restart
      - the same, with EN dropped for ten periods before the counted conversion; the
        power while EN is low

@@ -27,7 +27,7 @@ decoding and trim are in Python.
 |---|---|---|
 | bridge | cells/bridge.spice | two halves of 64 kohm res_generic_po and 5 pF cap_mim_m3_1, f0 = 497 kHz; each resistor eight segments with its estimated substrate capacitance |
 | drive | cells/drive.spice | non-inverting inverter chain, one each for DRV, DRV_B, REF, REF_B; input stage on VDD, output stage on VDRV |
-| rail | cells/rail.spice | flipped voltage follower that makes VDRV (1.18 to 1.55 V over corners and temperature) for the four chains' output stages, and VCMI, both from IBIAS and a res_high_po string rather than from VDD |
+| rail | cells/rail.spice | flipped voltage follower that makes VDRV (1.16 to 1.54 V over corners and temperature) for the four chains' output stages, and VCMI, both from IBIAS and a res_high_po string rather than from VDD; about 4 nF of gate on VDRV is its dominant pole |
 | chopper | cells/chopper.spice | four 120 um nfet_01v8_lvt switches before the first integrator |
 | integ1 | cells/integ1.spice, layout/integ1.tcl | ota1, two pfet_01v8_lvt followers, cmfb1, 2 x 50 pF Cint, reset, 1 Mohm input common-mode resistors; drawn in Magic, simulated from its extraction with the MIM overlap removed |
 | integ2 | cells/integ2.spice | two-stage Miller active-RC integrator, R2 = 1 Mohm, C2 = 5 pF with Rz = 1.2 Mohm, lvt reset gates |
