@@ -212,13 +212,13 @@ product with the change of the sensitivity over temperature (1.3 to 1.7e-5 deg p
 against 3.2 to 3.9e-6 for the impedance part alone), which the allowance above keeps
 within 0.1 C.
 
-With EN low the IP keeps its drive, references and bias running and draws 317 uW at tt,
+With EN low the IP keeps its drive, references and bias running and draws 306 uW at tt,
 1.8 V, 27 C (restart bench, integ1 extracted). It has no power-down yet.
 
 Performance
 -----------
 
-From the sign-off run in CI on 2026-12-20 (``bash .ci/run`` on a clean clone, SIGNOFF PASS
+From the sign-off run in CI on 2026-12-21 (``bash .ci/run`` on a clean clone, SIGNOFF PASS
 for signoff/integ1.toml and SIGNOFF OPEN for signoff/nosphase.toml, whose open rows are
 listed under Open items). Worst values over tt (1.8 V, 27 C), ss (1.62 V, -40 C, low
 resistors and capacitors) and ff (1.98 V, 125 C, high resistors and capacitors), at -40
@@ -236,12 +236,12 @@ from transistors on schematics alone, or from the logic's own runs.
      - Source
    * - Error after two-point trim at -35 and 105 C, -40 to 125 C
      - trim at the corner's supply, used at 1.62, 1.8 and 1.98 V, every corner
-     - 0.213 C (ss)
+     - 0.228 C (ss)
      - 1.0 C
      - model
    * - Error after one-point trim at 25 C (stretch)
      - every corner
-     - 1.70 C (ss)
+     - 1.94 C (ss)
      - 2.0 C
      - model
    * - Resolution, 10 ms conversion, rms
@@ -251,12 +251,17 @@ from transistors on schematics alone, or from the logic's own runs.
      - model
    * - Model against transistors, state-corrected phase
      - every corner, -40 and 125 C
-     - 0.0185 deg (ff, 125 C)
+     - 0.0256 deg (ff, 125 C)
      - 0.04 deg
+     - model and extracted
+   * - The same, the model replaying the transistors' selection
+     - every corner, -40 and 125 C
+     - 0.0256 deg (ff, 125 C), missed at tt, 125 C and ff
+     - 0.01 deg (project row)
      - model and extracted
    * - Decoded phase against the bridge's own phase
      - 128 periods, sinc2, every corner, -40 and 125 C
-     - 0.245 deg (ff, 125 C)
+     - 0.257 deg (ff, 125 C)
      - 1.0 deg
      - extracted
    * - The same at the typical corner
@@ -266,12 +271,12 @@ from transistors on schematics alone, or from the logic's own runs.
      - extracted
    * - The same under mismatch
      - tt, 5 samples
-     - 0.295 deg (sample 2)
+     - 0.235 deg (sample 3)
      - 1.0 deg
      - extracted
    * - Power of the analog core with the rail, logic excluded
      - tt, 1.8 V, 27 C
-     - 317.8 uW
+     - 316.9 uW
      - 350 uW, 320 uW (project row)
      - extracted
    * - Buffered opamp loop unity-gain frequency
@@ -286,22 +291,22 @@ from transistors on schematics alone, or from the logic's own runs.
      - extracted
    * - First integrator common-mode loop phase margin
      - every corner, -40 and 125 C
-     - 60.11 deg (ss, 125 C)
+     - 61.05 deg (ss, 125 C)
      - 45 deg, 50 deg (project row)
      - extracted
    * - Departure of the input-impedance phase error from its line through -35 and 105 C
      - each corner, -40 to 125 C in 10 K steps
-     - 0.0070 deg (ss)
+     - 0.0080 deg (ss)
      - 0.015 deg
      - extracted
    * - Least saturation margin of ota1's outputs and the followers
      - ss, 1.62 V, -40 C, 40 samples
-     - 160.4 mV (sample 2)
+     - 153.5 mV (sample 10)
      - 100 mV
      - extracted
    * - Headroom swing over the modulator's swing
      - ss, -40 C
-     - 1.65 (430.2 / 261.4 mV)
+     - 1.67 (430.4 / 258.1 mV)
      - 1.1
      - extracted
    * - Second integrator phase margin
@@ -346,47 +351,57 @@ from transistors on schematics alone, or from the logic's own runs.
      - schematic
    * - Phase moved by the chopper and drive between 1.62 and 1.98 V
      - every corner, -40 and 125 C
-     - 0.0250 deg (ss, 125 C), missed at ss
+     - 0.0043 deg (ss, -40 C)
      - 0.01 deg (project row)
+     - schematic
+   * - Chopper on-resistance, the larger of 1.62 and 1.98 V
+     - every corner, -40 and 125 C
+     - 107 ohm (ss, 125 C), missed at 125 C
+     - 25 ohm (project row)
      - schematic
    * - Phase moved by the whole front end between 1.62 and 1.98 V
      - every corner, -40 and 125 C
-     - 0.0208 deg (ss, 125 C), met at tt only
+     - 0.0106 deg (ff, -40 C), met at ss, -40 C only
      - 0.003 deg (project row)
      - extracted
    * - Phase moved by 1 mV of VDD ripple at 1, 2, 4 or 8 MHz, worst phase
      - every corner, -40 and 125 C
-     - 0.00086 deg (ff, 125 C)
+     - 0.00021 deg (ss, -40 C)
      - 0.001 deg (project row)
      - schematic
    * - Phase moved by the chains' current on the rail against an ideal rail
      - every corner, -40 and 125 C
-     - 0.0084 deg (ff, -40 C)
+     - 0.0085 deg (ss, -40 C)
      - 0.01 deg (project row)
+     - schematic
+   * - Rail loop phase margin, idle and with a 20 uA draw; peak impedance above 1 MHz over its 1 MHz value
+     - every corner, -40 and 125 C
+     - 47.0 deg, 0.92 (ff, -40 C)
+     - 45 deg, 1.0 (project rows)
      - schematic
    * - Rail start-up after a 5 us supply ramp, rail current, rail level moved from 1.62 to 1.98 V
      - every corner, -40 and 125 C
-     - 33.4 us, 9.95 uA, 7.5 mV (ff, 125 C)
+     - 39.1 us, 9.89 uA, 8.2 mV (ff, 125 C)
      - 40 us, 10 uA, 15 mV (project rows)
      - schematic
    * - Input pair's share of ota1's noise power, lesser of 1 and 10 Hz
      - every corner
-     - 59.7 % (ff)
+     - 59.6 % (ff)
      - 50 % (project row)
      - extracted
    * - ota1 input offset, sigma (stretch)
      - tt, 40 samples
-     - 0.618 mV
+     - 0.624 mV
      - 0.5 mV (plan's target)
      - extracted
    * - Conversion after EN drops for ten periods
      - tt
-     - 0.148 deg
+     - 0.179 deg
      - 1.0 deg (project row)
      - extracted
    * - First integrator start-up from outputs at VDD
      - every corner
-     - 36 us (ss)
+     - 30 us (ss)
      - 64 us (project row)
      - extracted
    * - First integrator alone, phase margin (signoff/integ1.toml)
@@ -517,7 +532,7 @@ sense device's vsg, all from IBIAS and none from VDD. About 4 nF of nfet_01v8 ga
 VDRV itself as the loop's dominant pole, and 1.3 Mohm at the sense device's drain sets the
 crossing, 0.5 to 0.8 MHz with a 20 uA draw, with 47.0 to 62.6 deg of phase margin. The rail's
 impedance is 57 to 64 ohm at 1 MHz and falls above it, and a 1 pC edge moves VDRV by well
-under 1 mV. The rail sits at 1.16 to 1.54 V and VCMI at 0.36 to 0.64 V over the corners and
+under 1 mV (at most 0.27 mV, rail_loop bench). The rail sits at 1.16 to 1.54 V and VCMI at 0.36 to 0.64 V over the corners and
 temperature ends, moving by at most 8.2 and 2.9 mV between the supply ends (rail_startup
 bench), and draws 9.60 to 9.89 uA.
 
@@ -609,7 +624,7 @@ run as in the modulator, the bias, rail, chains, bridge and chopper into virtual
 held at VCMI, from the bridge's periodic steady state, and the difference between its phase
 and the one that the model's equations give with the static parameters becomes
 drive_lag, a delay of the drive against the references (27 to 101 ps in the conversions
-of the corners). The conversion bench runs the model at its own corner and temperature
+of the corners in CI). The conversion bench runs the model at its own corner and temperature
 with parameters simulated in the same run and prints the difference of the two
 state-corrected phases (row agreement). It also replays the transistors' own selection
 into the model (agreement_replay). The model's steps do not vary within a selection, so
@@ -796,14 +811,19 @@ Open items
 Every row of the specification is met in CI. signoff/pending lists what is still open,
 and each item is repeated here.
 
-- The drive and the chopper move the phase by 0.0105 and 0.0250 deg between 1.62 and
-  1.98 V at ss, -40 and 125 C, against the 0.01 deg of the project row supply_shift, which
-  they met at 0.0041 deg before the drive rail. The rail's height above VCMI falls with
-  temperature, so the chopper's resistance rises to about 97 ohm at ss, 125 C, and the
-  rail's own line move then reaches the phase.
-- The whole front end moves the phase by up to 0.0208 deg (ss, 125 C) between 1.62 and
-  1.98 V, against the 0.003 deg of the project row front_end_supply, which holds at tt
-  only. A trim at one supply therefore holds across the supply to about 0.6 C, not 0.1 C.
+- The whole front end moves the phase by up to 0.0106 deg (ff, -40 C) between 1.62 and
+  1.98 V, against the 0.003 deg of the project row front_end_supply, which holds at ss,
+  -40 C only. The drive part is within 0.0039 deg on the stiff rail. The rest is the
+  first integrator's input impedance, through ota1's bias and output common mode, which
+  follow VDD. A trim at one supply therefore holds across the supply to about 0.3 C, not
+  0.1 C.
+- The chopper measures 57 to 107 ohm at 125 C against the 25 ohm of the project row
+  chopper_ohm, because the rail's height above VCMI falls with temperature. Three gate
+  drives that track the switch's threshold reached 7 to 25 ohm but broke the rail's
+  dropout, line move or current (design notes).
+- The model replaying the transistors' selection agrees with them within 0.0059 to
+  0.0256 deg, against the 0.01 deg of the project row agreement_replay, and within the
+  locked 0.04 deg of the agreement row. It misses at tt, 125 C and at ff.
 - ota1's input offset is 0.618 mV sigma over 40 samples, against the plan's 0.5 mV
   (stretch row). A larger pair lowers it only as fast as the pair's own 1/f noise, which
   would then lose its share of ota1's noise.
@@ -814,11 +834,12 @@ and each item is repeated here.
   reference, against the 10 mV held at the nominal corners. The comparator's input range
   covers it.
 - At slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
-  integrator's common mode stays at VDD for 80 us after reset and settles near 82 us with
-  VCMI from the rail (70 us with an ideal VCMI of 0.50 V), against 64 us. Reset ends with
+  integrator's common mode stayed at VDD for 80 us after reset and settled near 82 us with
+  VCMI from the former rail (70 us with an ideal VCMI of 0.50 V), against 64 us. It has not
+  been run again on the stiff rail, which starts more slowly. Reset ends with
   the virtual grounds near 1.44 V, and the 1 Mohm input resistors bring them down slowly.
 - The kit's Magic tech file puts the MIM plane after every metal, so signoff's extraction
   counts each MIM's top-plate metal4 over its metal3 bottom plate. ``make extract``
   removes it, and every bench simulates the corrected netlist. This stands in
   signoff/pending as a fault of the tool's setup, not of the design.
-- The IP has no power-down. It draws 317 uW with EN low.
+- The IP has no power-down. It draws 306 uW with EN low.

@@ -42,66 +42,73 @@ design failures met so far doc/design_notes.rst.
 
 ## Results
 
-All figures are from the sign-off run in CI on 2026-12-20 (`bash .ci/run` on a clean
-clone), on transistor-level netlists with junction areas, or on the real-number model where
-the row says so. signoff/integ1.toml ends in SIGNOFF PASS and signoff/nosphase.toml in
-SIGNOFF OPEN: supply_shift and front_end_supply miss at some corners and stand in
-signoff/pending. integ1 is simulated from its extracted layout (Magic's capacitances with
-the MIM overlap that the kit's tech file adds removed, parallel fingers merged), every
-other block from its schematic with estimated wire loads. The model takes its parameters
-from block simulations of the same blocks at the same corner. The worst value is over the
-row's corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C), the temperature ends it
-names and its mismatch samples.
+All figures are from the sign-off run in CI on 2026-12-21 (`bash .ci/run` on a clean
+clone at commit 9620938), on transistor-level netlists with junction areas, or on the
+real-number model where the row says so. signoff/integ1.toml ends in SIGNOFF PASS and
+signoff/nosphase.toml in SIGNOFF OPEN: front_end_supply, chopper_ohm and agreement_replay
+miss at some corners and stand in signoff/pending. integ1 is simulated from its extracted
+layout (Magic's capacitances with the MIM overlap that the kit's tech file adds removed,
+parallel fingers merged), every other block from its schematic with estimated wire loads.
+The model takes its parameters from block simulations of the same blocks at the same
+corner. The worst value is over the row's corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff
+1.98 V 125 C), the temperature ends it names and its mismatch samples.
 
 | Row | Limit | Worst | Bench | Status |
 |---|---|---|---|---|
 | ugb, buffered opamp unity-gain bandwidth | >= 5 MHz | 15.42 MHz (ss, 125 C) | loop1 | met, extracted |
 | pm, buffered opamp phase margin | >= 55 deg | 68.87 deg (ff, -40 C) | loop1 | met, extracted |
-| cm1_pm, first integrator common-mode loop | >= 45 deg | 60.11 deg (ss, 125 C) | loop1 | met, extracted |
-| pm_drawn, cm1_pm_drawn, ugb_budget (project rows) | >= 62 deg, >= 50 deg, >= 10 MHz | 68.87 deg, 60.11 deg, 15.42 MHz | loop1 | met, extracted |
-| bend, input-impedance error off its line | <= 0.015 deg | 0.0070 deg (ss) | bend | met, extracted |
-| headroom, 40 samples at ss, -40 C | >= 100 mV | 160.4 mV (ss sample 2) | headroom | met, extracted |
-| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.65 (430.2 / 261.4 mV) | headroom, conversion | met, extracted |
+| cm1_pm, first integrator common-mode loop | >= 45 deg | 61.05 deg (ss, 125 C) | loop1 | met, extracted |
+| pm_drawn, cm1_pm_drawn, ugb_budget (project rows) | >= 62 deg, >= 50 deg, >= 10 MHz | 68.87 deg, 61.05 deg, 15.42 MHz | loop1 | met, extracted |
+| bend, input-impedance error off its line | <= 0.015 deg | 0.0080 deg (ss) | bend | met, extracted |
+| headroom, 40 samples at ss, -40 C | >= 100 mV | 153.5 mV (ss sample 10) | headroom | met, extracted |
+| swing_cover, headroom swing over modulator swing | >= 1.1 | 1.67 (430.4 / 258.1 mV) | headroom, conversion | met, extracted |
 | pm2, second integrator phase margin | >= 55 deg | 62.64 deg (ss, -40 C) | loop2 | met, schematic |
 | cm2_pm, second integrator common-mode loop | >= 45 deg | 75.84 deg (ss, 125 C) | loop2 | met, schematic |
 | convert_typical, decoded against bridge phase | <= 1.0 deg | 0.164 deg | conversion | met, extracted |
-| decode, every corner, -40 and 125 C | <= 1.0 deg | 0.245 deg (ff, 125 C) | conversion | met, extracted |
-| convert_mismatch, 5 samples | <= 1.0 deg | 0.295 deg (sample 2) | conversion | met, extracted |
-| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 317.8 uW | conversion | met, extracted |
-| power_with_rail (project row) | <= 320 uW | 317.8 uW | conversion | met, extracted |
-| agreement, model against transistors | <= 0.04 deg | 0.0185 deg (ff, 125 C) | conversion | met, model and extracted |
-| trim_error, two-point trim, 1.62 to 1.98 V | <= 1.0 C | 0.213 C (ss) | model | met, model |
+| decode, every corner, -40 and 125 C | <= 1.0 deg | 0.257 deg (ff, 125 C) | conversion | met, extracted |
+| convert_mismatch, 5 samples | <= 1.0 deg | 0.235 deg (sample 3) | conversion | met, extracted |
+| power at 1.8 V, 27 C (IP only, logic excluded) | <= 350 uW | 316.9 uW | conversion | met, extracted |
+| power_with_rail (project row) | <= 320 uW | 316.9 uW | conversion | met, extracted |
+| agreement, model against transistors | <= 0.04 deg | 0.0256 deg (ff, 125 C) | conversion | met, model and extracted |
+| agreement_replay, the model on the transistors' selection (project row) | <= 0.01 deg | 0.0256 deg (ff, 125 C) | conversion | missed at tt, 125 C and ff (pending) |
+| trim_error, two-point trim, 1.62 to 1.98 V | <= 1.0 C | 0.228 C (ss) | model | met, model |
 | resolution, 10 ms at 27 C, estimated from .noise | <= 0.5 mdeg | 0.103 mdeg, 2.94 mK (ss) | model | met, model |
-| one_point, one-point trim (stretch) | <= 2.0 C | 1.70 C (ss) | model | met, model |
+| one_point, one-point trim (stretch) | <= 2.0 C | 1.94 C (ss) | model | met, model |
 | logic_failures, testbench around the model | 0 | 0 | logic | met |
 | reset_unknowns | 0 | 0 | logic | met |
 | route_violations | 0 | 0 | flow | met |
 | setup_slack, slow and fast, 5 % derate | >= 0 ns | 72.28 ns | flow | met |
 | hold_slack, slow and fast, 5 % derate | >= 0 ns | 0.13 ns | flow | met |
-| restart, conversion after EN drops (project row) | <= 1.0 deg | 0.148 deg | restart | met, extracted |
-| startup, integ1 from outputs at VDD (project row) | <= 64 us | 36 us (ss) | startup_integ1 | met, extracted; about 82 us at a crossed corner (pending) |
-| supply_shift, chopper and drive, 1.62 to 1.98 V (project row) | <= 0.01 deg | 0.0250 deg (ss, 125 C) | supply_shift | missed at ss, schematic (pending) |
-| front_end_supply, drive, chopper and integ1 in place, 1.62 to 1.98 V (project row) | <= 0.003 deg | 0.0208 deg (ss, 125 C) | front_end_supply | missed at ss and ff, extracted (pending) |
-| ripple, 1 mV on VDD at 1 to 8 MHz (project row) | <= 0.001 deg | 0.00086 deg (ff, 125 C) | rail | met, schematic |
-| rail_load, the chains' current on the rail (project row) | <= 0.01 deg | 0.0084 deg (ff, -40 C) | rail | met, schematic |
-| rail_startup, rail_current, rail_line (project rows) | <= 40 us, <= 10 uA, <= 15 mV | 33.4 us, 9.95 uA, 7.5 mV (ff, 125 C) | rail_startup | met, schematic |
+| restart, conversion after EN drops (project row) | <= 1.0 deg | 0.179 deg | restart | met, extracted |
+| startup, integ1 from outputs at VDD (project row) | <= 64 us | 30 us (ss) | startup_integ1 | met, extracted; about 82 us at a crossed corner on the former rail (pending) |
+| supply_shift, chopper and drive, 1.62 to 1.98 V (project row) | <= 0.01 deg | 0.0043 deg (ss, -40 C) | supply_shift | met, schematic |
+| chopper_ohm, the chopper's resistance (project row) | <= 25 ohm | 107 ohm (ss, 125 C) | supply_shift | missed at 125 C, schematic (pending) |
+| front_end_supply, drive, chopper and integ1 in place, 1.62 to 1.98 V (project row) | <= 0.003 deg | 0.0106 deg (ff, -40 C) | front_end_supply | missed but at ss, -40 C, extracted (pending) |
+| ripple, 1 mV on VDD at 1 to 8 MHz (project row) | <= 0.001 deg | 0.00021 deg (ss, -40 C) | rail | met, schematic |
+| rail_load, the chains' current on the rail (project row) | <= 0.01 deg | 0.0085 deg (ss, -40 C) | rail | met, schematic |
+| rail_pm, rail_peak_ratio, the rail's loop (project rows) | >= 45 deg, <= 1.0 | 47.0 deg, 0.92 (ff, -40 C) | rail_loop | met, schematic |
+| rail_startup, rail_current, rail_line (project rows) | <= 40 us, <= 10 uA, <= 15 mV | 39.1 us, 9.89 uA, 8.2 mV (ff, 125 C) | rail_startup | met, schematic |
 | integ2_reset, C2 within 1 % in reset (project row) | <= 2000 ns | 126 ns (ss, -40 C) | integ2_reset | met, schematic |
 | cm2_error, integ2 output common mode (project row) | <= 10 mV | 4.0 mV (ss, -40 C) | loop2 | met, schematic |
-| ota1_pair_share, input pair's noise power (project row) | >= 50 % | 59.7 % (ff) | noise1 | met, extracted |
-| ota1_sigma_vos, 40 samples (stretch) | <= 0.5 mV | 0.618 mV | offset1 | missed, extracted (pending) |
+| ota1_pair_share, input pair's noise power (project row) | >= 50 % | 59.6 % (ff) | noise1 | met, extracted |
+| ota1_sigma_vos, 40 samples (stretch) | <= 0.5 mV | 0.624 mV | offset1 | missed, extracted (pending) |
 | integ1_pm, integ1 alone (signoff/integ1.toml, project row) | >= 62 deg | 66.44 deg (ss, 125 C) | integ1_loop | met, extracted |
 | DRC (Magic and KLayout), LVS of integ1 | 0 errors, match | 0, match | signoff/integ1.toml | met |
 
-Besides its rows the front_end_supply bench prints ibias_deg_per_pct, the input-impedance
-term's phase per percent of IBIAS: 0.00088 to 0.00207 deg (ff, 125 C). The restart bench
-prints idle_power_uw, the power with EN low: 317.0 uW, since the IP has no power-down yet.
+Besides its rows the front_end_supply bench prints ibias_deg_per_pct, the phase per
+percent of IBIAS in the drive part and the input-impedance term together: 0.0010 to
+0.0039 deg (ss, 125 C). The supply_shift bench prints the chains' edge moves, the skew
+move between the drive and reference paths and VDRV's level and dip at both supply ends.
+The rail_loop bench prints edge_droop_mv, VDRV's drop on a 1 pC edge. The restart bench
+prints idle_power_uw, the power with EN low: 305.8 uW, since the IP has no power-down yet.
 
 Four planted faults are caught: integ2 with half its Miller capacitance (pm2), the input
 chopper with one finger a switch (trim_error), the selection updated at k = 15
 (logic_failures) and a follower's n-well on VDD in the layout (LVS). The logic's power
 from the flow's report is 12.2 uW at the fast corner and 8.84 uW at the slow one, and is
-not in the power row. integ1 measures 334.4 by 552.9 um (184,900 um2). Runs too long for
-CI are make targets with recorded results: `make trim-check` (runs/trim_check.txt),
+not in the power row. integ1 measures 334.4 by 552.9 um (184,900 um2); the rail's
+decoupling alone, not drawn, is 480,000 um2 of gate. Runs too long for CI are make
+targets with recorded results: `make trim-check` (runs/trim_check.txt),
 `make crossed-corners` (runs/crossed_corners.txt, whole conversions at the crossings
 within 0.186 deg), `make mismatch-run`
 (runs/mismatch_ss.txt), `make offset-run` (runs/offset_2mv.txt,
@@ -112,30 +119,33 @@ again.
 
 ### CPU
 
-The whole CI took 168.6 CPU-minutes (9924 s user and 192 s sys of `time bash .ci/run` on a
-clean clone, 2026-12-20) and 39 minutes on 8 cores, with at most six simulations at once.
-A 2-core machine would need about 90 minutes. The figures below are each bench's own cpu_s
-where it prints one, and otherwise the sum of its runs' wall times from the run folders,
-which bounds their CPU from above.
+The whole CI took 179.7 CPU-minutes (10570 s user and 214 s sys of `time bash .ci/run` on a
+clean clone, 2026-12-21) and 57 minutes on 8 cores, with at most four simulations at once.
+With six at once, the run before took 214 CPU-minutes: a conversion that takes 341 CPU-s
+alone averaged 569 CPU-s with six and 491 CPU-s with four. A 2-core machine would need
+about 95 minutes. The figures below are each bench's own cpu_s where it prints one, and
+otherwise the sum of its runs' wall times from the run folders, which bounds their CPU
+from above.
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| conversion | 12 | 94.1 (cpu_s, 7.8 each, with the model and its block simulations) |
-| headroom | 40 | 15.7 |
-| rail | 6 | 9.4 (cpu_s) |
-| restart | 1 | 9.1 (cpu_s) |
-| offset1 | 40 | 7.0 |
-| faults: the model at three corners for the chopper, loop2 at six points, logic | 3 | about 5 (2.5 minutes of wall, run side by side) |
-| bend | 3 | 4.6 |
-| model | 3 | 4.2 (cpu_s) |
+| conversion | 12 | 98.2 (cpu_s, 8.2 each, with the model, its block simulations and its replay) |
+| headroom | 40 | 15.4 |
+| restart | 1 | 9.3 (cpu_s) |
+| rail | 6 | 7.9 (cpu_s) |
+| offset1 | 40 | 6.8 |
+| model | 3 | 6.0 (cpu_s) |
+| bend | 3 | 5.5 |
+| front_end_supply | 6 | 5.4 (cpu_s) |
+| faults: the model at three corners for the chopper, loop2 at six points, logic | 3 | about 5 (4.2 minutes of wall for the chopper's) |
 | integ1_loop (signoff/integ1.toml), with DRC, LVS and extraction | 3 | about 4 for the configuration |
-| front_end_supply | 6 | 3.8 (cpu_s) |
-| flow | 1 | 3.0 (cpu_s) |
-| loop1 | 6 | 2.2 |
-| supply_shift | 6 | 1.7 (cpu_s) |
-| startup_integ1 | 3 | 0.8 |
+| flow | 1 | 3.4 (cpu_s) |
+| loop1 | 6 | 2.3 |
+| supply_shift | 6 | 2.2 (cpu_s) |
+| rail_loop | 6 | 0.8 |
+| startup_integ1 | 3 | 0.7 |
 | noise1 | 3 | 0.7 |
-| loop2, integ2_reset, rail_startup, logic | 6, 6, 6, 1 | 0.2 each |
+| loop2, integ2_reset, rail_startup, logic | 6, 6, 6, 1 | 0.2 to 0.3 each |
 
 ## Getting started
 
@@ -169,7 +179,7 @@ that everything that failed is on the pending list, `signoff/pending`, which CI 
 | model/ | the real-number model of the analog core and its Icarus testbench |
 | flow/ | the stock OpenROAD flow's settings and constraints for the conversion control, and the script that runs it |
 | benches/ | ngspice decks and the command benches that write them |
-| nosphase/ | bridge model, decoding and trim, the model's runner and its block simulations, resolution, waveform, headroom and noise measurements |
+| nosphase/ | bridge model, decoding and trim, the model's runner and its block simulations, resolution, waveform, headroom and noise measurements, the netlist reader |
 | signoff/ | the sign-off configurations (nosphase.toml of kind models, integ1.toml of kind analog), the locked limits and the pending list |
 | scripts/ | recorded runs too long for CI (trim check, crossed corners, mismatch at ss, offset runs), plots, the layout picture |
 | runs/ | the records those scripts write, each naming its generator |
