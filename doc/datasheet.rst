@@ -824,7 +824,7 @@ and each item is repeated here.
 - The model replaying the transistors' selection agrees with them within 0.0059 to
   0.0256 deg, against the 0.01 deg of the project row agreement_replay, and within the
   locked 0.04 deg of the agreement row. It misses at tt, 125 C and at ff.
-- ota1's input offset is 0.618 mV sigma over 40 samples, against the plan's 0.5 mV
+- ota1's input offset is 0.624 mV sigma over 40 samples, against the plan's 0.5 mV
   (stretch row). A larger pair lowers it only as fast as the pair's own 1/f noise, which
   would then lose its share of ota1's noise.
 - A 2 mV offset of ota1 moved the phase by 0.151 deg, against the design review's
