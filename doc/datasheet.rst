@@ -151,7 +151,9 @@ none.
      - the same
 
 ``nosphase.trim.two_point`` and ``one_point`` implement both. The coefficients are found
-at one supply and used over 1.62 to 1.98 V. What the supply moves between trim and use is
+at one supply and used over 1.62 to 1.98 V. Across that range the first integrator's input
+impedance moves, which the model does not carry, and adds up to about 0.3 C to the error
+after the two-point trim (front_end_supply). What the supply moves between trim and use is
 given under Integration.
 
 Integration
@@ -235,7 +237,9 @@ from transistors on schematics alone, or from the logic's own runs.
      - Limit
      - Source
    * - Error after two-point trim at -35 and 105 C, -40 to 125 C
-     - trim at the corner's supply, used at 1.62, 1.8 and 1.98 V, every corner
+     - trimmed and used at the corner's supply, every corner; across 1.62 to 1.98 V the
+       input impedance's move, which the model does not carry, adds up to about 0.3 C
+       (front_end_supply)
      - 0.228 C (ss)
      - 1.0 C
      - model
@@ -245,7 +249,7 @@ from transistors on schematics alone, or from the logic's own runs.
      - 2.0 C
      - model
    * - Resolution, 10 ms conversion, rms
-     - 27 C, every corner, estimated from .noise
+     - 27 C, every corner, estimated from .noise, drive swing taken as VDD
      - 0.103 mdeg, 2.94 mK (ss)
      - 0.5 mdeg
      - model
@@ -550,10 +554,12 @@ notes, Open items).
 runs/crossed_corners.txt (``make crossed-corners``) holds each block's shortest bench at
 slow transistors with high resistors and capacitors and fast transistors with low ones
 (1.62 V, -40 and 125 C), fast at 1.98 V and -40 C, slow at 1.98 V and 125 C, and the
-skewed sf and fs corners at 1.62 V for the comparator, chopper and drive. Every row is
-met there except start-up: at slow transistors with high resistors and capacitors,
-1.62 V and -40 C, the first integrator's common mode takes 72 us to settle from VDD
-against the 64 us of its row (listed in signoff/pending). A conversion after a 1 ms reset
+skewed sf and fs corners at 1.62 V for the comparator, chopper and drive. On the present
+circuit, slow nmos with fast pmos fails when hot: VDRV follows the pmos sense device while
+the chopper's switches are nmos, so they lose their overdrive, and a conversion there
+misses the 1.0 deg decode limit. In that record every row is met except start-up: at
+slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
+integrator's common mode takes 72 us to settle from VDD against the 64 us of its row (listed in signoff/pending). A conversion after a 1 ms reset
 with CLK stopped at ff, 125 C decodes within 0.146 deg. Whole conversions at the two
 crossings of transistors against passives at 1.62 V, at -40 and 125 C, decode within
 0.186 deg (slow transistors with high resistors and capacitors, 125 C), and the model
@@ -653,7 +659,8 @@ since the chopper acts on it twice, each even harmonic folded with its own weigh
 thermal noise of the bridge, the chopper, the drive and both input resistors is 4kT Re Y
 at each harmonic. The rms is taken as the difference of one 10 ms conversion from the
 next over the root of two, through the sinc2 of 5000 periods (noise bandwidth 66.7 Hz),
-which stays finite for 1/f noise.
+which stays finite for 1/f noise. The estimate takes the drive's swing as VDD, while the
+chains drive the bridge from VSS to VDRV, so the figure is low by the ratio of VDD to VDRV.
 
 Curves
 ------
@@ -829,7 +836,8 @@ and each item is repeated here.
   would then lose its share of ota1's noise.
 - A 2 mV offset of ota1 moved the phase by 0.151 deg, against the design review's
   0.13 deg +-10 %, because the input resistors to VCMI add to the switched Cp
-  admittance. The model, which carries both paths, gives 0.137 deg.
+  admittance. The model, which carries both paths, gives 0.137 deg with its drive
+  swinging to VDD, so it is low by VDD/VDRV on the present circuit.
 - integ2's output common mode lies up to 24 mV (3 sigma, 40 samples at ss) from its
   reference, against the 10 mV held at the nominal corners. The comparator's input range
   covers it.

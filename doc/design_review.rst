@@ -529,3 +529,10 @@ models of the bridge on a rail impedance and of the follower. No circuit was sim
      - The rail runs are made at the four impedance temperatures, from the bridge's
        periodic steady state, and interpolated.
      - The README's CPU table.
+   * - 46
+     - minor
+     - The datasheet took the trim across the supply, the drive's swing as VDD and the
+       skewed corners as covered.
+     - It states each: about 0.3 C across the supply, resolution low by VDD/VDRV, fs
+       failing hot.
+     - front_end_supply.

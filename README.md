@@ -71,8 +71,8 @@ corner. The worst value is over the row's corners (tt 1.8 V 27 C, ss 1.62 V -40 
 | power_with_rail (project row) | <= 320 uW | 316.9 uW | conversion | met, extracted |
 | agreement, model against transistors | <= 0.04 deg | 0.0256 deg (ff, 125 C) | conversion | met, model and extracted |
 | agreement_replay, the model on the transistors' selection (project row) | <= 0.01 deg | 0.0256 deg (ff, 125 C) | conversion | missed at tt, 125 C and ff (pending) |
-| trim_error, two-point trim, 1.62 to 1.98 V | <= 1.0 C | 0.228 C (ss) | model | met, model |
-| resolution, 10 ms at 27 C, estimated from .noise | <= 0.5 mdeg | 0.103 mdeg, 2.94 mK (ss) | model | met, model |
+| trim_error, two-point trim at the trim supply; across 1.62 to 1.98 V the input impedance's move, which the model does not carry, adds up to about 0.3 C (front_end_supply) | <= 1.0 C | 0.228 C (ss) | model | met, model |
+| resolution, 10 ms at 27 C, estimated from .noise, drive swing taken as VDD | <= 0.5 mdeg | 0.103 mdeg, 2.94 mK (ss) | model | met, model |
 | one_point, one-point trim (stretch) | <= 2.0 C | 1.94 C (ss) | model | met, model |
 | logic_failures, testbench around the model | 0 | 0 | logic | met |
 | reset_unknowns | 0 | 0 | logic | met |
