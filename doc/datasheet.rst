@@ -559,8 +559,9 @@ circuit, slow nmos with fast pmos fails when hot: VDRV follows the pmos sense de
 the chopper's switches are nmos, so they lose their overdrive, and a conversion there
 misses the 1.0 deg decode limit. In that record every row is met except start-up: at
 slow transistors with high resistors and capacitors, 1.62 V and -40 C, the first
-integrator's common mode takes 72 us to settle from VDD against the 64 us of its row (listed in signoff/pending). A conversion after a 1 ms reset
-with CLK stopped at ff, 125 C decodes within 0.146 deg. Whole conversions at the two
+integrator's common mode takes 72 us to settle from VDD against the 64 us of its row
+(listed in signoff/pending). A conversion after a 1 ms reset with CLK stopped at ff,
+125 C decodes within 0.146 deg. Whole conversions at the two
 crossings of transistors against passives at 1.62 V, at -40 and 125 C, decode within
 0.186 deg (slow transistors with high resistors and capacitors, 125 C), and the model
 agrees with them within 0.0095 deg.

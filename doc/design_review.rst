@@ -531,8 +531,8 @@ models of the bridge on a rail impedance and of the follower. No circuit was sim
      - The README's CPU table.
    * - 46
      - minor
-     - The datasheet took the trim across the supply, the drive's swing as VDD and the
-       skewed corners as covered.
-     - It states each: about 0.3 C across the supply, resolution low by VDD/VDRV, fs
-       failing hot.
-     - front_end_supply.
+     - The datasheet took the trim across the supply, drive swing as VDD and skewed
+       corners as covered.
+     - Now stated: about 0.3 C across the supply, resolution low by VDD/VDRV, fs failing
+       hot.
+     - front_end_supply; none for the others.
