@@ -123,7 +123,11 @@ The whole CI took 179.7 CPU-minutes (10570 s user and 214 s sys of `time bash .c
 clean clone, 2026-12-21) and 57 minutes on 8 cores, with at most four simulations at once.
 With six at once, the run before took 214 CPU-minutes: a conversion that takes 341 CPU-s
 alone averaged 569 CPU-s with six and 491 CPU-s with four. A 2-core machine would need
-about 95 minutes. The figures below are each bench's own cpu_s where it prints one, and
+about 95 minutes. Two later runs of the same benches on clean clones (2026-12-21) took
+129.7 and 187.0 CPU-minutes (43 and 59 minutes of wall), and the twelve conversions alone
+63.1 and 105.2 CPU-minutes: the same simulations vary that much from run to run on this
+machine, so CI has no margin under 180 CPU-minutes, and the second of those runs was over
+it. The figures below are each bench's own cpu_s where it prints one, and
 otherwise the sum of its runs' wall times from the run folders, which bounds their CPU
 from above.
 
